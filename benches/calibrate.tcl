@@ -1,0 +1,32 @@
+source [file join [file dirname [info script]] .. tcl measure.tcl]
+
+set table [measure::read_table [file join $env(SIGNOFF_DIR) calibrate.dat]]
+set times [measure::column $table time]
+set half [expr {[lindex [measure::column $table supply] end] / 2}]
+
+set enable [lindex [measure::edges $times [measure::column $table en_level] $half rise] 0]
+set done [lindex [measure::edges $times [measure::column $table done_level] $half rise] 0]
+if {$enable eq "" || $done eq ""} {
+    error "calibrate: enable or done never rose"
+}
+puts [format "time_us = %.2f" [expr {1e6 * ($done - $enable)}]]
+
+# reset level just before the first event, trip where fire first rises after it
+set vmem [measure::column $table vmem_level]
+set reset [measure::value_at $times $vmem 199e-6]
+set trips [measure::edges $times [measure::column $table fire_level] $half rise]
+set trip_time ""
+foreach time $trips {
+    if {$time > 200e-6} {
+        set trip_time $time
+        break
+    }
+}
+if {$trip_time eq ""} {
+    error "calibrate: the comparator never tripped after the events"
+}
+set trip [measure::value_at $times $vmem $trip_time]
+set error [measure::swing_error $trip $reset 0.85 0.6]
+puts [format "error_mv = %.4f" [expr {1000 * abs($error)}]]
+puts [format "signed_error_mv = %.4f" [expr {1000 * $error}]]
+puts [format "trip_us = %.2f" [expr {1e6 * $trip_time}]]

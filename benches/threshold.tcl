@@ -1,0 +1,124 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl measure.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        puts stderr "threshold: $name is not set"
+        exit 1
+    }
+}
+set run $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set vth 0.85
+set vreset 0.6
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+write_file [file join $run .spiceinit] [join [list \
+    "set num_threads=1" \
+    "set numdgt=10" \
+    "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi" \
+    "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi" \
+    "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi" \
+    ""] \n]
+
+proc deck {title control} {
+    global env root
+    return [join [list \
+        $title \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        ".include $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
+        ".include $root/spice/neuron.spice" \
+        ".include $root/benches/reset_loop.inc" \
+        "vsup vdd 0 {vdd}" \
+        "vvr vreset_source 0 0.6" \
+        "rvr vreset_source vreset 1k" \
+        "vjoin inn sum dc 0" \
+        ".options reltol=1e-4 method=gear itl1=500" \
+        ".control" \
+        $control \
+        ".endc" \
+        ".end" \
+        ""] \n]
+}
+
+# Runs ngspice in the run folder and fails on an error or on an operating
+# point that ngspice only reached through a transient.
+proc simulate {name text} {
+    global run
+    set path [file join $run $name.cir]
+    write_file $path $text
+    set status [catch {exec sh -c "cd '$run' && ngspice -b '$path'" 2>@1} log]
+    write_file [file join $run $name.log] $log
+    if {$status} {
+        error "threshold: ngspice failed on $name, see $name.log"
+    }
+    foreach pattern {{*rror*} {*Transient op*} {*simulation(s) aborted*}} {
+        if {[string match $pattern $log]} {
+            error "threshold: $name.log reports a failed simulation ([string trim $pattern *])"
+        }
+    }
+    return $log
+}
+
+# One run: the reset loop swept over every code with the comparator on vreset,
+# then the comparator switched to vth and vreset swept so that the reset
+# level crosses vth, coarsely and then finely around the crossing. The trip is
+# read against out, so the code of this sweep does not matter.
+set half [expr {$vdd / 2}]
+set control [list \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "dc vcode 0 31 0.2" \
+    "let out = v(xdut.out)" \
+    "let decision = v(fire)" \
+    "wrdata codes.dat out decision" \
+    "alter vcal dc = 0" \
+    "dc vvr 0.82 0.88 1m" \
+    "meas dc coarse when v(fire)=$half cross=1" \
+    "let low = coarse - 1m" \
+    "let high = coarse + 1m" \
+    "dc vvr \$&low \$&high 10u" \
+    "let out = v(xdut.out)" \
+    "let decision = v(fire)" \
+    "wrdata trip.dat out decision"]
+simulate threshold [deck "iguron trim codes and comparator trip" [join $control \n]]
+
+# whole codes only; the points between them are steps of the sweep
+set codes [measure::read_table [file join $run codes.dat]]
+set levels {}
+set decisions {}
+foreach point [measure::column $codes v-sweep] out [measure::column $codes out] fire [measure::column $codes decision] {
+    if {abs($point - round($point)) < 1e-6} {
+        lappend levels $out
+        lappend decisions [expr {$fire > $half}]
+    }
+}
+if {[llength $levels] != 32} {
+    error "threshold: codes.dat holds [llength $levels] whole codes, not 32"
+}
+set code [measure::search $decisions]
+
+set sweep [measure::read_table [file join $run trip.dat]]
+set trip [measure::crossing [measure::column $sweep out] [measure::column $sweep decision] $half]
+
+# figures
+set reset [lindex $levels $code]
+set error [measure::swing_error $trip $reset $vth $vreset]
+lassign [measure::largest_step $levels] step step_code
+set bracket [expr {$code < 31 ? ([lindex $levels $code] + [lindex $levels [expr {$code + 1}]]) / 2 : $reset}]
+
+puts "code $code"
+puts [format "error_mv = %.4f" [expr {1000 * abs($error)}]]
+puts [format "signed_error_mv = %.4f" [expr {1000 * $error}]]
+puts [format "step_mv = %.4f" [expr {1000 * $step}]]
+puts "step_code = $step_code"
+puts "code_margin = [measure::code_margin $code]"
+puts [format "offset_mv = %.3f" [expr {1000 * ([lindex $levels 16] - $bracket)}]]
+puts [format "vo_mv = %.3f" [expr {1000 * ($reset - $vreset)}]]
+puts [format "range_mv = %.3f" [expr {1000 * ([lindex $levels 30] - [lindex $levels 1])}]]

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -60 60 60 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=inp dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=inn dir=in}
+B 5 77.5 -42.5 82.5 -37.5 {name=out dir=out}
+B 5 77.5 -22.5 82.5 -17.5 {name=la dir=inout}
+B 5 77.5 -2.5 82.5 2.5 {name=lb dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=nb dir=in}
+B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}
+B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
+L 4 -80 -40 -60 -40 {}
+T {inp} -55 -46 0 0 0.2 0.2 {}
+L 4 -80 -20 -60 -20 {}
+T {inn} -55 -26 0 0 0.2 0.2 {}
+L 4 60 -40 80 -40 {}
+T {out} 55 -46 0 1 0.2 0.2 {}
+L 4 60 -20 80 -20 {}
+T {la} 55 -26 0 1 0.2 0.2 {}
+L 4 60 0 80 0 {}
+T {lb} 55 -6 0 1 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+T {nb} -55 -6 0 0 0.2 0.2 {}
+L 4 60 20 80 20 {}
+T {vdd} 55 14 0 1 0.2 0.2 {}
+L 4 60 40 80 40 {}
+T {vss} 55 34 0 1 0.2 0.2 {}
+T {@symname} -30 -80 0 0 0.25 0.25 {}
+T {@name} -30 65 0 0 0.2 0.2 {}

@@ -39,7 +39,7 @@ proc deck {title control} {
         "vvr vreset_source 0 0.6" \
         "rvr vreset_source vreset 1k" \
         "vjoin inn sum dc 0" \
-        ".options reltol=1e-4 method=gear itl1=500" \
+        ".options reltol=1e-4 method=gear" \
         ".control" \
         $control \
         ".endc" \
@@ -66,41 +66,57 @@ proc simulate {name text} {
     return $log
 }
 
-# One run: the reset loop swept over every code with the comparator on vreset,
-# then the comparator switched to vth and vreset swept so that the reset
-# level crosses vth, coarsely and then finely around the crossing. The trip is
-# read against out, so the code of this sweep does not matter.
+# One run. The reset loop steps through the 32 codes in a transient, 3 us a
+# code, and each code is read at the end of its step: the loop has settled
+# to within a few microvolts by then (the slowest mode of the loop has a
+# time constant below 1 us), and fire is read as the controller reads it,
+# after the settling time of a search step. A DC sweep of the codes gives the
+# same levels to within 3 uV but needs about 900 Newton iterations a code in
+# this high-gain loop, three times the CPU time of the staircase.
+# Then the comparator is switched to vth and vreset swept so that the reset
+# level crosses vth, coarsely and then finely around the crossing. The trip
+# is read against out, so the code of this sweep does not matter.
+set dwell 3e-6
+set edge 10e-9
+set staircase [list 0 0]
+for {set code 1} {$code < 32} {incr code} {
+    set start [expr {$code * $dwell}]
+    lappend staircase [format %.9g $start] [expr {$code - 1}] [format %.9g [expr {$start + $edge}]] $code
+}
 set half [expr {$vdd / 2}]
 set control [list \
     "set wr_singlescale" \
     "set wr_vecnames" \
-    "dc vcode 0 31 0.2" \
+    "alter @vcode\[pwl\] = \[ $staircase \]" \
+    "tran 10n [format %.9g [expr {32 * $dwell}]] 0 1u" \
     "let out = v(xdut.out)" \
     "let decision = v(fire)" \
-    "wrdata codes.dat out decision" \
+    "let code = v(code)" \
+    "wrdata codes.dat out decision code" \
     "alter vcal dc = 0" \
-    "dc vvr 0.82 0.88 1m" \
+    "dc vvr 0.82 0.88 2m" \
     "meas dc coarse when v(fire)=$half cross=1" \
-    "let low = coarse - 1m" \
-    "let high = coarse + 1m" \
-    "dc vvr \$&low \$&high 10u" \
+    "let low = coarse - 2m" \
+    "let high = coarse + 2m" \
+    "dc vvr \$&low \$&high 20u" \
     "let out = v(xdut.out)" \
     "let decision = v(fire)" \
     "wrdata trip.dat out decision"]
 simulate threshold [deck "iguron trim codes and comparator trip" [join $control \n]]
 
-# whole codes only; the points between them are steps of the sweep
+# each code read 10 ns before the next code starts
 set codes [measure::read_table [file join $run codes.dat]]
+set times [measure::column $codes time]
 set levels {}
 set decisions {}
-foreach point [measure::column $codes v-sweep] out [measure::column $codes out] fire [measure::column $codes decision] {
-    if {abs($point - round($point)) < 1e-6} {
-        lappend levels $out
-        lappend decisions [expr {$fire > $half}]
+for {set code 0} {$code < 32} {incr code} {
+    set time [expr {($code + 1) * $dwell - $edge}]
+    set applied [measure::value_at $times [measure::column $codes code] $time]
+    if {abs($applied - $code) > 1e-6} {
+        error "threshold: code $code was not applied at [format %.3g $time] s (read $applied)"
     }
-}
-if {[llength $levels] != 32} {
-    error "threshold: codes.dat holds [llength $levels] whole codes, not 32"
+    lappend levels [measure::value_at $times [measure::column $codes out] $time]
+    lappend decisions [expr {[measure::value_at $times [measure::column $codes decision] $time] > $half}]
 }
 set code [measure::search $decisions]
 

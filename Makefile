@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test check train
+.PHONY: all netlists sim test check train inhibit step
 all: netlists rtl
 
 include rtl/rtl.mk
@@ -37,3 +37,10 @@ check: all test
 
 train:
 	tclsh benches/neuron_train.tcl
+
+# runs kept outside CI, recorded in doc/records.rst
+inhibit: all
+	signoff sim signoff/iguron.toml inhibit --corner tt
+
+step: all
+	signoff sim signoff/iguron.toml step --corner tt

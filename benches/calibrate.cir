@@ -25,11 +25,15 @@ riw2 inh_w2 0 1k
 riw1 inh_w1 0 1k
 riw0 inh_w0 0 1k
 
+* the run stops once fire has risen past three quarters of vdd on the ramp
+btripped tripped 0 v = (time > 300u) * v(xdut.fire) / {vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 820u
+stop when v(tripped) > 0.75
+tran 100n 820u
 let en_level = v(en)
 let done_level = v(done)
 let fire_level = v(xdut.fire)

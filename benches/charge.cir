@@ -22,7 +22,7 @@ riw0 inh_w0 0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 1.08m
+tran 100n 1.08m
 let strobe = v(exc_ev)
 let accept = v(xdut.accept)
 let fire = v(xdut.fire)

@@ -20,7 +20,7 @@ riw0 inh_w0 0 1k
 * the bias source hangs from vdd, so the supply current includes it
 .control
 set num_threads=1
-tran 20n 400u
+tran 100n 400u
 meas tran supply_avg avg i(vsup) from=200u to=400u
 let current_ua = -1e6 * supply_avg
 echo "current_ua = $&current_ua"

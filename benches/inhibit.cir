@@ -22,7 +22,7 @@ riw0 vdd inh_w0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 560u
+tran 100n 560u
 let out = v(xdut.out)
 let summing = v(sum)
 let strobe = v(exc_ev)

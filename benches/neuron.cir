@@ -12,7 +12,7 @@ rvr vreset_source vreset 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 600u
+tran 100n 600u
 let excitatory = v(exc_ev)
 let inhibitory = v(inh_ev)
 let accept = v(xdut.accept)

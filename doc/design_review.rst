@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan of the column was read before any circuit was drawn, against the
-specification and its locked limits, by readers who had no part in the plan.
-Each worked concrete cases through the plan by hand, from the kit's model
-files, and reported only the faults that a case showed. The plan was changed
-for every finding below, and no limit was eased. A second reading of the plan,
-against the same documents and also without simulation, added the last two
-cases. Every case has the test or run that covers it, or says plainly that it
-has none yet.
+The plan of the column was reviewed before any circuit was drawn, against
+the specification and its locked limits, in three independent readings
+(ordinary operation, limits and mode changes, budgets). Each reading worked
+concrete cases through the plan by hand from the kit's model files, and
+nothing was simulated. The plan was changed for every finding below, and no
+limit was eased. A second reading of the plan, also without simulation, added
+the last two cases, which were then simulated on the first cut of the column.
+Every case names the test or run that covers it, or says plainly that it has
+none yet.
 
 Findings of the first reading
 -----------------------------
@@ -145,13 +146,24 @@ Cases of the second reading
        event.
      - serious
      - A strobe must fall no earlier than 1.5 us after the latest rise on
-       either port. The rule is in the port table of the datasheet.
-     - To be filled in.
+       either port, which the port table of the README states. The
+       ``overlap`` bench showed the case at tt: the weight-1 packet came out
+       20.8 % short at 50 ns and 0.54 % off at 1.5 us.
+     - ``overlap`` bench, row ``overlap_packet`` (at most 1 %) at every
+       corner. The 50 ns case is printed by the same run.
    * - 12
      - A long inhibitory burst drives ``vmem`` below its linear range and then
        to ``vss``. ``sum`` then leaves ``vreset``, inhibitory packets shrink and
        later excitatory ones grow, so the units needed to fire are neither the
        linear count nor the count of a clamp at 0.3 V.
      - moderate
-     - To be filled in.
-     - To be filled in.
+     - The lower limit of ``vmem`` (0.3 V) and the behaviour beyond it are
+       stated in the README. At tt the ``floor`` bench shows full weight-15
+       steps down to 0.037 V, and the ``inhibit`` run fired after 420
+       excitatory units that followed 1005 units of inhibition, as the case
+       predicted. The model, which must take the same limit from the
+       ``floor`` bench, is not built yet.
+     - ``floor`` bench, row ``vmem_floor`` (at most 0.3 V) at every corner;
+       ``inhibit`` run recorded in the records of runs (``make inhibit``).
+       The comparison of the model with the transistors on this burst is on
+       the open items.

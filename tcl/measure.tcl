@@ -177,6 +177,24 @@ proc ::measure::largest_step {values} {
     return [list $largest $where]
 }
 
+# Lowest level of a staircase reached by steps that all stay within
+# tolerance (a fraction) of the first step.
+proc ::measure::linear_floor {levels tolerance} {
+    numbers $levels linear_floor 3
+    number $tolerance linear_floor
+    set first [expr {[lindex $levels 1] - [lindex $levels 0]}]
+    if {$first == 0} {
+        error "linear_floor: the first step is zero"
+    }
+    for {set index 1} {$index < [llength $levels]} {incr index} {
+        set step [expr {[lindex $levels $index] - [lindex $levels [expr {$index - 1}]]}]
+        if {abs($step - $first) > $tolerance * abs($first)} {
+            return [lindex $levels [expr {$index - 1}]]
+        }
+    }
+    return [lindex $levels end]
+}
+
 proc ::measure::code_margin {code {codes 32}} {
     if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
         error "code_margin: code '$code' is not one of 0 to [expr {$codes - 1}]"

@@ -167,6 +167,38 @@ test largest_step-5 {one value fails} -body {
     measure::largest_step {1}
 } -returnCodes error -match glob -result {*at least 2 values*}
 
+test linear_floor-1 {falling staircase that shortens below 0.2} -body {
+    measure::linear_floor {0.6 0.5 0.4 0.3 0.2 0.15 0.14} 0.01
+} -result 0.2
+
+test linear_floor-2 {rising staircase, short step first after two full ones} -body {
+    measure::linear_floor {0.1 0.2 0.3 0.35 0.4} 0.01
+} -result 0.3
+
+test linear_floor-3 {a step twice too long also ends the range} -body {
+    measure::linear_floor {0.6 0.5 0.4 0.2 0.1} 0.01
+} -result 0.4
+
+test linear_floor-4 {every step full gives the last level} -body {
+    measure::linear_floor {0.6 0.5 0.4 0.3} 0.01
+} -result 0.3
+
+test linear_floor-5 {tolerance decides a step 5 percent short} -body {
+    list [measure::linear_floor {1.0 0.9 0.805 0.7} 0.01] [measure::linear_floor {1.0 0.9 0.805 0.7} 0.1]
+} -result {0.9 0.7}
+
+test linear_floor-6 {two levels fail} -body {
+    measure::linear_floor {0.6 0.5} 0.01
+} -returnCodes error -match glob -result {*at least 3 values*}
+
+test linear_floor-7 {garbled level fails} -body {
+    measure::linear_floor {0.6 x 0.4} 0.01
+} -returnCodes error -match glob -result {*not a number*}
+
+test linear_floor-8 {flat start fails} -body {
+    measure::linear_floor {0.6 0.6 0.5} 0.01
+} -returnCodes error -match glob -result {*first step is zero*}
+
 test code_margin-1 {margin to the nearer end} -body {
     list [measure::code_margin 3] [measure::code_margin 29] [measure::code_margin 16] [measure::code_margin 15] [measure::code_margin 0]
 } -result {3 2 15 15 0}

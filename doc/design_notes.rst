@@ -1,0 +1,84 @@
+Design notes
+============
+
+Each note records a failure met while the first cut of the column was built,
+with its cause and the fix that is now in the design or the bench. Figures are
+from the schematic at the typical corner unless a corner is named.
+
+Bias mirror copies did not match
+--------------------------------
+
+In the first bias tree the diode and its copies had different sizes, and
+the currents of the tail and the second-stage sink did not follow their
+intended ratios to the bias input. Every current source is now made of unit
+devices equal to the diode (W 10 um, L 2 um), repeated as instances.
+
+Open-loop gain short of the limit
+---------------------------------
+
+With L = 2 um input devices and a single sink in the second stage the DC gain
+was 61 dB at tt, too close to the 60 dB limit of the specification to survive
+the corners. The input pair now has L = 8 um and the second-stage sink is a
+self-cascode (ten units over five), which gives 73.7 dB at tt and 72.7 dB at
+slow_cold.
+
+Systematic offset of 2.9 mV
+---------------------------
+
+The reset level sat 2.9 mV above ``vreset`` with no mismatch, which used
+three codes of the trim range. The second-stage PMOS ran at a current density
+unlike that of the mirror devices, so ``lb`` rested away from ``la``. M6 was
+resized to the mirror's density (W 6 um, L 2 um against W 2 um, L 4 um pairs)
+and the systematic offset is now about 0.15 mV.
+
+Phase margin with the test pad load
+-----------------------------------
+
+With the ``vmem`` resistor of 370 kOhm and 2 pF beyond it, the loop phase
+margin ranged from 37 to 60 degrees over the first sizings of M6 and Rz. The
+pad load is seen through the resistor as a low-frequency pole-zero pair near
+the unity-gain frequency. M6 at W 6 um, L 2 um and Rz at about 268 kOhm give
+78.7 degrees at tt (``loop`` bench).
+
+Trim step too large
+-------------------
+
+Single L = 8 um trim units carried too much current, and the step referred to
+the input came out above the 1.5 mV limit. Each unit is now three L = 8 um
+devices in series, so that the unit current is about a third at the same
+gate area, and the largest step is 0.98 mV at tt.
+
+Controller outputs inverted at the operating point
+--------------------------------------------------
+
+The d_cosim outputs are low during the initial operating point, before the
+controller has been reset, so the column started with ``rst`` and ``cal`` low
+and the trim code at 0. The wrapper of the controller now sends ``rst``,
+``cal`` and ``trim4`` inverted, and ``iguron`` inverts them back at the
+bridge, so that the column rests in reset with code 16 until the controller
+drives its outputs.
+
+DC sweep of the trim codes too slow
+-----------------------------------
+
+The ``threshold`` bench first swept the 32 codes as a DC sweep of the reset
+loop. Each code took about 900 Newton iterations (2 ms each) in this high-gain
+loop, and a run took 100 s. The count did not depend on the sweep step or on
+the iteration limits, and the open-loop amplifier converged in 13 iterations,
+so the cost lies in the loop itself. The codes are now stepped in a
+transient, 3 us a code, and read at the end of each step. The levels agree
+with the DC sweep to within 3 uV, and a run takes 31 s.
+
+Packet shortfall at the shortest strobe
+---------------------------------------
+
+A weight-15 packet delivered with a 1.5 us strobe is 0.4 % smaller than the
+same packet with a 4 us strobe, and a weight-1 packet 0.07 % smaller. The
+slowest mode of the integrator, with a time constant of about 0.8 us, is the
+2 pF pad load charged through the ``vmem`` resistor, and ``sum`` is still
+about 0.9 mV from its final value when a weight-15 strobe falls. The error is
+small against the 3 % charge budget and is left in the first cut. The first
+version of the ``overlap`` bench compared packets delivered with strobes of
+different lengths and so reported this shortfall as an overlap error of
+5.5 %. The bench now gives each lone packet the strobe length of its part in
+the pair and removes the drift of an empty window.

@@ -1,0 +1,139 @@
+# Iguron
+
+Iguron is a microwatt integrate-and-fire neuron column for an event-based
+image sensor, on IHP SG13G2. Weighted pixel events arrive on an excitatory and
+an inhibitory port. Each accepted event moves a switched-capacitor charge
+packet into a charge integrator, and a continuous-time comparator fires a
+spike when the integrator output has risen by the threshold swing
+`vth - vreset` (0.25 V). A SystemVerilog controller resets the integrator for
+one clock period after each spike. At every enable the controller calibrates
+the column by a successive-approximation search of a 5-bit trim DAC in the
+op-amp's first stage, so that the offsets of the op-amp and the comparator
+cancel in the threshold swing.
+
+The integrator is a two-stage Miller op-amp whose compensation capacitor Cc
+runs in series with an rppd nulling resistor Rz from the first-stage output to
+the output. Devices are sg13_lv MOS, cap_cmim and rppd only.
+
+## Block diagram
+
+```
+            exc_ev, exc_w[3:0]        inh_ev, inh_w[3:0]
+                   |                         |
+              +---------+               +---------+
+   vth, vreset| synapse |               | synapse |vreset, vth
+              +----+----+               +----+----+
+                   |          sum            |
+                   +-----------+-------------+
+                               |       +-------- Cint (100 x 10 fF) ---+
+                               |       |                               |
+                               +---+---+--- reset_switch (rst) --------+
+                                   |                                   |
+                            inn  --+-|-\                               |
+                                     |  >-- opamp, Cc + Rz ------------+-- out
+                          vreset ----|+/         ^                     |
+                                                 | la, lb              +-- rppd -- vmem
+                                            trim_dac <-- trim[4:0]     |
+                                                                       |
+                                 vth or vreset (cal) --+-- comparator -+
+                                                       |       |
+                                                     fire -----+
+                                                       |
+   clk, en --> controller (d_cosim) --> rst, cal, trim[4:0], accept, spike, done
+   ibias  --> bias --> nb (op-amp, trim DAC, comparator)
+```
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | one supply for the column and its logic |
+| ibias | in | 100 nA | bias current sunk into the column |
+| vreset | in | 0.6 V | reset level of the integrator and synapse reference |
+| vth | in | 0.85 V | comparator threshold and synapse reference |
+| clk | in | 100 kHz | controller clock |
+| en | in | logic | enable, asynchronous, held low while vdd ramps and until ibias has flowed for 50 us |
+| exc_ev, inh_ev | in | logic | event strobes, high for at least 1.5 us and low for at least 2.5 us |
+| exc_w[3:0], inh_w[3:0] | in | logic | weights, stable from 100 ns before the strobe rises until it falls |
+| spike | out | logic | one clock period high per spike |
+| done | out | logic | calibration finished |
+| vmem | out | analog | integrator output for test, through a 370 kOhm rppd |
+
+The two strobe ports share the summing node. A strobe must fall no earlier
+than 1.5 us after the latest rise on either port. A strobe that falls sooner
+takes part of the other port's new packet with it (about a fifth of a weight-1
+packet when a weight-15 strobe falls 50 ns after the rise).
+
+The integrator is linear for `vmem` from 0.3 V to 0.95 V (0.3 V to 0.9 V at
+slow_cold), which holds 120 weight units of net inhibition below the reset
+level. Inhibition beyond that drives `vmem` towards vss and is not clipped.
+The summing node then leaves `vreset`, inhibitory packets shrink and the next
+excitatory packets are larger, so the count to the next spike no longer
+follows 2.5 mV per weight unit. In the `inhibit` run at tt, 1005 units of
+inhibition were followed by 420 excitatory units before the spike.
+
+## Results at typical
+
+Every figure below comes from the schematic (transistor level, no layout
+extracted yet), at the tt corner (1.2 V, 27 C), from the run named beside it.
+The runs are `signoff sim signoff/iguron.toml BENCH --corner tt`; the
+threshold figures are from the run without mismatch (`--samples 0`).
+
+| Figure | Value | Specification | Run |
+|---|---|---|---|
+| Loop gain in reset at low frequency | 73.7 dB | | loop |
+| Loop unity-gain frequency | 829 kHz | | loop |
+| Loop phase margin | 78.7 deg | at least 55 deg | loop |
+| Op-amp open-loop DC gain | 73.7 dB | at least 60 dB | openloop |
+| PSRR at 1 kHz, output in reset | 60.4 dB | at least 40 dB | psrr |
+| Overshoot of a 10 mV step in reset | 3.57 % | | step |
+| Phase margin from the overshoot | 66.6 deg | | step |
+| Threshold-swing error after trim | 0.20 mV | at most 2.5 mV | threshold |
+| Offset before trim (code 16) | 0.46 mV | | threshold |
+| Largest trim step, input-referred | 0.98 mV | at most 1.5 mV | threshold |
+| Calibration time from enable | 95 us | at most 150 us | calibrate |
+| Threshold error after the calibration transient | 0.12 mV | at most 2.5 mV | calibrate |
+| Charge per spike, weight-1 events | CHARGE | within 3 % | charge |
+| Idle current, supply and bias input | 1.00 uA | at most 2.8 uA | idle |
+| Spikes for four bursts of 1.2 thresholds and one of 0.6 | 4 | exactly 4 | neuron |
+| Packet error at the closest strobe spacing | 0.54 % | | overlap |
+| Lowest vmem reached by full weight-15 steps | 0.037 V | | floor |
+
+The loop and the step give different phase margins because the reset loop is
+not a second-order system. The pad load behind the `vmem` resistor adds a
+slow pole-zero pair near 200 kHz, and a weight-15 packet delivered with the
+shortest strobe comes out 0.4 % small for the same reason (see the design
+notes).
+
+Figures at the other corners, the mismatch samples and the rows still open
+are printed by `signoff run` and listed in `signoff/pending`.
+
+## Use
+
+```
+make sim      # the column's main job: the neuron bench at typical
+make check    # everything that CI runs
+```
+
+`make` builds the xschem netlists and the controller for d_cosim. `make test`
+runs the tcltest suite of the measurement code. `make inhibit` and
+`make step` repeat two runs kept outside CI, whose results are in
+`doc/records.rst`.
+
+The sign-off is made by `signoff`, a tool that the project needs and does not
+contain (`signoff help`). The last line of `signoff run` is its verdict, and
+only SIGNOFF PASS is signed off. Until then every unmet row and every part
+not yet built stands in `signoff/pending`, which `make check` prints.
+
+## Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| cells | xschem leaf cells and symbols: bias, opamp, trim_dac, reset_switch, comparator, synapse |
+| spice | integrator, neuron and iguron levels |
+| rtl | controller in SystemVerilog and its d_cosim wrapper |
+| benches | ngspice decks and their Tcl measurement scripts |
+| tcl | measurement procedures |
+| tests | tcltest suite and its cases |
+| signoff | configuration, locked limits and the pending list |
+| doc | design review, design notes and recorded runs |

@@ -39,7 +39,7 @@ proc deck {title control} {
         "vvr vreset_source 0 0.6" \
         "rvr vreset_source vreset 1k" \
         "vjoin inn sum dc 0" \
-        ".options reltol=1e-4 method=gear" \
+        ".options reltol=1e-4 method=gear itl1=500 itl2=500" \
         ".control" \
         $control \
         ".endc" \
@@ -47,8 +47,7 @@ proc deck {title control} {
         ""] \n]
 }
 
-# Runs ngspice in the run folder and fails on an error or on an operating
-# point that ngspice only reached through a transient.
+# runs ngspice in the run folder
 proc simulate {name text} {
     global run
     set path [file join $run $name.cir]
@@ -58,6 +57,8 @@ proc simulate {name text} {
     if {$status} {
         error "threshold: ngspice failed on $name, see $name.log"
     }
+    # a point that ngspice reached only through its transient operating point
+    # has been seen off the sweep's curve by 12 mV, so it voids the run
     foreach pattern {{*rror*} {*Transient op*} {*simulation(s) aborted*}} {
         if {[string match $pattern $log]} {
             error "threshold: $name.log reports a failed simulation ([string trim $pattern *])"
@@ -121,6 +122,13 @@ for {set code 0} {$code < 32} {incr code} {
 set code [measure::search $decisions]
 
 set sweep [measure::read_table [file join $run trip.dat]]
+set previous ""
+foreach level [measure::column $sweep out] {
+    if {$previous ne "" && abs($level - $previous) > 1e-3} {
+        error "threshold: the trip sweep jumps from $previous V to $level V"
+    }
+    set previous $level
+}
 set trip [measure::crossing [measure::column $sweep out] [measure::column $sweep decision] $half]
 
 # figures

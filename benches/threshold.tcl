@@ -39,7 +39,7 @@ proc deck {title control} {
         "vvr vreset_source 0 0.6" \
         "rvr vreset_source vreset 1k" \
         "vjoin inn sum dc 0" \
-        ".options reltol=1e-4 method=gear itl1=500 itl2=500" \
+        ".options reltol=1e-4 method=gear itl1=500" \
         ".control" \
         $control \
         ".endc" \
@@ -67,34 +67,25 @@ proc simulate {name text} {
     return $log
 }
 
-# One run. The reset loop steps through the 32 codes in a transient, 3 us a
-# code, and each code is read at the end of its step: the loop has settled
-# to within a few microvolts by then (the slowest mode of the loop has a
-# time constant below 1 us), and fire is read as the controller reads it,
-# after the settling time of a search step. A DC sweep of the codes gives the
-# same levels to within 3 uV but needs about 900 Newton iterations a code in
-# this high-gain loop, three times the CPU time of the staircase.
-# Then the comparator is switched to vth and vreset swept so that the reset
-# level crosses vth, coarsely and then finely around the crossing. The trip
-# is read against out, so the code of this sweep does not matter.
-set dwell 3e-6
-set edge 10e-9
-set staircase [list 0 0]
-for {set code 1} {$code < 32} {incr code} {
-    set start [expr {$code * $dwell}]
-    lappend staircase [format %.9g $start] [expr {$code - 1}] [format %.9g [expr {$start + $edge}]] $code
-}
+# One run: a DC sweep of the reset loop over the 32 codes with the
+# comparator on vreset, then the comparator switched to vth and vreset swept
+# so that the reset level crosses vth, coarsely and then finely around the
+# crossing. The trip is read against out, so the code of this sweep does not
+# matter. Each code of the first sweep takes about 900 Newton iterations in
+# this high-gain loop, whatever the step, so the sweep visits whole codes
+# only. Near the trip the default iteration limit sent one seed to ngspice's
+# transient operating point, which left a point 12 mV off the curve, so the
+# trip sweeps get a higher limit.
 set half [expr {$vdd / 2}]
 set control [list \
     "set wr_singlescale" \
     "set wr_vecnames" \
-    "alter @vcode\[pwl\] = \[ $staircase \]" \
-    "tran 10n [format %.9g [expr {32 * $dwell}]] 0 1u" \
+    "dc vcode 0 31 1" \
     "let out = v(xdut.out)" \
     "let decision = v(fire)" \
-    "let code = v(code)" \
-    "wrdata codes.dat out decision code" \
+    "wrdata codes.dat out decision" \
     "alter vcal dc = 0" \
+    "option itl2=500" \
     "dc vvr 0.82 0.88 2m" \
     "meas dc coarse when v(fire)=$half cross=1" \
     "let low = coarse - 2m" \
@@ -105,19 +96,21 @@ set control [list \
     "wrdata trip.dat out decision"]
 simulate threshold [deck "iguron trim codes and comparator trip" [join $control \n]]
 
-# each code read 10 ns before the next code starts
 set codes [measure::read_table [file join $run codes.dat]]
-set times [measure::column $codes time]
-set levels {}
-set decisions {}
-for {set code 0} {$code < 32} {incr code} {
-    set time [expr {($code + 1) * $dwell - $edge}]
-    set applied [measure::value_at $times [measure::column $codes code] $time]
-    if {abs($applied - $code) > 1e-6} {
-        error "threshold: code $code was not applied at [format %.3g $time] s (read $applied)"
+set sweep_codes [measure::column $codes v-sweep]
+if {[llength $sweep_codes] != 32} {
+    error "threshold: codes.dat holds [llength $sweep_codes] codes, not 32"
+}
+for {set expected 0} {$expected < 32} {incr expected} {
+    set applied [lindex $sweep_codes $expected]
+    if {abs($applied - $expected) > 1e-6} {
+        error "threshold: codes.dat holds code $applied where $expected belongs"
     }
-    lappend levels [measure::value_at $times [measure::column $codes out] $time]
-    lappend decisions [expr {[measure::value_at $times [measure::column $codes decision] $time] > $half}]
+}
+set levels [measure::column $codes out]
+set decisions {}
+foreach fire [measure::column $codes decision] {
+    lappend decisions [expr {$fire > $half}]
 }
 set code [measure::search $decisions]
 

@@ -18,11 +18,6 @@ riw2 inh_w2 0 1k
 riw1 inh_w1 0 1k
 riw0 inh_w0 0 1k
 
-* The count of packets is an integer, one packet being 1 % of the threshold,
-* so the run uses a looser tolerance than the decks that read levels. Two
-* windows take about 70000 time points, nearly all at the strobe edges.
-.options reltol=1e-3
-
 .control
 set num_threads=1
 set wr_singlescale

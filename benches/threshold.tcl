@@ -71,16 +71,16 @@ proc simulate {name text} {
 # comparator on vreset, then the comparator switched to vth and vreset swept
 # so that the reset level crosses vth, coarsely and then finely around the
 # crossing. The trip is read against out, so the code of this sweep does not
-# matter. Each code of the first sweep takes about 900 Newton iterations in
-# this high-gain loop, whatever the step, so the sweep visits whole codes
-# only. Near the trip the default iteration limit sent one seed to ngspice's
-# transient operating point, which left a point 12 mV off the curve, so the
-# trip sweeps get a higher limit.
+# matter. The first sweep moves a fifth of a code a point, with the bits
+# interpolated between whole codes, because whole-code steps failed to
+# converge at two slow_cold seeds. Near the trip the default iteration limit
+# sent one seed to ngspice's transient operating point, which left a point
+# 12 mV off the curve, so the trip sweeps get a higher limit.
 set half [expr {$vdd / 2}]
 set control [list \
     "set wr_singlescale" \
     "set wr_vecnames" \
-    "dc vcode 0 31 1" \
+    "dc vcode 0 31 0.2" \
     "let out = v(xdut.out)" \
     "let decision = v(fire)" \
     "wrdata codes.dat out decision" \
@@ -96,21 +96,18 @@ set control [list \
     "wrdata trip.dat out decision"]
 simulate threshold [deck "iguron trim codes and comparator trip" [join $control \n]]
 
+# whole codes only; the points between them are steps of the sweep
 set codes [measure::read_table [file join $run codes.dat]]
-set sweep_codes [measure::column $codes v-sweep]
-if {[llength $sweep_codes] != 32} {
-    error "threshold: codes.dat holds [llength $sweep_codes] codes, not 32"
-}
-for {set expected 0} {$expected < 32} {incr expected} {
-    set applied [lindex $sweep_codes $expected]
-    if {abs($applied - $expected) > 1e-6} {
-        error "threshold: codes.dat holds code $applied where $expected belongs"
+set levels {}
+set decisions {}
+foreach point [measure::column $codes v-sweep] out [measure::column $codes out] fire [measure::column $codes decision] {
+    if {abs($point - round($point)) < 1e-6} {
+        lappend levels $out
+        lappend decisions [expr {$fire > $half}]
     }
 }
-set levels [measure::column $codes out]
-set decisions {}
-foreach fire [measure::column $codes decision] {
-    lappend decisions [expr {$fire > $half}]
+if {[llength $levels] != 32} {
+    error "threshold: codes.dat holds [llength $levels] whole codes, not 32"
 }
 set code [measure::search $decisions]
 

@@ -61,13 +61,30 @@ drives its outputs.
 DC sweep of the trim codes too slow
 -----------------------------------
 
-The ``threshold`` bench first swept the 32 codes as a DC sweep of the reset
-loop. Each code took about 900 Newton iterations (2 ms each) in this high-gain
-loop, and a run took 100 s. The count did not depend on the sweep step or on
-the iteration limits, and the open-loop amplifier converged in 13 iterations,
-so the cost lies in the loop itself. The codes are now stepped in a
-transient, 3 us a code, and read at the end of each step. The levels agree
-with the DC sweep to within 3 uV, and a run takes 31 s.
+The ``threshold`` bench first swept the 32 codes in steps of 0.2 code, and a
+run took 100 s against a plan of 20 s. Each code costs about 900 Newton
+iterations (2 ms each) in this high-gain loop. The count does not depend on
+the sweep step or on the iteration limits, and the open-loop amplifier
+converges in 13 iterations, so the cost lies in the closed loop itself. A
+transient that steps the codes 3 us apart gave the same levels to within
+3 uV in 31 s, but the specification asks for DC sweeps of the codes, so the
+bench keeps the DC sweep. A sweep at whole codes took 80 s but failed to
+converge at code 12 of two slow_cold seeds, where gmin stepping, source
+stepping and the transient operating point all failed. The sweep therefore
+keeps its steps of 0.2 code, with the bits interpolated between whole codes,
+which converge at those seeds, and a run takes about 100 s.
+
+Trip sweep point off the curve
+------------------------------
+
+With the default iteration limit, one point of the fine trip sweep of one
+mismatch seed failed both kinds of gmin stepping and source stepping, and
+ngspice then took its transient operating point. That point lay 12 mV off
+the curve of the sweep, right where the comparator switches, and the seed's
+threshold error read 6.2 mV. The trip sweeps now run with an iteration limit
+of 500, which converges on that point directly. A run that still reaches a
+transient operating point, or whose trip sweep jumps by more than 1 mV
+between points, fails.
 
 Packet shortfall at the shortest strobe
 ---------------------------------------

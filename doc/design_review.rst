@@ -9,7 +9,7 @@ nothing was simulated. The plan was changed for every finding below, and no
 limit was eased. A second reading of the plan, also without simulation, added
 the last two cases, which were then simulated on the first cut of the column.
 Every case names the test or run that covers it, or says plainly that it has
-none yet.
+none yet. Open items are the rows of ``signoff/pending``.
 
 Findings of the first reading
 -----------------------------
@@ -32,7 +32,7 @@ Findings of the first reading
      - Only the selected bits' top plates move to ``sum``. The remaining term,
        w Cu Vo, is budgeted as a gain error of 0.4 % per mV.
      - ``charge`` bench at every corner. The run with the calibrated code forced
-       one code lower has not been made yet (see the open items).
+       one code lower has not been made yet (open item ``forced_code_charge``).
    * - 2
      - At fast_hot the step from code 15 to 16 spreads by the square root of 31
        times the unit's spread. Units of 5 to 10 um2 put the worst of 20 seeds
@@ -64,7 +64,7 @@ Findings of the first reading
      - The planted circuit fault is Cc made ten times too small, which moves
        the phase margin by at least 15 degrees at every corner. It is checked
        before it is listed.
-     - Not built yet: the planted faults are on the open items.
+     - Not built yet (open item ``fault_compensation``).
    * - 5
      - A seed with 5.5 mV of comparator offset makes excitatory packets 2 %
        small and inhibitory ones 2 % large, so a weight-1 train needs 104 events
@@ -73,7 +73,8 @@ Findings of the first reading
      - Comparator input devices of at least 20 um2 (spread at most 1.5 mV), and
        the Vo term in the charge budget. The model carries Vo.
      - ``threshold`` bench prints Vo for every seed. The charge and balanced
-       train runs at the worst seeds have not been made yet.
+       train runs at the worst seeds have not been made yet (open item
+       ``worst_seed_charge``).
    * - 6
      - A 1 pF pad load on ``vmem`` at fast_hot brings the reset-loop phase
        margin to 53 degrees.
@@ -97,8 +98,8 @@ Findings of the first reading
      - ``en`` stays low while ``vdd`` ramps and until ``ibias`` has flowed for
        50 us. A search that ends at code 0 or 31 runs once more.
      - Not run yet: the calibrate runs with ``en`` rising with ``vdd`` and with
-       ``ibias`` late, and the logic-bench case with ``fire`` stuck, are on the
-       open items.
+       ``ibias`` late, and the logic-bench case with ``fire`` stuck (open item
+       ``power_up``).
    * - 9
      - A 0.25 V ramp over 0.2 ms with a comparator time constant of 5.8 us
        trips 1.7 mV late, so the calibration transient reads 3.7 mV against
@@ -107,7 +108,7 @@ Findings of the first reading
      - Weight-1 events to within 5 mV of the trip, then a ramp of at most
        20 V/s, with 0.1 mV of lag budgeted.
      - ``calibrate`` bench. The run at two ramp rates four times apart has not
-       been made yet.
+       been made yet (open item ``ramp_rates``).
    * - 10
      - The kit's capacitor corners scale the area term and not the edge term,
        so one Cint plate against 2.5 um units moves their ratio by -0.33 % at
@@ -165,5 +166,5 @@ Cases of the second reading
        ``floor`` bench, is not built yet.
      - ``floor`` bench, row ``vmem_floor`` (at most 0.3 V) at every corner;
        ``inhibit`` run recorded in the records of runs (``make inhibit``).
-       The comparison of the model with the transistors on this burst is on
-       the open items.
+       The comparison of the model with the transistors on this burst is the
+       open item ``inhibit_model``.

@@ -67,23 +67,35 @@ proc simulate {name text} {
     return $log
 }
 
-# One run: a DC sweep of the reset loop over the 32 codes with the
-# comparator on vreset, then the comparator switched to vth and vreset swept
-# so that the reset level crosses vth, coarsely and then finely around the
-# crossing. The trip is read against out, so the code of this sweep does not
-# matter. The first sweep moves a fifth of a code a point, with the bits
-# interpolated between whole codes, because whole-code steps failed to
-# converge at two slow_cold seeds. Near the trip the default iteration limit
-# sent one seed to ngspice's transient operating point, which left a point
-# 12 mV off the curve, so the trip sweeps get a higher limit.
+# One run. The reset loop steps through the 32 codes in a transient, 5 us a
+# code, and each code is read at the end of its step, where the loop has
+# settled to within a few microvolts and fire has had the settling time of a
+# search step. In the tt run without mismatch this matches a DC sweep of
+# the codes to within 3 uV, but the DC sweep failed to converge at one or two
+# of the 60 seeds of every run, at slow_cold.
+# Then the comparator is switched to vth and vreset swept so that the reset
+# level crosses vth, coarsely and then finely around the crossing. The trip
+# is read against out, so the code of this sweep does not matter. Near the
+# trip the default iteration limit sent one seed to ngspice's transient
+# operating point, which left a point 12 mV off the curve, so the trip sweeps
+# get a higher limit.
+set dwell 5e-6
+set edge 10e-9
+set staircase [list 0 0]
+for {set code 1} {$code < 32} {incr code} {
+    set start [expr {$code * $dwell}]
+    lappend staircase [format %.9g $start] [expr {$code - 1}] [format %.9g [expr {$start + $edge}]] $code
+}
 set half [expr {$vdd / 2}]
 set control [list \
     "set wr_singlescale" \
     "set wr_vecnames" \
-    "dc vcode 0 31 0.2" \
+    "alter @vcode\[pwl\] = \[ $staircase \]" \
+    "tran 10n [format %.9g [expr {32 * $dwell}]] 0 1u" \
     "let out = v(xdut.out)" \
     "let decision = v(fire)" \
-    "wrdata codes.dat out decision" \
+    "let code = v(code)" \
+    "wrdata codes.dat out decision code" \
     "alter vcal dc = 0" \
     "option itl2=500" \
     "dc vvr 0.82 0.88 2m" \
@@ -96,18 +108,19 @@ set control [list \
     "wrdata trip.dat out decision"]
 simulate threshold [deck "iguron trim codes and comparator trip" [join $control \n]]
 
-# whole codes only; the points between them are steps of the sweep
+# each code read 10 ns before the next code starts
 set codes [measure::read_table [file join $run codes.dat]]
+set times [measure::column $codes time]
 set levels {}
 set decisions {}
-foreach point [measure::column $codes v-sweep] out [measure::column $codes out] fire [measure::column $codes decision] {
-    if {abs($point - round($point)) < 1e-6} {
-        lappend levels $out
-        lappend decisions [expr {$fire > $half}]
+for {set code 0} {$code < 32} {incr code} {
+    set time [expr {($code + 1) * $dwell - $edge}]
+    set applied [measure::value_at $times [measure::column $codes code] $time]
+    if {abs($applied - $code) > 1e-6} {
+        error "threshold: code $code was not applied at [format %.3g $time] s (read $applied)"
     }
-}
-if {[llength $levels] != 32} {
-    error "threshold: codes.dat holds [llength $levels] whole codes, not 32"
+    lappend levels [measure::value_at $times [measure::column $codes out] $time]
+    lappend decisions [expr {[measure::value_at $times [measure::column $codes decision] $time] > $half}]
 }
 set code [measure::search $decisions]
 

@@ -58,21 +58,22 @@ and the trim code at 0. The wrapper of the controller now sends ``rst``,
 bridge, so that the column rests in reset with code 16 until the controller
 drives its outputs.
 
-DC sweep of the trim codes too slow
------------------------------------
+DC sweep of the trim codes too slow and not robust
+--------------------------------------------------
 
-The ``threshold`` bench first swept the 32 codes in steps of 0.2 code, and a
-run took 100 s against a plan of 20 s. Each code costs about 900 Newton
-iterations (2 ms each) in this high-gain loop. The count does not depend on
-the sweep step or on the iteration limits, and the open-loop amplifier
-converges in 13 iterations, so the cost lies in the closed loop itself. A
-transient that steps the codes 3 us apart gave the same levels to within
-3 uV in 31 s, but the specification asks for DC sweeps of the codes, so the
-bench keeps the DC sweep. A sweep at whole codes took 80 s but failed to
-converge at code 12 of two slow_cold seeds, where gmin stepping, source
-stepping and the transient operating point all failed. The sweep therefore
-keeps its steps of 0.2 code, with the bits interpolated between whole codes,
-which converge at those seeds, and a run takes about 100 s.
+The ``threshold`` bench first swept the 32 codes as a DC sweep in steps of
+0.2 code, with the bits interpolated between whole codes, and a run took
+100 s against a plan of 20 s. Each code costs about 900 Newton iterations
+(2 ms each) in this high-gain loop. The count does not depend on the sweep
+step or on the iteration limits, and the open-loop amplifier converges in 13
+iterations, so the cost lies in the closed loop itself. Whole-code steps
+failed to converge at code 12 of two slow_cold seeds, where gmin stepping,
+source stepping and the transient operating point all failed, and steps of
+0.2 code failed at code 28.6 of another slow_cold seed. The codes are now
+stepped in a transient, 5 us a code, and each is read at the end of its
+step. In the tt run without mismatch the levels agree with the DC sweep to
+within 3 uV, and a run takes about 40 s. The specification asks for DC
+sweeps of the codes, and this departure is stated in the README.
 
 Trip sweep point off the curve
 ------------------------------
@@ -99,3 +100,18 @@ version of the ``overlap`` bench compared packets delivered with strobes of
 different lengths and so reported this shortfall as an overlap error of
 5.5 %. The bench now gives each lone packet the strobe length of its part in
 the pair and removes the drift of an empty window.
+
+Charge bench too slow, and time reversal in d_cosim
+---------------------------------------------------
+
+The ``charge`` bench simulates 1.08 ms of the whole column with about 220
+strobes, and each strobe edge costs about 200 time points, many of them a
+few picoseconds long, while the synapse's minimum-size logic switches. The
+first run did not finish in 20 minutes. A maximum step of 100 ns in place of
+20 ns saves about a quarter of the time in the quiet stretches. A relative
+tolerance of 1e-3 saved another third, but in the sign-off run none of the
+three corners gave a value. At tt ngspice rejected a time step after the
+controller had already advanced, and the Icarus shim of d_cosim stopped the
+run with a time reversal. The bench runs
+at the common tolerance of 1e-4, and the configuration doubles the time-outs
+so that it can finish on a loaded machine.

@@ -99,6 +99,12 @@ threshold figures are from the run without mismatch (`--samples 0`).
 | Packet error at the closest strobe spacing | 0.54 % | | overlap |
 | Lowest vmem reached by full weight-15 steps | 0.037 V | | floor |
 
+The `threshold` bench holds each of the 32 codes for 5 us in a transient of
+the reset loop and reads the reset level and the comparator's decision at
+the end of each step. The specification asks for DC sweeps of the codes, but
+the DC sweep of this loop failed to converge at some slow_cold seeds. In the
+tt run without mismatch the two agree to within 3 uV.
+
 The loop and the step give different phase margins because the reset loop is
 not a second-order system. The pad load behind the `vmem` resistor adds a
 slow pole-zero pair near 200 kHz, and a weight-15 packet delivered with the

@@ -88,12 +88,12 @@ threshold figures are from the run without mismatch (`--samples 0`).
 | PSRR at 1 kHz, output in reset | 60.4 dB | at least 40 dB | psrr |
 | Overshoot of a 10 mV step in reset | 3.57 % | | step |
 | Phase margin from the overshoot | 66.6 deg | | step |
-| Threshold-swing error after trim | 0.20 mV | at most 2.5 mV | threshold |
-| Offset before trim (code 16) | 0.46 mV | | threshold |
+| Threshold-swing error after trim | 0.21 mV | at most 2.5 mV | threshold |
+| Offset before trim (code 16) | 0.47 mV | | threshold |
 | Largest trim step, input-referred | 0.98 mV | at most 1.5 mV | threshold |
 | Calibration time from enable | 95 us | at most 150 us | calibrate |
-| Threshold error after the calibration transient | 0.12 mV | at most 2.5 mV | calibrate |
-| Charge per spike, weight-1 events | CHARGE | within 3 % | charge |
+| Threshold error after the calibration transient | 0.18 mV | at most 2.5 mV | calibrate |
+| Charge per spike, weight-1 events (101 packets) | 1.0 % | within 3 % | charge, in `signoff run` |
 | Idle current, supply and bias input | 1.00 uA | at most 2.8 uA | idle |
 | Spikes for four bursts of 1.2 thresholds and one of 0.6 | 4 | exactly 4 | neuron |
 | Packet error at the closest strobe spacing | 0.54 % | | overlap |
@@ -111,8 +111,33 @@ slow pole-zero pair near 200 kHz, and a weight-15 packet delivered with the
 shortest strobe comes out 0.4 % small for the same reason (see the design
 notes).
 
-Figures at the other corners, the mismatch samples and the rows still open
-are printed by `signoff run` and listed in `signoff/pending`.
+## Results over corners and mismatch
+
+The figures below come from the schematic, in the run
+`signoff run signoff/iguron.toml` (the threshold rows from
+`signoff sim signoff/iguron.toml threshold --corner CORNER`, 20 mismatch
+seeds each). For the mismatch rows the worst seed is given.
+
+| Figure | tt | slow_cold | fast_hot | Specification |
+|---|---|---|---|---|
+| Op-amp open-loop DC gain | 73.7 dB | 72.7 dB | 73.0 dB | at least 60 dB |
+| Loop phase margin | 78.7 deg | 84.2 deg | 76.8 deg | at least 55 deg |
+| PSRR at 1 kHz | 60.4 dB | 59.6 dB | 63.1 dB | at least 40 dB |
+| Threshold-swing error, worst of 20 seeds | 1.01 mV | 1.10 mV | 0.97 mV | at most 2.5 mV (stretch 1 mV) |
+| Largest trim step, worst of 20 seeds | 1.10 mV | 1.21 mV | 1.16 mV | at most 1.5 mV |
+| Codes to the nearer end of the range, fewest | 10 | 11 | 11 | at least 1 |
+| Calibration time | 95 us | 95 us | 95 us | at most 150 us |
+| Threshold error after the calibration transient | 0.18 mV | 0.37 mV | 0.14 mV | at most 2.5 mV |
+| Charge per spike | 1.0 % | 1.0 % | 3.0 % | within 3 % |
+| Spikes of the neuron train | 4 | 4 | 4 | exactly 4 |
+| Packet error at the closest strobe spacing | 0.54 % | 0.45 % | 0.25 % | at most 1 % (own row) |
+| Lowest vmem reached by full weight-15 steps | 0.037 V | 0.037 V | 0.113 V | at most 0.3 V (own row) |
+
+The charge per spike at fast_hot (103 packets a spike) meets its limit with
+no margin, because a packet is 1 % of the threshold. The stretch limit of
+1 mV on the threshold error is missed by one seed at tt and two at
+slow_cold. Rows that are still open are listed in
+`signoff/pending`.
 
 ## Use
 

@@ -72,7 +72,7 @@ proc simulate {name text} {
 # settled to within a few microvolts and fire has had the settling time of a
 # search step. In the tt run without mismatch this matches a DC sweep of
 # the codes to within 3 uV, but the DC sweep failed to converge at one or two
-# of the 60 seeds of every run, at slow_cold.
+# slow_cold seeds of 60 in each of two sign-off runs.
 # Then the comparator is switched to vth and vreset swept so that the reset
 # level crosses vth, coarsely and then finely around the crossing. The trip
 # is read against out, so the code of this sweep does not matter. Near the
@@ -111,26 +111,26 @@ simulate threshold [deck "iguron trim codes and comparator trip" [join $control 
 # each code read 10 ns before the next code starts
 set codes [measure::read_table [file join $run codes.dat]]
 set times [measure::column $codes time]
+set applied_codes [measure::column $codes code]
+set outs [measure::column $codes out]
+set fires [measure::column $codes decision]
 set levels {}
 set decisions {}
 for {set code 0} {$code < 32} {incr code} {
     set time [expr {($code + 1) * $dwell - $edge}]
-    set applied [measure::value_at $times [measure::column $codes code] $time]
+    set applied [measure::value_at $times $applied_codes $time]
     if {abs($applied - $code) > 1e-6} {
         error "threshold: code $code was not applied at [format %.3g $time] s (read $applied)"
     }
-    lappend levels [measure::value_at $times [measure::column $codes out] $time]
-    lappend decisions [expr {[measure::value_at $times [measure::column $codes decision] $time] > $half}]
+    lappend levels [measure::value_at $times $outs $time]
+    lappend decisions [expr {[measure::value_at $times $fires $time] > $half}]
 }
 set code [measure::search $decisions]
 
 set sweep [measure::read_table [file join $run trip.dat]]
-set previous ""
-foreach level [measure::column $sweep out] {
-    if {$previous ne "" && abs($level - $previous) > 1e-3} {
-        error "threshold: the trip sweep jumps from $previous V to $level V"
-    }
-    set previous $level
+lassign [measure::largest_step [measure::column $sweep out]] jump jump_point
+if {$jump > 1e-3} {
+    error "threshold: the trip sweep jumps by $jump V after point $jump_point"
 }
 set trip [measure::crossing [measure::column $sweep out] [measure::column $sweep decision] $half]
 

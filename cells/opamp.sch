@@ -12,29 +12,29 @@ C {iopin.sym} -700 -480 0 0 {name=p5 lab=lb}
 C {ipin.sym} -700 -450 0 0 {name=p6 lab=nb}
 C {iopin.sym} -700 -420 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -700 -390 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=M3[1:0] l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=M3[3:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -180 -330 2 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -220 -300 0 0 {name=l10 sig_type=std_logic lab=la}
 C {lab_pin.sym} -180 -270 2 0 {name=l11 sig_type=std_logic lab=la}
 C {lab_pin.sym} -180 -300 2 0 {name=l12 sig_type=std_logic lab=vdd}
 T {mirror diode, same density as M6} -160 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M4[1:0] l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M4[3:0] l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.34p ad=0.34p ps=2.68u pd=2.68u as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 220 -330 2 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 -300 0 0 {name=l14 sig_type=std_logic lab=la}
 C {lab_pin.sym} 220 -270 2 0 {name=l15 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 220 -300 2 0 {name=l16 sig_type=std_logic lab=vdd}
 T {mirror output, as M3} 240 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1[1:0] l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1[3:0] l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} -180 -30 2 0 {name=l17 sig_type=std_logic lab=la}
 C {lab_pin.sym} -220 0 0 0 {name=l18 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -180 30 2 0 {name=l19 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -180 0 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {input, 2 units of 32 um2, weak inversion} -160 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2[1:0] l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {input, quad of 4 units of 16 um2, weak inversion} -160 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2[3:0] l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=0.68p ad=0.68p ps=4.68u pd=4.68u as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 220 -30 2 0 {name=l21 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 180 0 0 0 {name=l22 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 30 2 0 {name=l23 sig_type=std_logic lab=tail}

@@ -67,18 +67,12 @@ proc simulate {name text} {
     return $log
 }
 
-# One run. The reset loop steps through the 32 codes in a transient, 5 us a
-# code, and each code is read at the end of its step, where the loop has
-# settled to within a few microvolts and fire has had the settling time of a
-# search step. In the tt run without mismatch this matches a DC sweep of
-# the codes to within 3 uV, but the DC sweep failed to converge at one or two
-# slow_cold seeds of 60 in each of two sign-off runs.
-# Then the comparator is switched to vth and vreset swept so that the reset
-# level crosses vth, coarsely and then finely around the crossing. The trip
-# is read against out, so the code of this sweep does not matter. Near the
-# trip the default iteration limit sent one seed to ngspice's transient
-# operating point, which left a point 12 mV off the curve, so the trip sweeps
-# get a higher limit.
+# Decisions. The reset loop steps through the 32 codes in a transient, 5 us a
+# code, with cal high as in the search, and each code is read at the end of
+# its step, where the loop has settled to within a few microvolts and fire has
+# had the settling time of a search step. In the tt run without mismatch this
+# matches a DC sweep of the codes to within 3 uV, but the DC sweep failed to
+# converge at one or two slow_cold seeds of 60 in each of two sign-off runs.
 set dwell 5e-6
 set edge 10e-9
 set staircase [list 0 0]
@@ -95,18 +89,8 @@ set control [list \
     "let out = v(xdut.out)" \
     "let decision = v(fire)" \
     "let code = v(code)" \
-    "wrdata codes.dat out decision code" \
-    "alter vcal dc = 0" \
-    "option itl2=500" \
-    "dc vvr 0.82 0.88 2m" \
-    "meas dc coarse when v(fire)=$half cross=1" \
-    "let low = coarse - 2m" \
-    "let high = coarse + 2m" \
-    "dc vvr \$&low \$&high 20u" \
-    "let out = v(xdut.out)" \
-    "let decision = v(fire)" \
-    "wrdata trip.dat out decision"]
-simulate threshold [deck "iguron trim codes and comparator trip" [join $control \n]]
+    "wrdata codes.dat out decision code"]
+simulate codes [deck "iguron trim codes in calibration" [join $control \n]]
 
 # each code read 10 ns before the next code starts
 set codes [measure::read_table [file join $run codes.dat]]
@@ -127,6 +111,47 @@ for {set code 0} {$code < 32} {incr code} {
 }
 set code [measure::search $decisions]
 
+# Final level and trip. The loop starts from the same operating point as the
+# staircase (code 0, cal high), takes the searched code at 1 us and drops cal
+# at 6 us, as the controller does one clock before rst, and the level is read
+# at 20 us. Then the comparator is switched to vth and vreset swept so that the
+# reset level crosses vth, coarsely and then finely around the crossing. The
+# trip is read against out, so the code of this sweep does not matter. Near
+# the trip the default iteration limit sent one seed to ngspice's transient
+# operating point, which left a point 12 mV off the curve, so the trip sweeps
+# get a higher limit.
+set settle 20e-6
+set control [list \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "alter @vcode\[pwl\] = \[ 0 0 1u 0 1.01u $code \]" \
+    "alter @vcal\[pwl\] = \[ 0 $vdd 6u $vdd 6.01u 0 \]" \
+    "tran 10n [format %.9g $settle] 0 1u" \
+    "let out = v(xdut.out)" \
+    "let code = v(code)" \
+    "let state = v(cal)" \
+    "wrdata final.dat out code state" \
+    "alter vcal dc = 0" \
+    "option itl2=500" \
+    "dc vvr 0.82 0.88 2m" \
+    "meas dc coarse when v(fire)=$half cross=1" \
+    "let low = coarse - 2m" \
+    "let high = coarse + 2m" \
+    "dc vvr \$&low \$&high 40u" \
+    "let out = v(xdut.out)" \
+    "let decision = v(fire)" \
+    "wrdata trip.dat out decision"]
+simulate final [deck "iguron reset level in operation and comparator trip" [join $control \n]]
+
+set final [measure::read_table [file join $run final.dat]]
+set times [measure::column $final time]
+set end [expr {$settle - $edge}]
+if {abs([measure::value_at $times [measure::column $final code] $end] - $code) > 1e-6
+        || [measure::value_at $times [measure::column $final state] $end] > 0.1 * $vdd} {
+    error "threshold: code $code with cal low was not applied in the final run"
+}
+set reset [measure::value_at $times [measure::column $final out] $end]
+
 set sweep [measure::read_table [file join $run trip.dat]]
 lassign [measure::largest_step [measure::column $sweep out]] jump jump_point
 if {$jump > 1e-3} {
@@ -135,10 +160,9 @@ if {$jump > 1e-3} {
 set trip [measure::crossing [measure::column $sweep out] [measure::column $sweep decision] $half]
 
 # figures
-set reset [lindex $levels $code]
 set error [measure::swing_error $trip $reset $vth $vreset]
 lassign [measure::largest_step $levels] step step_code
-set bracket [expr {$code < 31 ? ([lindex $levels $code] + [lindex $levels [expr {$code + 1}]]) / 2 : $reset}]
+set bracket [expr {$code < 31 ? ([lindex $levels $code] + [lindex $levels [expr {$code + 1}]]) / 2 : [lindex $levels $code]}]
 
 puts "code $code"
 puts [format "error_mv = %.4f" [expr {1000 * abs($error)}]]
@@ -148,4 +172,5 @@ puts "step_code = $step_code"
 puts "code_margin = [measure::code_margin $code]"
 puts [format "offset_mv = %.3f" [expr {1000 * ([lindex $levels 16] - $bracket)}]]
 puts [format "vo_mv = %.3f" [expr {1000 * ($reset - $vreset)}]]
+puts [format "centring_mv = %.3f" [expr {1000 * ($reset - [lindex $levels $code])}]]
 puts [format "range_mv = %.3f" [expr {1000 * ([lindex $levels 30] - [lindex $levels 1])}]]

@@ -9,6 +9,7 @@ C {ipin.sym} -700 -670 0 0 {name=p2 lab=trim3}
 C {ipin.sym} -700 -640 0 0 {name=p3 lab=trim2}
 C {ipin.sym} -700 -610 0 0 {name=p4 lab=trim1}
 C {ipin.sym} -700 -580 0 0 {name=p5 lab=trim0}
+C {ipin.sym} -700 -400 0 0 {name=p11 lab=cal}
 C {iopin.sym} -700 -550 0 0 {name=p6 lab=la}
 C {iopin.sym} -700 -520 0 0 {name=p7 lab=lb}
 C {ipin.sym} -700 -490 0 0 {name=p8 lab=nb}
@@ -54,21 +55,21 @@ C {lab_pin.sym} 80 -100 0 0 {name=l32 sig_type=std_logic lab=t0}
 C {lab_pin.sym} 120 -70 2 0 {name=l33 sig_type=std_logic lab=steer0}
 C {lab_pin.sym} 120 -100 2 0 {name=l34 sig_type=std_logic lab=vss}
 T {steering to lb at 1} 140 -65 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MUA0 l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MUA0 l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 20 70 2 0 {name=l35 sig_type=std_logic lab=steer0}
 C {lab_pin.sym} -20 100 0 0 {name=l36 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 130 2 0 {name=l37 sig_type=std_logic lab=ua0}
 C {lab_pin.sym} 20 100 2 0 {name=l38 sig_type=std_logic lab=vss}
-T {unit sink, 3 in series, 44 um2, 1.75 nA} 40 135 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MUB0 l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+T {unit sink, 3 in series, 54 um2} 40 135 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MUB0 l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 20 220 2 0 {name=l39 sig_type=std_logic lab=ua0}
 C {lab_pin.sym} -20 250 0 0 {name=l40 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 280 2 0 {name=l41 sig_type=std_logic lab=ub0}
 C {lab_pin.sym} 20 250 2 0 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MUC0 l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MUC0 l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 20 370 2 0 {name=l43 sig_type=std_logic lab=ub0}
 C {lab_pin.sym} -20 400 0 0 {name=l44 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 430 2 0 {name=l45 sig_type=std_logic lab=vss}
@@ -110,20 +111,20 @@ C {lab_pin.sym} 1020 -130 2 0 {name=l67 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 980 -100 0 0 {name=l68 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1020 -70 2 0 {name=l69 sig_type=std_logic lab=steer1}
 C {lab_pin.sym} 1020 -100 2 0 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MUA1[1:0] l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MUA1[1:0] l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 920 70 2 0 {name=l71 sig_type=std_logic lab=steer1}
 C {lab_pin.sym} 880 100 0 0 {name=l72 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 920 130 2 0 {name=l73 sig_type=std_logic lab=ua1[1:0]}
 C {lab_pin.sym} 920 100 2 0 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MUB1[1:0] l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MUB1[1:0] l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 920 220 2 0 {name=l75 sig_type=std_logic lab=ua1[1:0]}
 C {lab_pin.sym} 880 250 0 0 {name=l76 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 920 280 2 0 {name=l77 sig_type=std_logic lab=ub1[1:0]}
 C {lab_pin.sym} 920 250 2 0 {name=l78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MUC1[1:0] l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MUC1[1:0] l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 920 370 2 0 {name=l79 sig_type=std_logic lab=ub1[1:0]}
 C {lab_pin.sym} 880 400 0 0 {name=l80 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 920 430 2 0 {name=l81 sig_type=std_logic lab=vss}
@@ -165,20 +166,20 @@ C {lab_pin.sym} 1920 -130 2 0 {name=l103 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 1880 -100 0 0 {name=l104 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1920 -70 2 0 {name=l105 sig_type=std_logic lab=steer2}
 C {lab_pin.sym} 1920 -100 2 0 {name=l106 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MUA2[3:0] l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MUA2[3:0] l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 1820 70 2 0 {name=l107 sig_type=std_logic lab=steer2}
 C {lab_pin.sym} 1780 100 0 0 {name=l108 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 130 2 0 {name=l109 sig_type=std_logic lab=ua2[3:0]}
 C {lab_pin.sym} 1820 100 2 0 {name=l110 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MUB2[3:0] l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MUB2[3:0] l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 1820 220 2 0 {name=l111 sig_type=std_logic lab=ua2[3:0]}
 C {lab_pin.sym} 1780 250 0 0 {name=l112 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 280 2 0 {name=l113 sig_type=std_logic lab=ub2[3:0]}
 C {lab_pin.sym} 1820 250 2 0 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MUC2[3:0] l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MUC2[3:0] l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 1820 370 2 0 {name=l115 sig_type=std_logic lab=ub2[3:0]}
 C {lab_pin.sym} 1780 400 0 0 {name=l116 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 430 2 0 {name=l117 sig_type=std_logic lab=vss}
@@ -220,20 +221,20 @@ C {lab_pin.sym} 2820 -130 2 0 {name=l139 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 2780 -100 0 0 {name=l140 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 2820 -70 2 0 {name=l141 sig_type=std_logic lab=steer3}
 C {lab_pin.sym} 2820 -100 2 0 {name=l142 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=MUA3[7:0] l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=MUA3[7:0] l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 2720 70 2 0 {name=l143 sig_type=std_logic lab=steer3}
 C {lab_pin.sym} 2680 100 0 0 {name=l144 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2720 130 2 0 {name=l145 sig_type=std_logic lab=ua3[7:0]}
 C {lab_pin.sym} 2720 100 2 0 {name=l146 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 250 0 0 {name=MUB3[7:0] l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 250 0 0 {name=MUB3[7:0] l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 2720 220 2 0 {name=l147 sig_type=std_logic lab=ua3[7:0]}
 C {lab_pin.sym} 2680 250 0 0 {name=l148 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2720 280 2 0 {name=l149 sig_type=std_logic lab=ub3[7:0]}
 C {lab_pin.sym} 2720 250 2 0 {name=l150 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=MUC3[7:0] l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=MUC3[7:0] l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 2720 370 2 0 {name=l151 sig_type=std_logic lab=ub3[7:0]}
 C {lab_pin.sym} 2680 400 0 0 {name=l152 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2720 430 2 0 {name=l153 sig_type=std_logic lab=vss}
@@ -275,21 +276,98 @@ C {lab_pin.sym} 3720 -130 2 0 {name=l175 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 3680 -100 0 0 {name=l176 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 3720 -70 2 0 {name=l177 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 3720 -100 2 0 {name=l178 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 100 0 0 {name=MUA4[15:0] l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 100 0 0 {name=MUA4[15:0] l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 3620 70 2 0 {name=l179 sig_type=std_logic lab=steer4}
 C {lab_pin.sym} 3580 100 0 0 {name=l180 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 3620 130 2 0 {name=l181 sig_type=std_logic lab=ua4[15:0]}
 C {lab_pin.sym} 3620 100 2 0 {name=l182 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 250 0 0 {name=MUB4[15:0] l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 250 0 0 {name=MUB4[15:0] l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 3620 220 2 0 {name=l183 sig_type=std_logic lab=ua4[15:0]}
 C {lab_pin.sym} 3580 250 0 0 {name=l184 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 3620 280 2 0 {name=l185 sig_type=std_logic lab=ub4[15:0]}
 C {lab_pin.sym} 3620 250 2 0 {name=l186 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 400 0 0 {name=MUC4[15:0] l=8u w=1.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.629p ad=0.629p ps=4.38u pd=4.38u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 400 0 0 {name=MUC4[15:0] l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 3620 370 2 0 {name=l187 sig_type=std_logic lab=ub4[15:0]}
 C {lab_pin.sym} 3580 400 0 0 {name=l188 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 3620 430 2 0 {name=l189 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 400 2 0 {name=l190 sig_type=std_logic lab=vss}
+T {half unit, into la while cal is high} 4300 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -400 0 0 {name=MIPh l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 4220 -430 2 0 {name=l501 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 -400 0 0 {name=l502 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 4220 -370 2 0 {name=l503 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 4220 -400 2 0 {name=l504 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -300 0 0 {name=MINh l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 4220 -330 2 0 {name=l505 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 4180 -300 0 0 {name=l506 sig_type=std_logic lab=cal}
+C {lab_pin.sym} 4220 -270 2 0 {name=l507 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4220 -300 2 0 {name=l508 sig_type=std_logic lab=vss}
+T {cal buffer, as the bit buffers} 4240 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -400 0 0 {name=MBPh l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 4520 -430 2 0 {name=l509 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4480 -400 0 0 {name=l510 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 4520 -370 2 0 {name=l511 sig_type=std_logic lab=calt}
+C {lab_pin.sym} 4520 -400 2 0 {name=l512 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -300 0 0 {name=MBNh l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 4520 -330 2 0 {name=l513 sig_type=std_logic lab=calt}
+C {lab_pin.sym} 4480 -300 0 0 {name=l514 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 4520 -270 2 0 {name=l515 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4520 -300 2 0 {name=l516 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -100 0 0 {name=MSAh l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 4220 -130 2 0 {name=l517 sig_type=std_logic lab=la}
+C {lab_pin.sym} 4180 -100 0 0 {name=l518 sig_type=std_logic lab=calt}
+C {lab_pin.sym} 4220 -70 2 0 {name=l519 sig_type=std_logic lab=steerh}
+C {lab_pin.sym} 4220 -100 2 0 {name=l520 sig_type=std_logic lab=vss}
+T {steering to la while calibrating} 4240 -65 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -100 0 0 {name=MSBh l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 4520 -130 2 0 {name=l521 sig_type=std_logic lab=lb}
+C {lab_pin.sym} 4480 -100 0 0 {name=l522 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 4520 -70 2 0 {name=l523 sig_type=std_logic lab=steerh}
+C {lab_pin.sym} 4520 -100 2 0 {name=l524 sig_type=std_logic lab=vss}
+T {steering to lb in operation} 4540 -65 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 100 0 0 {name=MUH0 l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 4420 70 2 0 {name=l525 sig_type=std_logic lab=steerh}
+C {lab_pin.sym} 4380 100 0 0 {name=l526 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 4420 130 2 0 {name=l527 sig_type=std_logic lab=uh0}
+C {lab_pin.sym} 4420 100 2 0 {name=l528 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 250 0 0 {name=MUH1 l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 4420 220 2 0 {name=l529 sig_type=std_logic lab=uh0}
+C {lab_pin.sym} 4380 250 0 0 {name=l530 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 4420 280 2 0 {name=l531 sig_type=std_logic lab=uh1}
+C {lab_pin.sym} 4420 250 2 0 {name=l532 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 400 0 0 {name=MUH2 l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 4420 370 2 0 {name=l533 sig_type=std_logic lab=uh1}
+C {lab_pin.sym} 4380 400 0 0 {name=l534 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 4420 430 2 0 {name=l535 sig_type=std_logic lab=uh2}
+C {lab_pin.sym} 4420 400 2 0 {name=l536 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 100 0 0 {name=MUH3 l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 4720 70 2 0 {name=l537 sig_type=std_logic lab=uh2}
+C {lab_pin.sym} 4680 100 0 0 {name=l538 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 4720 130 2 0 {name=l539 sig_type=std_logic lab=uh3}
+C {lab_pin.sym} 4720 100 2 0 {name=l540 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 250 0 0 {name=MUH4 l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 4720 220 2 0 {name=l541 sig_type=std_logic lab=uh3}
+C {lab_pin.sym} 4680 250 0 0 {name=l542 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 4720 280 2 0 {name=l543 sig_type=std_logic lab=uh4}
+C {lab_pin.sym} 4720 250 2 0 {name=l544 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 400 0 0 {name=MUH5 l=12u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 4720 370 2 0 {name=l545 sig_type=std_logic lab=uh4}
+C {lab_pin.sym} 4680 400 0 0 {name=l546 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 4720 430 2 0 {name=l547 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4720 400 2 0 {name=l548 sig_type=std_logic lab=vss}
+T {half unit sink, the unit's devices, 6 in series} 4440 535 0 0 0.2 0.2 {}

@@ -16,6 +16,7 @@ B 5 -82.5 27.5 -77.5 32.5 {name=trim0 dir=in}
 B 5 77.5 -52.5 82.5 -47.5 {name=la dir=inout}
 B 5 77.5 -32.5 82.5 -27.5 {name=lb dir=inout}
 B 5 -82.5 47.5 -77.5 52.5 {name=nb dir=in}
+B 5 77.5 27.5 82.5 32.5 {name=cal dir=in}
 B 5 77.5 -12.5 82.5 -7.5 {name=vdd dir=inout}
 B 5 77.5 7.5 82.5 12.5 {name=vss dir=inout}
 L 4 -80 -50 -60 -50 {}
@@ -38,5 +39,7 @@ L 4 60 -10 80 -10 {}
 T {vdd} 55 -16 0 1 0.2 0.2 {}
 L 4 60 10 80 10 {}
 T {vss} 55 4 0 1 0.2 0.2 {}
+L 4 60 30 80 30 {}
+T {cal} 55 24 0 1 0.2 0.2 {}
 T {@symname} -30 -90 0 0 0.25 0.25 {}
 T {@name} -30 75 0 0 0.2 0.2 {}

@@ -75,7 +75,8 @@ module controller (
             phase <= HOLD;
           end
 
-        // one more clock in reset on the final code before the switch opens
+        // cal falls with done and rst one clock later, so that the comparator's
+        // reference and the trim DAC's half unit settle in reset
         HOLD: begin
           running <= 1'b1;
           phase   <= RUN;
@@ -92,7 +93,7 @@ module controller (
     else
       spike <= running & fire & ~spike;
 
-  assign cal    = ~running;
+  assign cal    = ~done;
   assign rst    = ~running | spike;
   assign accept = running & ~fire & ~rst;
 

@@ -1,8 +1,8 @@
 * integrator core
 
-.subckt integrator inp inn sum out trim4 trim3 trim2 trim1 trim0 nb vdd vss
+.subckt integrator inp inn sum out trim4 trim3 trim2 trim1 trim0 cal nb vdd vss
 xamp inp inn out la lb nb vdd vss opamp
-xdac trim4 trim3 trim2 trim1 trim0 la lb nb vdd vss trim_dac
+xdac trim4 trim3 trim2 trim1 trim0 la lb nb cal vdd vss trim_dac
 
 * cint, 100 synapse unit cells with the top plate (c0) on sum
 xcint0 sum out cap_cmim w=2.53u l=2.53u

@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test check train inhibit step
+.PHONY: all netlists sim test check train inhibit step crossings power_up ramp_rates opamp_load
 all: netlists rtl
 
 include rtl/rtl.mk
@@ -44,3 +44,18 @@ inhibit: all
 
 step: all
 	signoff sim signoff/iguron.toml step --corner tt
+
+power_up: all
+	signoff sim signoff/iguron.toml power_up_supply power_up_bias --corner tt -j 2
+
+ramp_rates: all
+	signoff sim signoff/iguron.toml calibrate calibrate_slow --corner tt -j 2
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
+CROSSING_BENCHES := loop openloop psrr threshold packet leak calibrate
+crossings: all
+	signoff sim crossings/iguron.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4
+
+opamp_load: all
+	signoff sim signoff/iguron.toml opamp_load --corner tt --at cload=0,0.25p,0.5p,0.75p,1p,1.5p,2p -j 2

@@ -11,6 +11,14 @@ if {$enable eq "" || $done eq ""} {
 }
 puts [format "time_us = %.2f" [expr {1e6 * ($done - $enable)}]]
 
+# calibrated code, read at the first event
+set code 0
+foreach bit {4 3 2 1 0} {
+    set level [measure::value_at $times [measure::column $table trim$bit] 199e-6]
+    set code [expr {2 * $code + ($level > $half)}]
+}
+puts "code = $code"
+
 # reset level just before the first event, trip where fire first rises after it
 set vmem [measure::column $table vmem_level]
 set reset [measure::value_at $times $vmem 199e-6]

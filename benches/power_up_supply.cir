@@ -1,0 +1,25 @@
+iguron calibration with en rising together with vdd
+.include spice/iguron.spice
+.include spice/neuron.spice
+
+* vdd ramps over 20 us, and en and the bias source follow it from the start
+vsup vdd 0 pwl(0 0 20u {vdd})
+iib vdd ibias dc 100n
+rib vdd ibias 1g
+ren vdd en 1k
+vvt vth_source 0 0.85
+rvt vth_source vth 1k
+vclk clk_source 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+rclk clk_source clk 1k
+
+xdut vdd 0 ibias vreset vth clk en exc_ev exc_w3 exc_w2 exc_w1 exc_w0
++ inh_ev inh_w3 inh_w2 inh_w1 inh_w0 spike done vmem iguron
+
+* next stages: a logic input on each output and the test pad
+xspike spike_logic spike vdd 0 sg13g2_buf_1
+xdone done_logic done vdd 0 sg13g2_buf_1
+cvmem vmem 0 2p
+
+.param ramp_end=800u
+.include benches/calibrate_events.inc
+.end

@@ -46,3 +46,105 @@ every load of operation.
      - 3.57 %
    * - Phase margin from the overshoot (second-order relation)
      - 66.6 deg
+
+Power-up cases (make power_up)
+------------------------------
+
+Two calibrations outside the port table's conditions, from the schematic at
+tt without mismatch (``signoff sim signoff/iguron.toml power_up_supply
+power_up_bias --corner tt``). In the first, ``vdd`` ramps from 0 over 20 us
+with ``en`` tied to it through 1 kOhm and the bias current on from the start.
+In the second, ``en`` rises at 20 us and ``ibias`` only at 80 us. With no
+bias current at all the operating point of the column does not converge, so
+the second run starts with 1 nA (1 % of the bias).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Calibration time
+     - Code
+     - Threshold error after the transient
+   * - Normal enable (``calibrate`` bench)
+     - 95 us
+     - 15
+     - 0.18 mV
+   * - ``en`` rising with ``vdd``
+     - 75 us
+     - 15
+     - 0.07 mV
+   * - ``ibias`` 60 us after ``en``
+     - 95 us
+     - 7
+     - 4.72 mV
+
+With ``en`` rising together with ``vdd`` the controller was reset, because
+the first rising clock edge came while ``en`` was still below the logic
+threshold, and the calibration was normal. A clock edge that arrives only
+after ``en`` has risen would leave the controller's registers unknown, so the
+requirement that ``en`` stays low while ``vdd`` ramps remains. With ``ibias``
+late the first two decisions of the search were taken on an unbiased
+comparator, the search ended at code 7 rather than at a range end, so it was
+not repeated, and the threshold error was 4.7 mV against the specification's
+2.5 mV. This is the failure that the port table's condition prevents
+(``en`` low until ``ibias`` has flowed for 50 us). The case of a ``fire``
+input stuck high or low belongs to the controller's logic bench, which is
+not built yet.
+
+Op-amp alone with a direct load (make opamp_load)
+-------------------------------------------------
+
+The op-amp with its bias, as a unity-gain follower with a capacitor directly
+on ``out`` and ``sum`` tied to ``out``, so that Cint carries no signal. Loop
+gain by the Tian probe between ``out`` and ``inn``, from the schematic at tt
+(``signoff sim signoff/iguron.toml opamp_load --corner tt --at
+cload=...``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load on ``out``
+     - Unity-gain frequency
+     - Phase margin
+   * - none
+     - 1.21 MHz
+     - 80.9 deg
+   * - 0.25 pF
+     - 1.11 MHz
+     - 68.2 deg
+   * - 0.5 pF
+     - 1.00 MHz
+     - 59.7 deg
+   * - 1 pF
+     - 849 kHz
+     - 49.2 deg
+
+Interpolated, 55 degrees are kept up to about 0.7 pF directly on ``out``. In
+the column ``out`` drives the comparator input and the 370 kOhm ``vmem``
+resistor, and Cint is shorted by the reset switch in reset, which is why the
+reset loop has far more margin than this follower with a bare capacitor.
+
+Ramp rates (make ramp_rates)
+----------------------------
+
+The ``calibrate`` bench ends by ramping ``vreset`` at 20 V/s from 5 mV below
+the trip. The same calibration was run with the ramp four times slower
+(5 V/s, bench ``calibrate_slow``), from the schematic at tt without mismatch
+(``signoff sim signoff/iguron.toml calibrate calibrate_slow --corner tt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp
+     - Code
+     - Threshold error after the transient
+   * - 20 V/s
+     - 15
+     - 0.029 mV
+   * - 5 V/s
+     - 15
+     - 0.017 mV
+
+The two agree within 0.012 mV, inside the 0.1 mV of comparator lag that the
+threshold budget allows, so the 20 V/s ramp of the ``calibrate`` bench is
+slow enough.

@@ -6,9 +6,10 @@ CELLS := bias opamp trim_dac reset_switch comparator synapse
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists sim test check train inhibit step
-all: netlists rtl
+.PHONY: all netlists layout sim test check train inhibit step
+all: netlists rtl layout
 
 include rtl/rtl.mk
 
@@ -19,6 +20,16 @@ build/xschem/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+layout: build/layout/integrator.gds
+
+# Magic exits 0 after a script error, so the log and the GDS are checked
+build/layout/integrator.gds: layout/integrator.tcl
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/integrator.tcl </dev/null >magic.log 2>&1
+	@! grep -i -B2 -A2 "error" $(@D)/magic.log || { echo "Magic reported errors, see $(@D)/magic.log"; exit 1; }
+	@test -s $@ || { echo "no GDS from layout/integrator.tcl"; exit 1; }
 
 # main job of the column: the neuron bench at typical
 sim: all

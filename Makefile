@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1;
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout sim test check train inhibit step
+.PHONY: all netlists layout png sim test check train inhibit step
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -30,6 +30,16 @@ build/layout/integrator.gds: layout/integrator.tcl
 	cd $(@D) && $(MAGIC) $(CURDIR)/layout/integrator.tcl </dev/null >magic.log 2>&1
 	@! grep -i -B2 -A2 "error" $(@D)/magic.log || { echo "Magic reported errors, see $(@D)/magic.log"; exit 1; }
 	@test -s $@ || { echo "no GDS from layout/integrator.tcl"; exit 1; }
+
+png: doc/integrator_layout.png
+
+# Magic reads its layer colours only with a display open, so it plots under
+# a virtual one
+doc/integrator_layout.png: layout/plot.tcl build/layout/integrator.gds
+	rm -f build/layout/integrator.pnm
+	cd build/layout && xvfb-run -a $(subst -dnull,-d XR,$(MAGIC)) $(CURDIR)/layout/plot.tcl </dev/null >plot.log 2>&1
+	@test -s build/layout/integrator.pnm || { echo "no picture from layout/plot.tcl, see build/layout/plot.log"; exit 1; }
+	pnmtopng build/layout/integrator.pnm >$@
 
 # main job of the column: the neuron bench at typical
 sim: all

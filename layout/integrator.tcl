@@ -110,6 +110,8 @@ set row_pitch [expr {$unit_w + 0.44}]
 set head_lo [expr {$unit_w / 2 + 0.14}]
 set head_hi [expr {$unit_w / 2 + 0.30}]
 set spine_x [expr {$row_length + 0.75}]
+set tie_left -0.55
+set tie_right [expr {$row_length + 1.3}]
 
 newcell dac_unit
 for {set k 0} {$k < $unit_series} {incr k} {
@@ -133,7 +135,7 @@ foreach {name side} {dac_dummy_lo -1 dac_dummy_hi 1} {
         place [device sg13_lv_nmos w $unit_w l $unit_l viagate 0 viadrn 0 viasrc 0] \
             [expr {0.34 + $unit_l / 2 + $k * $unit_pitch}] 0
     }
-    rect metal1 -0.9 [expr {$side * $head_lo}] [expr {$row_length - 0.02}] [expr {$side * $head_hi}]
+    rect metal1 [expr {$tie_left - 0.15}] [expr {$side * $head_lo}] [expr {$row_length - 0.02}] [expr {$side * $head_hi}]
     for {set k 0} {$k <= $unit_series} {incr k} {
         set x [expr {$k == 0 ? 0 : $k * $unit_pitch - 0.55}]
         set width [expr {$k == 0 || $k == $unit_series ? 0.26 : 0.77}]
@@ -144,8 +146,6 @@ foreach {name side} {dac_dummy_lo -1 dac_dummy_hi 1} {
 # unit array with its steering buses on the left
 newcell dac_array
 set bus_x {h -1.65 0 -2.45 1 -3.25 2 -4.05 3 -4.85 4 -5.65}
-set tie_left -0.75
-set tie_right [expr {$row_length + 1.49}]
 set link_x [expr {$row_length + 0.64}]
 set last [expr {[llength $dac_rows] - 1}]
 set dummy_gap 2.5
@@ -180,10 +180,12 @@ stack $spine_x [expr {$top_row + $head_hi - 0.15}] 1 4
 
 set tie_lo [expr {-$dummy_gap - $unit_w / 2 - 0.37 - 0.8}]
 set tie_hi [expr {$top_row + $dummy_gap + $unit_w / 2 + 0.37 + 0.8}]
-tie p -1.05 $tie_lo -0.45 $tie_hi
-tie p [expr {$tie_right - 0.3}] $tie_lo [expr {$tie_right + 0.3}] $tie_hi
-tie p -1.05 $tie_lo [expr {$tie_right + 0.3}] [expr {$tie_lo + 0.6}]
-tie p -1.05 [expr {$tie_hi - 0.6}] [expr {$tie_right + 0.3}] $tie_hi
+foreach x [list $tie_left $tie_right] {
+    tie p [expr {$x - 0.3}] $tie_lo [expr {$x + 0.3}] $tie_hi
+}
+foreach y [list $tie_lo [expr {$tie_hi - 0.6}]] {
+    tie p [expr {$tie_left - 0.3}] $y [expr {$tie_right + 0.3}] [expr {$y + 0.6}]
+}
 
 # bit channel: two inverters and the steering pair, the P and N gates joined
 # in poly across the well edge
@@ -458,8 +460,11 @@ vwire metal4 $out_x $out_y $load_y
 tie p [expr {$m5_x - 4}] [expr {$tie_y - 0.3}] [expr {$out_x + 0.5}] [expr {$tie_y + 0.3}]
 
 # cint: 10 by 10 units inside a ring of dummies, bottom plates joined on
-# Metal5, top plates on a TopMetal1 mesh; the ring's top plates join the
-# bottom plates through TopVia1 in the gaps between units
+# Metal5, top plates on one TopMetal1 strap a column and one along the first
+# row; the ring's top plates join the bottom plates through TopVia1 in the
+# gaps between units. Every TopMetal1 crossing of a gap adds capacitance
+# from sum to out, so the straps form a tree and the Metal5 tabs are kept
+# out from under them.
 newcell cint
 set p $cint_pitch
 set n [expr {$cint_units + 1}]
@@ -470,15 +475,15 @@ for {set i 0} {$i <= $n} {incr i} {
     for {set j 0} {$j <= $n} {incr j} {
         place $unit [expr {$i * $p}] [expr {$j * $p}]
         if {$i < $n} {
-            rect metal5 [expr {$i * $p + $plate}] [expr {$j * $p - 0.5}] [expr {($i + 1) * $p - $plate}] [expr {$j * $p + 0.5}]
-            rect metal5 [expr {$j * $p - 0.5}] [expr {$i * $p + $plate}] [expr {$j * $p + 0.5}] [expr {($i + 1) * $p - $plate}]
+            rect metal5 [expr {$i * $p + $plate}] [expr {$j * $p + 1.2}] [expr {($i + 1) * $p - $plate}] [expr {$j * $p + 1.8}]
+            rect metal5 [expr {$j * $p + 1.2}] [expr {$i * $p + $plate}] [expr {$j * $p + 1.8}] [expr {($i + 1) * $p - $plate}]
         }
     }
 }
 for {set i 1} {$i < $n} {incr i} {
     vwire metal6 [expr {$i * $p}] [expr {$p - $pad}] [expr {($n - 1) * $p + $pad}] 1.64
-    hwire metal6 [expr {$i * $p}] [expr {$p - $pad}] [expr {($n - 1) * $p + $pad}] 1.64
 }
+hwire metal6 $p [expr {$p - $pad}] [expr {($n - 1) * $p + $pad}] 1.64
 foreach edge [list 0 [expr {$n * $p}]] {
     vwire metal6 $edge [expr {-$pad}] [expr {$n * $p + $pad}] 1.64
     hwire metal6 $edge [expr {-$pad}] [expr {$n * $p + $pad}] 1.64

@@ -115,3 +115,89 @@ controller had already advanced, and the Icarus shim of d_cosim stopped the
 run with a time reversal. The bench runs
 at the common tolerance of 1e-4, and the configuration doubles the time-outs
 so that it can finish on a loaded machine.
+
+Shared diffusion of generated devices
+-------------------------------------
+
+The first unit rows of the trim DAC abutted three generated devices so that
+they shared their drain and source columns. The generator places each
+diffusion contact 0.11 um from its own gate, so two abutting columns put
+their contacts 0.14 um apart, against 0.18 um (Cnt.b). The unit devices are
+now placed 0.21 um apart and joined on Metal1, and devices that share
+diffusion on purpose (the quads, the tail and the sink) are single
+multi-finger devices of the generator, whose inner columns are 0.38 um wide.
+
+Via1 beside the generator's gate contacts
+-----------------------------------------
+
+A via stack from Metal1 to Metal3 on the gate bar of the tail and sink put
+its own Via1 beside the generator's gate vias, 0.2 um apart (V1.b). The bias
+line now lands on the generator's Metal2 gate strips with Via2 only.
+
+Sink columns and the half unit in LVS
+-------------------------------------
+
+Two wiring slips in the layout script were caught by LVS. The columns of the
+ten upper sink fingers and the five lower ones were told apart at the wrong
+index, so the lower fingers' sources went to ``out``. The half unit's
+steering pair was first drawn like a bit's, but the schematic steers the
+half unit into ``la`` from the second inverter's output, the bits from the
+first. The half unit's channel now has ``la`` and ``lb`` exchanged.
+
+Rppd terminals and ring placement
+---------------------------------
+
+The generator's Via1 pads on the resistor ends are 0.133 um2 of Metal2,
+under the 0.144 um2 minimum (M2.d), on every end that is not wired. Rz is
+generated without vias, and only its two outer ends get a via stack. Rz was
+first placed from the edge of the second-stage well alone and its guard ring
+then overlapped the input quad's substrate ring. It is placed from the wider
+of the two.
+
+Latch-up distance in the unit array
+-----------------------------------
+
+With the substrate ties 0.45 um and 1.19 um beyond the ends of the 38.5 um
+unit rows, the middle of each row lay 20.05 um from the nearest tie, just
+over the 20 um of LU.b. The kit's deck did not flag it, because it tests
+whole diffusions. The ties now sit 0.25 um and 1.0 um from the rows, which
+leaves at most 19.9 um.
+
+Cint wiring capacitance
+-----------------------
+
+A TopMetal1 mesh on every row and column of the inner units, over Metal5
+tabs under the straps, added 60.8 fF between ``sum`` and ``out`` beyond the
+100 units in the extraction. The top plates are now joined by one strap a
+column and one along the first row, the fewest crossings of the gaps that
+join every unit, and the bottom-plate tabs lie beside the straps. The
+extraction gives 48.9 fF, of which about 21 fF is the fringe that Magic
+extracts for every unit on its own (0.21 fF for a lone unit), and so appears
+in the synapse units as well.
+
+Cc plate joined at a fixed row
+------------------------------
+
+The Metal5 tab from Cint to Cc's bottom plate was drawn at the height of the
+third Cint row. With Cc ten times smaller the plate no longer reached it and
+LVS found ``out`` in two pieces. The tab is now drawn at the Cint row nearest
+Cc's centre.
+
+Phase margin after extraction
+-----------------------------
+
+With the extracted core the reset-loop phase margin is 70.8 degrees at tt,
+against 78.3 degrees on the schematic without wire loads. The same run with
+every extracted wiring capacitor of the core removed gives 80.0 degrees, and
+removing those of one net at a time recovers 3.0 degrees on ``la``, 2.3 on
+``lb``, 1.3 on ``out`` and 1.2 on ``sum`` and ``inn``. The ``la`` node carries
+42 fF of wiring, mostly the line from the DAC's steering pairs to the load
+and the quad lines beside the supply line. The margin stays above the limit
+of 55 degrees, and the first cut's wiring is kept.
+
+Layout picture
+--------------
+
+Magic's ``plot pnm`` with the null display drew only a few contact layers,
+because the layer colours are read only when a display opens. The picture
+target runs Magic under a virtual X display.

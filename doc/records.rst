@@ -4,7 +4,8 @@ Recorded runs
 These runs are kept outside CI because they are long or serve the datasheet
 only. Each is repeated by the make target named in its heading, which calls
 ``signoff sim`` on the configuration in ``signoff/``. All figures are from the
-schematic at the tt corner, without mismatch.
+schematic at the tt corner, without mismatch, and were recorded before the
+core was drawn. The targets now simulate the extracted core.
 
 Long inhibitory burst (make inhibit)
 ------------------------------------

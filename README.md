@@ -74,8 +74,9 @@ inhibition were followed by 420 excitatory units before the spike.
 
 ## Results at typical
 
-Every figure below comes from the schematic (transistor level, no layout
-extracted yet), at the tt corner (1.2 V, 27 C), from the run named beside it.
+Every figure below comes from the schematic (transistor level, run before
+the core was drawn), at the tt corner (1.2 V, 27 C), from the run named
+beside it.
 The runs are `signoff sim signoff/iguron.toml BENCH --corner tt`; the
 threshold figures are from the run without mismatch (`--samples 0`).
 
@@ -139,6 +140,47 @@ no margin, because a packet is 1 % of the threshold. The stretch limit of
 slow_cold. Rows that are still open are listed in
 `signoff/pending`.
 
+## Drawn core
+
+The integrator core (op-amp with Cc and Rz, trim DAC with its half unit,
+Cint) is drawn by the Magic script `layout/integrator.tcl`, which places the
+kit's device generators and draws the wiring. `make layout` writes
+`build/layout/integrator.gds`, and `signoff/integrator.toml` judges it with
+the kit's DRC deck, LVS against the schematic and the open-loop gain of the
+core alone. Every bench of `signoff/iguron.toml` simulates the core's
+capacitance-only extraction, while the other blocks are still schematics.
+`doc/integrator_layout.png` is drawn by `make png`.
+
+The trim DAC is on the left, with its 31 unit strings and the two halves of
+the half unit as 33 rows of one string each, dummy rows at both ends and the
+bit channels (inverters and steering pairs) above. Each bit's rows lie
+symmetrically about the centre row, which holds bit 0. The load quad, the
+input quad and a row with the tail and the sink are in the centre, above
+Cint, and M6 sits beside the load in the same well. Cint is 10 by 10 units in
+a ring of dummy units, with `sum` leaving on TopMetal2 at the bottom edge.
+Cc is at the bottom right and Rz, nine straight rppd segments of 57.78 um in
+series, in a column on the right. The other ports are on the top edge.
+
+| Figure | Value | Run |
+|---|---|---|
+| Cell size | 118.7 um by 93.5 um (11,098 um2) | lvs in `signoff run signoff/integrator.toml` |
+| DRC, kit deck | no violation | drc, same run |
+| LVS | 279 devices and 13 ports match | lvs, same run |
+| Extracted wiring capacitance | 711 fF | pex, same run |
+| Wiring between `sum` and `out` beyond the 100 units | 48.9 fF | `signoff extract signoff/integrator.toml` |
+| Core open-loop DC gain, tt, slow_cold, fast_hot | 73.98, 72.98, 73.30 dB (at least 60 dB) | openloop, same run |
+| Loop phase margin at tt | 70.8 deg (78.3 deg on the schematic) | `signoff sim signoff/iguron.toml loop --corner tt` |
+| Loop unity-gain frequency at tt | 740 kHz (796 kHz on the schematic) | same |
+| Op-amp open-loop DC gain at tt | 73.98 dB (73.97 dB on the schematic) | `signoff sim signoff/iguron.toml openloop --corner tt` |
+
+The schematic figures in this table are from the schematic as it now is,
+without wire loads and with Rz in segments, so they differ a little from the
+first cut's 78.7 degrees and 73.7 dB. The core is larger than the plan's
+90 by 80 um, mostly because of the 100 Cint units with their ring, the
+99 unit devices of the DAC and the 54 um wide input quad with its dummies.
+The kit rules that the specification asks to be measured by an own script
+(LU.b and the wide-metal spacing) have no such script yet.
+
 ## Use
 
 ```
@@ -146,7 +188,8 @@ make sim      # the column's main job: the neuron bench at typical
 make check    # everything that CI runs
 ```
 
-`make` builds the xschem netlists and the controller for d_cosim. `make test`
+`make` builds the xschem netlists, the controller for d_cosim and the layout
+of the core. `make png` redraws the layout picture. `make test`
 runs the tcltest suite of the measurement code. `make inhibit` and
 `make step` repeat two runs kept outside CI, whose results are in
 `doc/records.rst`.
@@ -162,6 +205,7 @@ not yet built stands in `signoff/pending`, which `make check` prints.
 |---|---|
 | cells | xschem leaf cells and symbols: bias, opamp, trim_dac, reset_switch, comparator, synapse |
 | spice | integrator, neuron and iguron levels |
+| layout | Magic script of the drawn core and of its picture |
 | rtl | controller in SystemVerilog and its d_cosim wrapper |
 | benches | ngspice decks and their Tcl measurement scripts |
 | tcl | measurement procedures |

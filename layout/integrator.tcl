@@ -89,17 +89,15 @@ proc device {type args} {
     return $devices($key)
 }
 
-proc place {def x y {orient 0}} {
-    getcell $def $orient child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+# devices with gate contacts on one side only have their origin 0.095 um
+# off the diffusion centre, towards the contacts
+proc place {def x y} {
+    getcell $def child 0 0 parent [format %.3fum $x] [format %.3fum $y]
 }
 
 proc newcell {name} {
     load $name
     box 0 0 0 0
-}
-
-proc usecell {name x y} {
-    getcell $name child 0 0 parent [format %.3fum $x] [format %.3fum $y]
 }
 
 # trim DAC unit row: three series devices joined on Metal1, gate contact rows
@@ -152,7 +150,7 @@ set dummy_gap 2.5
 set top_row [expr {$last * $row_pitch}]
 for {set r 0} {$r <= $last} {incr r} {
     set y [expr {$r * $row_pitch}]
-    usecell dac_unit 0 $y
+    place dac_unit 0 $y
     set bit [lindex $dac_rows $r]
     if {$bit eq "hB"} {
         hwire metal2 $y $tie_left 0.25
@@ -173,8 +171,8 @@ for {set r 0} {$r <= $last} {incr r} {
     }
 }
 vwire metal3 $link_x {*}$link_y
-usecell dac_dummy_lo 0 [expr {-$dummy_gap}]
-usecell dac_dummy_hi 0 [expr {$top_row + $dummy_gap}]
+place dac_dummy_lo 0 [expr {-$dummy_gap}]
+place dac_dummy_hi 0 [expr {$top_row + $dummy_gap}]
 vwire metal1 $spine_x [expr {-$head_hi}] [expr {$top_row + $head_hi}]
 stack $spine_x [expr {$top_row + $head_hi - 0.15}] 1 4
 
@@ -233,7 +231,7 @@ foreach name {dac_channel dac_channel_h} {
 
 # trim DAC: unit array, bus jogs on Metal4 and the bit channels above
 newcell dac
-usecell dac_array 0 0
+place dac_array 0 0
 set channels {4 3 2 1 0 h}
 set row_s [expr {$tie_hi + 6.3}]
 set first_x 3.0
@@ -247,7 +245,7 @@ foreach bit [lreverse $channels] {
     stack $bus $jog_y 3 4
     hwire metal4 $jog_y $bus $x
     vwire metal4 $x $jog_y $row_s
-    usecell [expr {$bit eq "h" ? "dac_channel_h" : "dac_channel"}] $x $row_s
+    place [expr {$bit eq "h" ? "dac_channel_h" : "dac_channel"}] $x $row_s
     set jog_y [expr {$jog_y + 0.8}]
 }
 set logic_left [expr {$first_x - 2.5}]
@@ -317,8 +315,7 @@ proc quad {name type w l top bottom} {
             }
         }
     }
-    dict set quad $name [dict create pitch $pitch y1 $y1 dummy $offset lines $lines \
-        top [expr {$y1 + $w / 2 + 0.9 + 0.7 * ([llength [lsort -unique $top]] - 1)}]]
+    dict set quad $name [dict create pitch $pitch y1 $y1 dummy $offset]
 }
 
 quad input_quad sg13_lv_nmos $input_w $input_l {inn inp inp inn} {inp inn inn inp}
@@ -330,8 +327,8 @@ set load_y 12.8
 set bottom_y -12.6
 set in [dict get $quad input_quad]
 set ld [dict get $quad load_quad]
-usecell input_quad 0 0
-usecell load_quad 0 $load_y
+place input_quad 0 0
+place load_quad 0 $load_y
 set la_x -18.05
 set inn_x -17.35
 set inp_x 17.35
@@ -530,20 +527,20 @@ newcell integrator
 set dac_dx [expr {1.0 - [dict get $bus_x 4] + 0.2}]
 set dac_dy [expr {1.0 - $tie_lo}]
 set dac_right [expr {$dac_dx + $tie_right + 0.3}]
-usecell dac $dac_dx $dac_dy
+place dac $dac_dx $dac_dy
 set cint_x [expr {$dac_right + 1.0 + $plate}]
 set cint_y [expr {1.0 + $plate}]
-usecell cint $cint_x $cint_y
+place cint $cint_x $cint_y
 set x0 [expr {$dac_right + 1.0 + $ring_x + 0.6}]
 set y0 [expr {$dac_dy + $la_y - 2.6}]
-usecell opamp $x0 $y0
+place opamp $x0 $y0
 set cint_right [expr {$cint_x + $n * $p + $plate}]
 set cc_x [expr {$cint_right + 1.0 + $cc_side / 2 + 0.6}]
 set cc_y [expr {1.0 + $cc_side / 2 + 0.6}]
-usecell cc $cc_x $cc_y
+place cc $cc_x $cc_y
 set rz_x [expr {$x0 + max($ring_x + 0.6, $m6_x + 3.4) + 1.0 + ($rz_segments - 1) / 2.0 * 0.98 + 1.27}]
 set rz_y [expr {$cc_y + $cz_y + 2.5 + $rz_l / 2 + 1.3}]
-usecell rz $rz_x $rz_y
+place rz $rz_x $rz_y
 set right [expr {$cc_x + $cc_side / 2 + 0.6}]
 set top [expr {$y0 + $load_y + $lring_y + 2.6}]
 
@@ -581,7 +578,7 @@ set bridge_y [expr {$y0 - 4.0}]
 hwire metal1 $bridge_y [expr {$dac_right - 0.3}] [expr {$x0 - $ring_x - 0.3}]
 set sink_tie [expr {$y0 + $tie_y}]
 hwire metal1 $sink_tie [expr {$dac_right - 0.3}] [expr {$x0 + $m5_x - 3.8}]
-hwire metal1 $sink_tie [expr {$x0 + $out_x + 0.3}] [expr {$rz_x - 4.73}]
+hwire metal1 $sink_tie [expr {$x0 + $out_x + 0.3}] [expr {$rz_x + $rz_first - 0.81}]
 
 # supply rail along the top edge
 rect metal3 1.0 [expr {$top - 0.8}] $right $top

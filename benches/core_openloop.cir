@@ -29,7 +29,7 @@ xfire fire_logic fire vdd 0 sg13g2_buf_1
 
 * dc servo: out drives inn at dc through the inductor, which loads out by
 * more than 6 Tohm at 1 Hz; cint goes from out to the servo's ac ground, as
-* it goes to the virtual ground in the column
+* it goes to the virtual ground while the column integrates
 lservo out servo 1t
 cservo servo 0 1
 vsum sum servo dc 0

@@ -175,6 +175,18 @@ extraction gives 48.9 fF, of which about 21 fF is the fringe that Magic
 extracts for every unit on its own (0.21 fF for a lone unit), and so appears
 in the synapse units as well.
 
+Vias beside the capacitor units
+-------------------------------
+
+The ring's TopVia1 to the bottom plates first sat in the gaps between ring
+units, 0.8 um from the units' top-plate contacts, and the Via4 that brings
+``out`` to Cint landed on a unit's bottom plate. The kit's KLayout deck
+passed both, but Magic's rules ask for 1.17 um from a top-plate contact to
+any TopVia1 and for no Via4 on a bottom plate. Both now land on Metal5 tabs
+beyond the top row of units. Magic's MIM.e check still flags every
+TopMetal1 strap where it leaves a unit, as it does for the generator's own
+arrays, and the KLayout deck finds no violation there.
+
 Cc plate joined at a fixed row
 ------------------------------
 
@@ -186,7 +198,7 @@ Cc's centre.
 Phase margin after extraction
 -----------------------------
 
-With the extracted core the reset-loop phase margin is 70.8 degrees at tt,
+With the extracted core the reset-loop phase margin is 70.7 degrees at tt,
 against 78.3 degrees on the schematic without wire loads. The same run with
 every extracted wiring capacitor of the core removed gives 80.0 degrees, and
 removing those of one net at a time recovers 3.0 degrees on ``la``, 2.3 on

@@ -458,10 +458,11 @@ tie p [expr {$m5_x - 4}] [expr {$tie_y - 0.3}] [expr {$out_x + 0.5}] [expr {$tie
 
 # cint: 10 by 10 units inside a ring of dummies, bottom plates joined on
 # Metal5, top plates on one TopMetal1 strap a column and one along the first
-# row; the ring's top plates join the bottom plates through TopVia1 in the
-# gaps between units. Every TopMetal1 crossing of a gap adds capacitance
-# from sum to out, so the straps form a tree and the Metal5 tabs are kept
-# out from under them.
+# row. Every TopMetal1 crossing of a gap adds capacitance from sum to out, so
+# the straps form a tree and the Metal5 tabs are kept out from under them.
+# The ring's top plates reach the bottom plates through TopVia1 beyond the
+# top row, and out arrives there on Via4, both away from the capacitor
+# contacts as Magic's rules ask.
 newcell cint
 set p $cint_pitch
 set n [expr {$cint_units + 1}]
@@ -485,9 +486,11 @@ foreach edge [list 0 [expr {$n * $p}]] {
     vwire metal6 $edge [expr {-$pad}] [expr {$n * $p + $pad}] 1.64
     hwire metal6 $edge [expr {-$pad}] [expr {$n * $p + $pad}] 1.64
 }
-set middle [expr {($n / 2 + 0.5) * $p}]
-foreach {x y} [list $middle 0 $middle [expr {$n * $p}] 0 $middle [expr {$n * $p}] $middle] {
-    stack $x $y 5 6
+set beyond [expr {$n * $p + $plate + 1.0}]
+foreach i {1 5 9} {
+    vwire metal6 [expr {$i * $p}] [expr {$n * $p}] $beyond 1.64
+    vwire metal5 [expr {$i * $p}] [expr {$n * $p}] [expr {$beyond + 0.4}] 0.8
+    stack [expr {$i * $p}] $beyond 5 6
 }
 set sum_x [expr {($n / 2) * $p}]
 stack $sum_x $p 6 7
@@ -561,8 +564,10 @@ hwire metal3 $nb_abs $nb_x [expr {$x0 + $m8_x - $sink_half + $fpitch / 2}]
 
 # output to the bottom plates, nulling resistor and compensation capacitor
 set out_abs [expr {$x0 + $out_x}]
-vwire metal4 $out_abs [expr {$cint_y + $n * $p}] [expr {$y0 + $out_y}]
-stack $out_abs [expr {$cint_y + $n * $p}] 4 5
+set out_tab [expr {$cint_y + $beyond}]
+vwire metal4 $out_abs $out_tab [expr {$y0 + $out_y}]
+vwire metal5 $out_abs [expr {$cint_y + $n * $p}] [expr {$out_tab + 0.3}] 0.6
+stack $out_abs $out_tab 4 5
 set tab_y [expr {$cint_y + round(($cc_y - $cint_y) / $p) * $p}]
 rect metal5 [expr {$cint_right - 0.1}] [expr {$tab_y - 0.5}] [expr {$cc_x - $cc_side / 2}] [expr {$tab_y + 0.5}]
 set rz_top [expr {$rz_x + $rz_first}]

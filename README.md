@@ -169,7 +169,7 @@ series, in a column on the right. The other ports are on the top edge.
 | Extracted wiring capacitance | 711 fF | pex, same run |
 | Wiring between `sum` and `out` beyond the 100 units | 48.9 fF | `signoff extract signoff/integrator.toml` |
 | Core open-loop DC gain, tt, slow_cold, fast_hot | 73.98, 72.98, 73.30 dB (at least 60 dB) | openloop, same run |
-| Loop phase margin at tt | 70.8 deg (78.3 deg on the schematic) | `signoff sim signoff/iguron.toml loop --corner tt` |
+| Loop phase margin at tt | 70.7 deg (78.3 deg on the schematic) | `signoff sim signoff/iguron.toml loop --corner tt` |
 | Loop unity-gain frequency at tt | 740 kHz (796 kHz on the schematic) | same |
 | Op-amp open-loop DC gain at tt | 73.98 dB (73.97 dB on the schematic) | `signoff sim signoff/iguron.toml openloop --corner tt` |
 

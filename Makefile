@@ -6,9 +6,10 @@ CELLS := bias opamp trim_dac reset_switch comparator synapse
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists sim test check train inhibit step crossings power_up ramp_rates opamp_load
-all: netlists rtl
+.PHONY: all netlists layout png rules sim test check train inhibit step crossings power_up ramp_rates opamp_load
+all: netlists rtl layout
 
 include rtl/rtl.mk
 
@@ -20,6 +21,30 @@ build/xschem/%.spice: cells/%.sch cells/xschemrc
 	$(XSCHEM) -o $(@D) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+layout: build/layout/integrator.gds
+
+# Magic exits 0 after a script error, so the log and the GDS are checked
+build/layout/integrator.gds: layout/integrator.tcl
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/integrator.tcl </dev/null >magic.log 2>&1
+	@! grep -i -B2 -A2 "error" $(@D)/magic.log || { echo "Magic reported errors, see $(@D)/magic.log"; exit 1; }
+	@test -s $@ || { echo "no GDS from layout/integrator.tcl"; exit 1; }
+
+# LU.b and the wide-metal spacing rules, by the project's own script
+rules: build/layout/integrator.gds
+	tclsh layout/rules.tcl $< integrator
+
+png: doc/integrator_layout.png
+
+# Magic reads its layer colours only with a display open, so it plots under
+# a virtual one
+doc/integrator_layout.png: layout/plot.tcl build/layout/integrator.gds
+	rm -f build/layout/integrator.pnm
+	cd build/layout && xvfb-run -a $(subst -dnull,-d XR,$(MAGIC)) $(CURDIR)/layout/plot.tcl </dev/null >plot.log 2>&1
+	@test -s build/layout/integrator.pnm || { echo "no picture from layout/plot.tcl, see build/layout/plot.log"; exit 1; }
+	pnmtopng build/layout/integrator.pnm >$@
+
 # main job of the column: the neuron bench at typical
 sim: all
 	signoff sim signoff/iguron.toml neuron --corner tt
@@ -27,7 +52,7 @@ sim: all
 test:
 	tclsh tests/all.tcl
 
-check: all test
+check: all test rules
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

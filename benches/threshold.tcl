@@ -115,7 +115,8 @@ set code [measure::search $decisions]
 # staircase (code 0, cal high), takes the searched code at 1 us and drops cal
 # at 6 us, as the controller does one clock before rst, and the level is read
 # at 20 us. Then the comparator is switched to vth and vreset swept so that the
-# reset level crosses vth, coarsely and then finely around the crossing. The
+# reset level crosses vth, in 3 mV steps and then in 40 uV steps around the
+# crossing. The
 # trip is read against out, so the code of this sweep does not matter. Near
 # the trip the default iteration limit sent one seed to ngspice's transient
 # operating point, which left a point 12 mV off the curve, so the trip sweeps
@@ -133,10 +134,10 @@ set control [list \
     "wrdata final.dat out code state" \
     "alter vcal dc = 0" \
     "option itl2=500" \
-    "dc vvr 0.82 0.88 2m" \
+    "dc vvr 0.82 0.88 3m" \
     "meas dc coarse when v(fire)=$half cross=1" \
-    "let low = coarse - 2m" \
-    "let high = coarse + 2m" \
+    "let low = coarse - 1.6m" \
+    "let high = coarse + 1.6m" \
     "dc vvr \$&low \$&high 40u" \
     "let out = v(xdut.out)" \
     "let decision = v(fire)" \

@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test check train inhibit step
+.PHONY: all netlists sim test check train inhibit step cost
 all: netlists rtl
 
 include rtl/rtl.mk
@@ -44,3 +44,6 @@ inhibit: all
 
 step: all
 	signoff sim signoff/iguron.toml step --corner tt
+
+cost: all
+	signoff sim signoff/iguron.toml event_cost --corner tt

@@ -321,3 +321,76 @@ proc ::measure::worst {values} {
     }
     return $worst
 }
+
+# simulation cost
+
+# Analysis time in seconds, transient iterations and accepted time points
+# of each report that 'rusage time traniter accept' printed into an ngspice
+# log, in order.
+proc ::measure::usage {path} {
+    if {![file readable $path]} {
+        error "usage: no readable file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set fields {
+        seconds {^Total analysis time \(seconds\) = (\S*)}
+        iterations {^Transient iterations = (\S*)}
+        points {^Accepted timepoints = (\S*)}
+    }
+    set reports {}
+    set report {}
+    foreach line [split $text \n] {
+        foreach {name pattern} $fields {
+            if {![regexp $pattern $line -> value]} {
+                continue
+            }
+            if {$name ne [lindex $fields [expr {2 * [llength $report]}]]} {
+                error "usage: $path gives $name out of the order time, iterations, points"
+            }
+            if {$name eq "seconds"} {
+                lappend report [number $value usage]
+            } elseif {![string is integer -strict $value] || $value < 0} {
+                error "usage: $path has '$value' as a count of $name"
+            } else {
+                lappend report $value
+            }
+            if {[llength $report] == 3} {
+                lappend reports $report
+                set report {}
+            }
+        }
+    }
+    if {[llength $report] > 0} {
+        error "usage: $path ends inside a report"
+    }
+    if {[llength $reports] == 0} {
+        error "usage: $path holds no usage report"
+    }
+    return $reports
+}
+
+# Number of time points from each edge up to, not including, the edge plus window.
+proc ::measure::points_after {times edges window} {
+    numbers $times points_after 2
+    numbers $edges points_after 1
+    number $window points_after
+    if {$window <= 0} {
+        error "points_after: the window must be positive, got $window"
+    }
+    set counts {}
+    foreach edge $edges {
+        if {$edge < [lindex $times 0] || $edge + $window > [lindex $times end]} {
+            error "points_after: the window after $edge leaves the record"
+        }
+        set count 0
+        foreach time $times {
+            if {$time >= $edge && $time < $edge + $window} {
+                incr count
+            }
+        }
+        lappend counts $count
+    }
+    return $counts
+}

@@ -299,4 +299,50 @@ test worst-2 {empty list fails} -body {
     measure::worst {}
 } -returnCodes error -match glob -result {*at least 1 values*}
 
+# simulation cost
+
+test usage-1 {two reports in order} -body {
+    measure::usage [file join $cases usage.log]
+} -result {{61.25 16208 3412} {102.5 24007 5012}}
+
+test usage-2 {missing file fails} -body {
+    measure::usage [file join $cases absent.log]
+} -returnCodes error -match glob -result {usage: no readable file*}
+
+test usage-3 {log without a report fails} -body {
+    measure::usage [file join $cases strobes.dat]
+} -returnCodes error -match glob -result {*holds no usage report}
+
+test usage-4 {garbled time fails} -body {
+    measure::usage [file join $cases usage_garbled.log]
+} -returnCodes error -match glob -result {usage: not a number: 'nan'}
+
+test usage-5 {report cut short fails} -body {
+    measure::usage [file join $cases usage_unpaired.log]
+} -returnCodes error -match glob -result {*ends inside a report}
+
+test usage-6 {fields out of order fail} -body {
+    measure::usage [file join $cases usage_order.log]
+} -returnCodes error -match glob -result {*gives points out of the order*}
+
+test points_after-1 {points in each window} -body {
+    measure::points_after {0 1 2 2.5 3 4 7 8 9 10} {2 7} 2
+} -result {3 2}
+
+test points_after-2 {edges keep their order} -body {
+    measure::points_after {0 1 2 2.5 3 4 7 8 9 10} {7 2} 2
+} -result {2 3}
+
+test points_after-3 {window past the record fails} -body {
+    measure::points_after {0 1 2 2.5 3 4 7 8 9 10} {2 9} 2
+} -returnCodes error -match glob -result {*window after 9 leaves the record}
+
+test points_after-4 {empty window fails} -body {
+    measure::points_after {0 1 2 3} {1} 0
+} -returnCodes error -match glob -result {*window must be positive*}
+
+test points_after-5 {garbled time fails} -body {
+    measure::points_after {0 1 x 3} {1} 1
+} -returnCodes error -match glob -result {points_after: not a number: 'x'}
+
 cleanupTests

@@ -12,6 +12,6 @@ xdut vdd 0 ibias vreset vth clk en exc_ev exc_w3 exc_w2 exc_w1 exc_w0
 + inh_ev inh_w3 inh_w2 inh_w1 inh_w0 spike done vmem iguron
 
 * next stages: a logic input on each output and the test pad
-xspike spike_logic spike vdd 0 sg13g2_buf_1
-xdone done_logic done vdd 0 sg13g2_buf_1
+xspike spike_logic spike vdd 0 sg13g2_inv_1
+xdone done_logic done vdd 0 sg13g2_inv_1
 cvmem vmem 0 2p

@@ -7,30 +7,38 @@
 xcol vdd vss ibias vreset vth rst cal trim4 trim3 trim2 trim1 trim0 accept
 + exc_ev exc_w3 exc_w2 exc_w1 exc_w0 inh_ev inh_w3 inh_w2 inh_w1 inh_w0 fire vmem neuron
 
+* Every signal crosses the boundary through one kit inverter, and the bridges
+* carry the inverted level. The controller leaves rst, cal and trim4 inverted,
+* so these pass the bridges as they are and every other bit is inverted there.
+
 * controller inputs
-xclk clk_buf clk vdd vss sg13g2_buf_1
-xen en_buf en vdd vss sg13g2_buf_1
-xfire fire_buf fire vdd vss sg13g2_buf_1
-ainputs [clk_buf en_buf fire_buf] [clk_bit en_bit fire_bit] input_bridge
+xclk clk_b clk vdd vss sg13g2_inv_1
+xen en_b en vdd vss sg13g2_inv_1
+xfire fire_b fire vdd vss sg13g2_inv_1
+ainputs [clk_b en_b fire_b] [clk_bit en_bit fire_bit] input_bridge
 
 * controller
-acontroller [clk_bit en_bit fire_bit]
-+ [~rst_bit ~cal_bit ~trim4_bit trim3_bit trim2_bit trim1_bit trim0_bit accept_bit spike_bit done_bit] controller
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller.vvp"]
+* d_cosim cannot abandon a time step. An output that the step has passed by
+* more than the output delay cuts the step back, and a rejected retry of that
+* step then lands behind Icarus's time and stops the run. With 100 ns, the
+* largest step of the column benches, every output goes out directly.
+acontroller [~clk_bit ~en_bit ~fire_bit]
++ [rst_bit cal_bit trim4_bit ~trim3_bit ~trim2_bit ~trim1_bit ~trim0_bit ~accept_bit ~spike_bit ~done_bit] controller
+.model controller d_cosim simulation="ivlng" delay=100n sim_args=["$ROOT/build/rtl/controller.vvp"]
 
 * controller outputs
 aoutputs [rst_bit cal_bit trim4_bit trim3_bit trim2_bit trim1_bit trim0_bit accept_bit spike_bit done_bit]
-+ [rst_in cal_in trim4_in trim3_in trim2_in trim1_in trim0_in accept_in spike_in done_in] output_bridge
-xrst rst rst_in vdd vss sg13g2_buf_1
-xcal cal cal_in vdd vss sg13g2_buf_1
-xtrim4 trim4 trim4_in vdd vss sg13g2_buf_1
-xtrim3 trim3 trim3_in vdd vss sg13g2_buf_1
-xtrim2 trim2 trim2_in vdd vss sg13g2_buf_1
-xtrim1 trim1 trim1_in vdd vss sg13g2_buf_1
-xtrim0 trim0 trim0_in vdd vss sg13g2_buf_1
-xaccept accept accept_in vdd vss sg13g2_buf_1
-xspike spike spike_in vdd vss sg13g2_buf_2
-xdone done done_in vdd vss sg13g2_buf_2
++ [rst_b cal_b trim4_b trim3_b trim2_b trim1_b trim0_b accept_b spike_b done_b] output_bridge
+xrst rst rst_b vdd vss sg13g2_inv_1
+xcal cal cal_b vdd vss sg13g2_inv_1
+xtrim4 trim4 trim4_b vdd vss sg13g2_inv_1
+xtrim3 trim3 trim3_b vdd vss sg13g2_inv_1
+xtrim2 trim2 trim2_b vdd vss sg13g2_inv_1
+xtrim1 trim1 trim1_b vdd vss sg13g2_inv_1
+xtrim0 trim0 trim0_b vdd vss sg13g2_inv_1
+xaccept accept accept_b vdd vss sg13g2_inv_1
+xspike spike spike_b vdd vss sg13g2_inv_2
+xdone done done_b vdd vss sg13g2_inv_2
 
 * The bridge levels follow the supply parameter vdd, which every deck defines, because a bridge
 * model cannot read the supply node.

@@ -102,23 +102,24 @@ note "input inverters, minimum size"
 inverter evb ev
 inverter hold evb 1.2 0.6
 inverter holdb hold
+inverter lock holdb
 inverter acceptb accept
 
 # bit k, capacitor units, top and bottom plate wire loads
 foreach {k units top bottom} {0 1 1.5f 2f 1 2 2f 3f 2 4 3f 5f 3 8 5f 9f} {
     note "bit $k weight latch"
-    lappend lines "T {the latch opens on the edge that ends active, which is safe because a new weight reaches sel two gate delays later} [expr {260 + 420 * $column}] -1300 0 0 0.2 0.2 {}"
+    lappend lines "T {the latch opens one and two gate delays after hold ends active, so that a weight that changed during the strobe cannot restart it} [expr {260 + 420 * $column}] -1300 0 0 0.2 0.2 {}"
     inverter wb$k w$k
     nor data$k wb$k acceptb
     mos nmos Nin$k data$k holdb latch$k vss 0.3
-    mos pmos Pin$k data$k hold latch$k vdd 0.6
+    mos pmos Pin$k data$k lock latch$k vdd 0.6
     inverter selb$k latch$k
     inverter sel$k selb$k
-    mos nmos Nfb$k sel$k hold latch$k vss 0.3
+    mos nmos Nfb$k sel$k lock latch$k vss 0.3
     mos pmos Pfb$k sel$k holdb latch$k vdd 0.6
 
     note "bit $k plate sequence"
-    lappend lines "T {each switch turns on only once the switch it replaces is fully off, so no two phases overlap at any corner} [expr {260 + 420 * $column}] -1300 0 0 0.2 0.2 {}"
+    lappend lines "T {each switch starts to turn on only once the gates of the switch it replaces have passed mid-supply, so the order holds whatever the gate delays} [expr {260 + 420 * $column}] -1300 0 0 0.2 0.2 {}"
     mos nmos Nactive$k hold sel$k active$k vss 0.3
     mos pmos Pactive$k hold selb$k active$k vdd 0.6
     mos nmos Nidle$k active$k selb$k vss vss 0.3
@@ -156,7 +157,7 @@ foreach {k units top bottom} {0 1 1.5f 2f 1 2 2f 3f 2 4 3f 5f 3 8 5f 9f} {
 }
 
 note "wire loads of the lines shared by the bits"
-foreach net {hold holdb acceptb} {
+foreach net {hold holdb lock acceptb} {
     wire $net 4f
 }
 capacitor cap_cpara CS sum vss "model=cparasitic C=5f"

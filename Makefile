@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1;
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout png rules sim test check train inhibit step crossings power_up ramp_rates opamp_load
+.PHONY: all netlists layout png rules sim test check train inhibit step crossings power_up ramp_rates opamp_load cost
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -84,3 +84,6 @@ crossings: all
 
 opamp_load: all
 	signoff sim signoff/iguron.toml opamp_load --corner tt --at cload=0,0.25p,0.5p,0.75p,1p,1.5p,2p -j 2
+
+cost: all
+	signoff sim signoff/iguron.toml event_cost --corner tt

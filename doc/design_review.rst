@@ -97,8 +97,11 @@ Findings of the first reading
      - moderate
      - ``en`` stays low while ``vdd`` ramps and until ``ibias`` has flowed for
        50 us. A search that ends at code 0 or 31 runs once more.
-     - Not run yet: the calibrate runs with ``en`` rising with ``vdd`` and with
-       ``ibias`` late, and the logic-bench case with ``fire`` stuck (open item
+     - Recorded runs ``power_up_supply`` and ``power_up_bias`` (``make
+       power_up``, records of runs). ``en`` rising with ``vdd`` calibrated
+       normally at tt, and ``ibias`` 60 us late ended at code 7 with 4.7 mV
+       of error, the failure that the port condition prevents. The
+       logic-bench case with ``fire`` stuck is not built yet (open item
        ``power_up``).
    * - 9
      - A 0.25 V ramp over 0.2 ms with a comparator time constant of 5.8 us
@@ -107,8 +110,8 @@ Findings of the first reading
      - moderate
      - Weight-1 events to within 5 mV of the trip, then a ramp of at most
        20 V/s, with 0.1 mV of lag budgeted.
-     - ``calibrate`` bench. The run at two ramp rates four times apart has not
-       been made yet (open item ``ramp_rates``).
+     - ``calibrate`` bench, and the recorded run at 20 and 5 V/s (``make
+       ramp_rates``), which agree within 0.012 mV at tt.
    * - 10
      - The kit's capacitor corners scale the area term and not the edge term,
        so one Cint plate against 2.5 um units moves their ratio by -0.33 % at

@@ -36,8 +36,8 @@ viw1 iw1_source 0 pwl(0 0 227u 0 227.005u {vdd} 231u {vdd} 231.005u 0)
 riw1 iw1_source inh_w1 1k
 riw0 inh_w0 0 1k
 
-* the analysis is paused once before the events and once at the end, and
-* each pause reports its analysis time and time points into the log
+* the analysis pauses at 198 us, and the usage reported there and at the end
+* gives the cost of the window
 .control
 set num_threads=1
 set wr_singlescale

@@ -115,3 +115,197 @@ controller had already advanced, and the Icarus shim of d_cosim stopped the
 run with a time reversal. The bench runs
 at the common tolerance of 1e-4, and the configuration doubles the time-outs
 so that it can finish on a loaded machine.
+
+Cost of a simulated event
+-------------------------
+
+The ``event_cost`` run (``make cost``, see the recorded runs) pauses the
+calibrated column before ten events and reports the CPU time, Newton
+iterations and accepted time points of the window that holds them. With the
+first cut it measured 9.8 CPU-s, 2834 iterations and 544 time points an event,
+and 216 time points in the microsecond after each strobe edge. In the
+``neuron`` run a strobe edge took 194 time points, a weight change 75 and a
+clock edge 54, out of 39287 in all.
+
+Three causes added up. The phase generator of the synapse switched about
+twenty nodes one after the other at each strobe edge: the input inverters,
+three delay steps of two long-L inverters each, the phase gates and the gate
+pair of each bit. Each transition is resolved in steps of 10 to 30 ps, so the
+count of time points follows the number of transitions in series and hardly
+their speed. Second, ngspice cuts the truncation tolerance ``trtol`` from 7 to 1
+in every deck that holds XSPICE devices, and every column bench holds the
+controller and its bridges. In a short open-column deck one idle XSPICE device
+raised the time points of three events from 793 to 1454. Third, each signal
+crossed the controller boundary through a two-stage kit buffer.
+
+The synapse now runs one plate sequence per bit. Each switch of it starts to
+turn on only once the gates of the switch that it replaces have passed
+mid-supply, so the order holds whatever the gate delays. It has no delay
+chain, holds 206 devices instead of 226, and at tt the sequence of an edge
+takes about 1.5 ns from the strobe's crossing, against about 4.5 ns before.
+Every signal crosses the controller boundary through one kit inverter, and the
+bridges carry the inverted levels. The configuration sets ``xtrtol`` to 7, so
+that the column benches integrate with the tolerance of the other benches,
+and the controller has an output delay of 100 ns (next note).
+
+The figures below are from the schematic at tt. The CPU times (user and
+system) were measured with ``/usr/bin/time`` on runs that shared the machine
+with other simulations, and identical ``event_cost`` runs differed by up to
+30 %. Two ``event_cost`` runs side by side, one on the first cut and one on a
+version of the new synapse with the same time points, took 9.8 and 3.7 s an
+event. The charge run of the first cut was not run again, and its figure is
+the earlier estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Before
+     - After
+   * - event_cost
+     - CPU time per event
+     - 9.8 s
+     - 3.3 s
+   * - event_cost
+     - Newton iterations per event
+     - 2834
+     - 1155
+   * - event_cost
+     - Time points per event
+     - 544
+     - 209
+   * - event_cost
+     - Time points in 1 us after a strobe edge
+     - 216
+     - 69
+   * - neuron
+     - CPU time
+     - 672 s
+     - 279 s
+   * - neuron
+     - Time points after a strobe edge, a weight change, a clock edge
+     - 194, 75, 54
+     - 66, 45, 28
+   * - neuron
+     - Spikes, strobes lost in dead time
+     - 4, 4
+     - 4, 4
+   * - charge
+     - CPU time
+     - about 30 min
+     - 11.0 min
+   * - charge
+     - Packets per spike, error
+     - 101, 1.0 %
+     - 101, 1.0 %
+   * - calibrate
+     - CPU time
+     - 251 s
+     - 112 s
+   * - calibrate
+     - Calibration time, threshold error
+     - 95.0 us, 0.238 mV
+     - 95.1 us, 0.237 mV
+   * - idle
+     - CPU time, current
+     - 118 s, 1.001 uA
+     - 65 s, 0.999 uA
+   * - overlap
+     - CPU time, packet error at the closest strobe spacing
+     - 117 s, 0.71 %
+     - 102 s, 0.36 %
+   * - floor
+     - CPU time, lowest vmem
+     - 103 s, 0.0369 V
+     - 62 s, 0.0372 V
+
+The overlap figure is the difference of three packets and carries the
+numerical error of each. At a relative tolerance of 1e-5 and ``trtol`` of 1 it
+reads 0.42 % with the first cut's synapse and 0.44 % with the new one, so its
+move at the common tolerance is numerical error of both runs, mostly of the
+first cut's. The
+calibration time is 0.1 us longer by the controller's output delay. The
+threshold bench without mismatch gives 0.305 mV before and after.
+
+The run-time budget of Iguron architecture (Corners, benches and run time)
+gives the charge run at most 10 CPU-minutes a corner. The run above took 11.0
+minutes, and two runs of the version before the last latch change took 10.6
+and 11.7 minutes, the second while two other charge runs shared the machine,
+so that budget is not met yet. Strobe edges make three quarters of its 40714
+time points, 72 for each edge.
+
+Three changes were tried and dropped. The KLU solver (option ``klu``) raised
+the iterations of an event from 1154 to 5652. Strobe edges of 20 to 100 ns,
+closer to an event line of a pixel array than 5 ns, gave about as many time
+points and up to 27 % more iterations, because the input inverter then stays
+longer in its high-gain region. Wire loads of 1 to 3 fF on every logic node of
+the first cut's synapse added 3 to 18 % time points, since a slower transition
+takes about as many steps as a fast one. The new synapse keeps wire loads on
+the lines that run to the switches and on the lines shared by the four bits.
+
+Time reversal in d_cosim at the looser tolerance
+------------------------------------------------
+
+With ``trtol`` at 7 and the default output delay of d_cosim (1 ns), the
+``charge`` run at tt stopped at 600.9 us with a time reversal in the Icarus
+shim. That is 0.9 us after the 101st strobe, where the comparator trips and
+``accept``, which follows ``fire`` without a clock, falls. d_cosim cannot
+abandon a time step. When the step that carries an output has passed the
+output's time by more than the output delay, it cuts the step back to just
+after that time, and here the retried step was rejected in turn and ended
+before it. The controller's output delay is now 100 ns, the largest time step
+of the column benches, so that every output is scheduled directly and no step
+is cut back. The same run then finished with 101 packets a spike. The other
+corners of the column benches have not been run with this change.
+
+Plate sequence of the new synapse
+---------------------------------
+
+The first version of the per-bit sequence turned off the NMOS of each
+top-plate switch before its PMOS at the strobe's fall, the reverse of the
+first cut, and in a short open-column deck (not kept) the weight-1 packet came
+out 0.9 % larger than with the first cut's synapse. The charge injected into
+``sum`` had changed: with ``va`` and ``vb`` both on ``vreset`` an event moved
+the output by 26 uV, against 1 uV. The sequence now switches the two devices
+of every switch in the first cut's order, and at a relative tolerance of 1e-5
+and ``trtol`` of 1 the weight-1 packet is within 0.15 % of the first cut's.
+
+With bare gate lines the top-plate switches moved in 20 to 60 ps, and in the
+same deck the weight-1 packet at the common tolerance read 0.25 % above its
+value at a relative tolerance of 1e-5 and ``trtol`` of 1, against 0.06 % for
+the first cut. With 2 fF of wire load on every gate line that runs to the
+switches, the error is 0.08 %.
+
+The enable of each bit was first a NOR of ``selb`` and ``evb``. Between events
+its inner node discharged through a PMOS towards the low output, and that slow
+tail held the time step down for about a microsecond after each weight change
+and each strobe fall. The enable is now a transmission gate that passes
+``hold``, with a pull-down. In the NAND and NOR gates of the sequence the input
+that turns off last sits next to the rail, so that the inner node rests at the
+rail.
+
+In that injection test the first version stopped with "timestep too small" at
+the fall of a weight-15 strobe. The cause was not isolated, and the version in
+the design completes the test.
+
+The latch first opened on ``hold`` and ``holdb``, the signals that end the
+enable. In the short deck, with ``accept`` rising during a strobe of weight
+15, it flipped within a single time step as the strobe fell, before ``evb``
+had moved, so the bits ran their sequence at the strobe's fall and the output
+moved by 13.8 mV instead of nothing. At a relative tolerance of 1e-5 and
+``trtol`` of 1 the latch held, so the flip is numerical, but it was accepted
+at the common tolerance. The latch now opens on ``holdb`` and on ``lock``, one
+inverter later, one and two gate delays after ``hold`` has ended the enable,
+and the same deck gives no packet at the common tolerance. The first cut's
+synapse stopped with "timestep too small" in that deck, when ``accept`` fell
+during a strobe.
+
+With that latch the ``inhibit`` run at tt stops at 344.0 us with "timestep
+too small" (trouble reported at ``ibias``), 2.25 ns after the rise of the
+seventeenth excitatory strobe began, just as the input inverter of the synapse
+starts to switch. The step before was 1.3 ns long, and every retry from there
+failed down to the least step, with an iteration limit of 40 as with the
+default of 10. The same run with 2 fF instead of 4 fF on ``lock`` and the
+version without ``lock`` both completed, which points to the sequence of time
+steps rather than to the circuit. Its cause was not found, and the run is open.

@@ -69,7 +69,7 @@ slow_cold), which holds 120 weight units of net inhibition below the reset
 level. Inhibition beyond that drives `vmem` towards vss and is not clipped.
 The summing node then leaves `vreset`, inhibitory packets shrink and the next
 excitatory packets are larger, so the count to the next spike no longer
-follows 2.5 mV per weight unit. In the `inhibit` run at tt, 1005 units of
+follows 2.5 mV per weight unit. In the `inhibit` run at tt with the first cut, 1005 units of
 inhibition were followed by 420 excitatory units before the spike.
 
 ## Results at typical
@@ -88,15 +88,15 @@ threshold figures are from the run without mismatch (`--samples 0`).
 | PSRR at 1 kHz, output in reset | 60.4 dB | at least 40 dB | psrr |
 | Overshoot of a 10 mV step in reset | 3.57 % | | step |
 | Phase margin from the overshoot | 66.6 deg | | step |
-| Threshold-swing error after trim | 0.21 mV | at most 2.5 mV | threshold |
+| Threshold-swing error after trim | 0.30 mV | at most 2.5 mV | threshold |
 | Offset before trim (code 16) | 0.47 mV | | threshold |
-| Largest trim step, input-referred | 0.98 mV | at most 1.5 mV | threshold |
-| Calibration time from enable | 95 us | at most 150 us | calibrate |
-| Threshold error after the calibration transient | 0.18 mV | at most 2.5 mV | calibrate |
-| Charge per spike, weight-1 events (101 packets) | 1.0 % | within 3 % | charge, in `signoff run` |
+| Largest trim step, input-referred | 0.99 mV | at most 1.5 mV | threshold |
+| Calibration time from enable | 95.1 us | at most 150 us | calibrate |
+| Threshold error after the calibration transient | 0.24 mV | at most 2.5 mV | calibrate |
+| Charge per spike, weight-1 events (101 packets) | 1.0 % | within 3 % | charge |
 | Idle current, supply and bias input | 1.00 uA | at most 2.8 uA | idle |
 | Spikes for four bursts of 1.2 thresholds and one of 0.6 | 4 | exactly 4 | neuron |
-| Packet error at the closest strobe spacing | 0.54 % | | overlap |
+| Packet error at the closest strobe spacing | 0.41 % | | overlap |
 | Lowest vmem reached by full weight-15 steps | 0.037 V | | floor |
 
 The `threshold` bench holds each of the 32 codes for 5 us in a transient of
@@ -139,6 +139,12 @@ no margin, because a packet is 1 % of the threshold. The stretch limit of
 slow_cold. Rows that are still open are listed in
 `signoff/pending`.
 
+The figures over corners predate the synapse and the controller boundary
+described in the design notes (Cost of a simulated event), and have not been
+run again since. At typical, the previous table holds figures run after that
+change, except those of the loop, openloop, psrr and step runs, whose circuit
+holds the synapses at rest only and was not run again.
+
 ## Use
 
 ```
@@ -147,9 +153,9 @@ make check    # everything that CI runs
 ```
 
 `make` builds the xschem netlists and the controller for d_cosim. `make test`
-runs the tcltest suite of the measurement code. `make inhibit` and
-`make step` repeat two runs kept outside CI, whose results are in
-`doc/records.rst`.
+runs the tcltest suite of the measurement code. `make inhibit`,
+`make step` and `make cost` repeat three runs kept outside CI, whose results
+are in `doc/records.rst`.
 
 The sign-off is made by `signoff`, a tool that the project needs and does not
 contain (`signoff help`). The last line of `signoff run` is its verdict, and

@@ -98,7 +98,7 @@ foreach {type net} {
     incr y 40
 }
 
-note "input inverters, minimum size"
+note "input inverters and latch clocks"
 inverter evb ev
 inverter hold evb 1.2 0.6
 inverter holdb hold
@@ -108,7 +108,7 @@ inverter acceptb accept
 # bit k, capacitor units, top and bottom plate wire loads
 foreach {k units top bottom} {0 1 1.5f 2f 1 2 2f 3f 2 4 3f 5f 3 8 5f 9f} {
     note "bit $k weight latch"
-    lappend lines "T {the latch opens one and two gate delays after hold ends active, so that a weight that changed during the strobe cannot restart it} [expr {260 + 420 * $column}] -1300 0 0 0.2 0.2 {}"
+    lappend lines "T {the latch opens one and two gate delays after hold ends active, so that data that changed during the strobe cannot restart it} [expr {260 + 420 * $column}] -1300 0 0 0.2 0.2 {}"
     inverter wb$k w$k
     nor data$k wb$k acceptb
     mos nmos Nin$k data$k holdb latch$k vss 0.3

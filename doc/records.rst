@@ -149,3 +149,32 @@ the trip. The same calibration was run with the ramp four times slower
 The two agree within 0.012 mV, inside the 0.1 mV of comparator lag that the
 threshold budget allows, so the 20 V/s ramp of the ``calibrate`` bench is
 slow enough.
+
+Cost of ten events (make cost)
+------------------------------
+
+The calibrated column receives eight excitatory events of weights 12, 5, 15,
+1, 9, 3, 7 and 10 and two inhibitory events of weights 4 and 6, 4 us apart
+from 200 us, and each weight settles 1 us before its strobe. The 52 net units
+keep the window free of spikes. The analysis pauses at 198 us, and the usage
+that ngspice reports there and at 240 us gives the cost of the window. At the
+pause ngspice prints "Too many iterations without convergence" and goes on,
+with the first cut's synapse as well, and the run's figures are complete.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - CPU time per event
+     - 3.2 s
+   * - Newton iterations per event
+     - 1154
+   * - Time points per event
+     - 209
+   * - Time points in 1 us after a strobe edge
+     - 69
+
+The CPU time depends on the load of the machine, and identical runs differed
+by up to 30 %. The iterations and time points repeat from run to run.
+

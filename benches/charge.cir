@@ -1,4 +1,4 @@
-iguron charge per spike, weight-1 events every 4 us
+iguron charge per spike, weight-1 events every 4 us from the end of calibration to the first spike
 .include spice/iguron.spice
 .include spice/neuron.spice
 .include benches/column.inc
@@ -18,16 +18,25 @@ riw2 inh_w2 0 1k
 riw1 inh_w1 0 1k
 riw0 inh_w0 0 1k
 
+* the run stops once the first spike has risen past three quarters of vdd,
+* with the trip and the last packet behind it
+bspiked spiked 0 v = v(spike) / {vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 100n 1.08m
+save exc_ev xdut.accept xdut.fire xdut.rst xdut.xcol.xcol.out vth vreset vdd spiked
+stop when v(spiked) > 0.75
+tran 100n 720u
 let strobe = v(exc_ev)
 let accept = v(xdut.accept)
 let fire = v(xdut.fire)
 let reset = v(xdut.rst)
+let out = v(xdut.xcol.xcol.out)
+let threshold = v(vth)
+let reference = v(vreset)
 let supply = v(vdd)
-wrdata charge.dat strobe accept fire reset supply
+wrdata charge.dat strobe accept fire reset out threshold reference supply
 .endc
 .end

@@ -296,18 +296,426 @@ proc ::measure::packets {rises accepted opens trips closes} {
 }
 
 # Charge per spike against the integrating capacitance times the threshold
-# swing, in percent: units of the synapse's unit capacitor accepted per
-# spike against the units in the integrating capacitor.
-proc ::measure::charge_error {count weight units} {
-    foreach value [list $count $weight $units] {
-        if {![string is integer -strict $value] || $value < 0} {
-            error "charge_error: '$value' is not a count"
+# swing, in percent: packets of the synapse's unit capacitor (a fraction
+# where the last packet is split at the trip) against cint.
+proc ::measure::charge_error {packets unit cint} {
+    foreach value [list $packets $unit $cint] {
+        number $value charge_error
+    }
+    if {$packets < 0} {
+        error "charge_error: negative packet count $packets"
+    }
+    if {$unit <= 0 || $cint <= 0} {
+        error "charge_error: capacitances must be positive, got $unit and $cint"
+    }
+    return [expr {100.0 * ($packets * $unit - $cint) / $cint}]
+}
+
+# Part of the step from before to after that lies below level.
+proc ::measure::step_fraction {before after level} {
+    foreach value [list $before $after $level] {
+        number $value step_fraction
+    }
+    if {$after == $before} {
+        error "step_fraction: the step is zero"
+    }
+    return [expr {double($level - $before) / ($after - $before)}]
+}
+
+# Least-squares straight line through the points, as {slope offset}.
+proc ::measure::line_fit {xs ys} {
+    numbers $xs line_fit 2
+    numbers $ys line_fit 2
+    if {[llength $xs] != [llength $ys]} {
+        error "line_fit: [llength $xs] points of x against [llength $ys] of y"
+    }
+    set count [llength $xs]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0} {
+        error "line_fit: every x is the same"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$mean_y - $slope * $mean_x}]]
+}
+
+# operating-point currents
+
+# Current into terminal d, s or g of a PSP device from its operating-point
+# outputs. PSP gives them in the NMOS sense (ctype -1 for a PMOS) and, where
+# it has exchanged drain and source (sdint -1), the drain's current under
+# ise and the source's under ide.
+proc ::measure::terminal_current {terminal ctype sdint ide ise ige} {
+    foreach value [list $ctype $sdint $ide $ise $ige] {
+        number $value terminal_current
+    }
+    foreach {name value} [list ctype $ctype sdint $sdint] {
+        if {abs(abs($value) - 1) > 1e-6} {
+            error "terminal_current: $name is $value, not 1 or -1"
         }
     }
-    if {$units == 0} {
-        error "charge_error: the integrating capacitor has no units"
+    switch -- $terminal {
+        d {set current [expr {$sdint > 0 ? $ide : $ise}]}
+        s {set current [expr {$sdint > 0 ? $ise : $ide}]}
+        g {set current $ige}
+        default {error "terminal_current: terminal must be d, s or g, got '$terminal'"}
     }
-    return [expr {100.0 * ($count * $weight - $units) / $units}]
+    return [expr {($ctype > 0 ? 1 : -1) * $current}]
+}
+
+# netlists
+
+# Value of a SPICE number with an optional scale suffix (2.53u, 5f, 1meg).
+proc ::measure::spice_number {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?[a-z]*$} $text -> mantissa suffix]} {
+        error "spice_number: not a number: '$text'"
+    }
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 mil 25.4e-6 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {$mantissa * $scale}]
+}
+
+# Reads SPICE netlists into a dict: each subcircuit by name, as ports and
+# element lines, and the top-level element lines under the empty name.
+# Continuations are joined, and comments, control blocks and dot lines other
+# than .subckt and .ends are dropped. Names are lower case, as in ngspice.
+proc ::measure::read_netlist {paths} {
+    set netlist [dict create {} [dict create ports {} lines {}]]
+    foreach path $paths {
+        if {![file readable $path]} {
+            error "read_netlist: no readable file $path"
+        }
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        set joined {}
+        foreach line [split [string tolower $text] \n] {
+            set line [string trim [regsub {;.*$} $line {}]]
+            if {[string index $line 0] eq "+"} {
+                if {[llength $joined] == 0} {
+                    error "read_netlist: $path begins with a continuation line"
+                }
+                lset joined end "[lindex $joined end] [string range $line 1 end]"
+            } else {
+                lappend joined $line
+            }
+        }
+        set current {}
+        set control 0
+        foreach line $joined {
+            set fields [regexp -all -inline {\S+} $line]
+            set first [lindex $fields 0]
+            if {$control} {
+                if {$first eq ".endc"} {
+                    set control 0
+                }
+                continue
+            }
+            if {$first eq "" || [string index $first 0] eq "*"} {
+                continue
+            }
+            switch -- $first {
+                .control {
+                    set control 1
+                }
+                .subckt {
+                    if {$current ne ""} {
+                        error "read_netlist: subcircuit [lindex $fields 1] inside $current in $path"
+                    }
+                    set current [lindex $fields 1]
+                    set ports {}
+                    foreach field [lrange $fields 2 end] {
+                        if {[string match *=* $field] || $field eq "params:"} {
+                            break
+                        }
+                        lappend ports $field
+                    }
+                    dict set netlist $current [dict create ports $ports lines {}]
+                }
+                .ends {
+                    if {$current eq ""} {
+                        error "read_netlist: .ends without .subckt in $path"
+                    }
+                    set current {}
+                }
+                default {
+                    if {[string index $first 0] ne "."} {
+                        dict with netlist $current {
+                            lappend lines $fields
+                        }
+                    }
+                }
+            }
+        }
+        if {$current ne ""} {
+            error "read_netlist: subcircuit $current in $path has no .ends"
+        }
+    }
+    return $netlist
+}
+
+# Nodes and model of an element line: the nodes, and the subcircuit of an X
+# line or the element's letter.
+proc ::measure::element_nodes {fields} {
+    set name [lindex $fields 0]
+    set letter [string index $name 0]
+    switch -- $letter {
+        x {
+            set plain {}
+            foreach field [lrange $fields 1 end] {
+                if {[string match *=* $field]} {
+                    break
+                }
+                lappend plain $field
+            }
+            if {[llength $plain] < 2} {
+                error "element_nodes: instance $name has no subcircuit"
+            }
+            return [list [lrange $plain 0 end-1] [lindex $plain end]]
+        }
+        r - c - l - v - i - d - b {
+            set count 2
+        }
+        e - g - f - h {
+            set count 2
+        }
+        m {
+            set count 4
+        }
+        default {
+            error "element_nodes: element $name of a kind not handled here"
+        }
+    }
+    if {[llength $fields] < $count + 1} {
+        error "element_nodes: element $name has fewer than $count nodes"
+    }
+    return [list [lrange $fields 1 $count] $letter]
+}
+
+# Leaf elements with a terminal on net, found from the top-level lines down
+# through every subcircuit that the netlist defines. Each is returned as its
+# dotted instance path, its model (subcircuit or element letter) and the
+# positions of its terminals that lie on net.
+proc ::measure::devices_on {netlist net} {
+    set found {}
+    set queue [list {} {} {}]
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue prefix subckt map]
+        foreach fields [dict get $netlist $subckt lines] {
+            lassign [element_nodes $fields] nodes model
+            set path [string trimleft "$prefix.[lindex $fields 0]" .]
+            set nets {}
+            foreach node $nodes {
+                if {[dict exists $map $node]} {
+                    lappend nets [dict get $map $node]
+                } elseif {$node in {0 gnd} || $prefix eq ""} {
+                    lappend nets $node
+                } else {
+                    lappend nets "$prefix.$node"
+                }
+            }
+            if {[string index [lindex $fields 0] 0] eq "x" && [dict exists $netlist $model]} {
+                set ports [dict get $netlist $model ports]
+                if {[llength $ports] != [llength $nets]} {
+                    error "devices_on: $path has [llength $nets] nodes, $model has [llength $ports] ports"
+                }
+                set inner {}
+                foreach port $ports outer $nets {
+                    dict set inner $port $outer
+                }
+                lappend queue $path $model $inner
+                continue
+            }
+            set terminals [lsearch -all -exact $nets $net]
+            if {[llength $terminals] > 0} {
+                lappend found [list $path $model $terminals]
+            }
+        }
+    }
+    return $found
+}
+
+# Plate parameters of the kit's capacitors at a run's corner and
+# temperature: the section of cornerCAP.lib that the deck loads gives
+# cap_carea and cap_cpara, and the capacitor models that the section
+# includes give the edge term and the temperature terms of cmim_core.
+proc ::measure::cap_corner {deck temperature} {
+    number $temperature cap_corner
+    if {![file readable $deck]} {
+        error "cap_corner: no readable file $deck"
+    }
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line {^\s*\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)} $text -> library section]} {
+        error "cap_corner: $deck loads no section of cornerCAP.lib"
+    }
+    if {![file readable $library]} {
+        error "cap_corner: no readable file $library"
+    }
+    set channel [open $library r]
+    set text [read $channel]
+    close $channel
+    set pattern "(?i)(?:^|\n)\[ \t\]*\\.lib\[ \t\]+[string map {. \\.} $section]\[ \t\]*\n(.*?)\n\[ \t\]*\\.endl"
+    if {![regexp $pattern $text -> body]} {
+        error "cap_corner: $library has no section $section"
+    }
+    set corner [dict create section $section]
+    foreach name {cap_carea cap_cpara} {
+        if {![regexp -nocase -line "^\\s*\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $body -> value]} {
+            error "cap_corner: section $section of $library sets no $name"
+        }
+        if {![regexp {^[-+*/().0-9eE]+$} $value] || [catch {expr $value} number]} {
+            error "cap_corner: $name in section $section is not a plain number: '$value'"
+        }
+        dict set corner $name [number $number cap_corner]
+    }
+    set model_line ""
+    foreach {-> include} [regexp -all -inline -nocase -line {^\s*\.include\s+(\S+)} $body] {
+        set include [file join [file dirname $library] [string trim $include {"'}]]
+        if {![file readable $include]} {
+            error "cap_corner: no readable file $include"
+        }
+        set channel [open $include r]
+        set models [read $channel]
+        close $channel
+        if {[regexp -nocase -line {^\s*\.model\s+cmim_core\s+c\s*\((.*)\)} $models -> model_line]} {
+            break
+        }
+    }
+    if {$model_line eq ""} {
+        error "cap_corner: section $section of $library includes no model cmim_core"
+    }
+    set terms [dict create]
+    foreach {-> key value} [regexp -all -inline {(\w+)\s*=\s*([^\s)]+)} [string tolower $model_line]] {
+        dict set terms $key $value
+    }
+    foreach key {cj cjsw tc1 tc2 tnom} {
+        if {![dict exists $terms $key]} {
+            error "cap_corner: model cmim_core has no $key"
+        }
+    }
+    if {[dict get $terms cj] eq "cap_carea"} {
+        dict set corner area [dict get $corner cap_carea]
+    } else {
+        dict set corner area [spice_number [dict get $terms cj]]
+    }
+    dict set corner edge [spice_number [dict get $terms cjsw]]
+    set rise [expr {$temperature - [spice_number [dict get $terms tnom]]}]
+    dict set corner temperature_factor [expr {1 + [spice_number [dict get $terms tc1]] * $rise + [spice_number [dict get $terms tc2]] * $rise ** 2}]
+    return $corner
+}
+
+# Value of one kit cap_cmim of the given sizes in metres at a corner.
+proc ::measure::cmim_value {corner width length} {
+    set width_um [expr {1e6 * [spice_number $width]}]
+    set length_um [expr {1e6 * [spice_number $length]}]
+    if {$width_um <= 0 || $length_um <= 0} {
+        error "cmim_value: sizes must be positive, got $width and $length"
+    }
+    return [expr {[dict get $corner temperature_factor] * ([dict get $corner area] * $width_um * $length_um + [dict get $corner edge] * 2 * ($width_um + $length_um))}]
+}
+
+proc ::measure::instance_parameters {fields} {
+    set parameters [dict create m 1]
+    foreach field $fields {
+        if {[regexp {^([a-z_]\w*)=(.+)$} $field -> key value]} {
+            dict set parameters $key $value
+        }
+    }
+    return $parameters
+}
+
+# Capacitance between two nets of one subcircuit, from its own elements:
+# kit cap_cmim and cparasitic instances at the corner, and plain
+# capacitors (an extraction's wiring). Any other element between the nets
+# fails. Returns the total and the numbers of each kind.
+proc ::measure::capacitance_between {netlist subckt first second corner} {
+    if {![dict exists $netlist $subckt]} {
+        error "capacitance_between: no subcircuit $subckt in the netlist"
+    }
+    foreach net [list $first $second] {
+        if {$net ni [dict get $netlist $subckt ports]} {
+            error "capacitance_between: $subckt has no port $net"
+        }
+    }
+    set total 0.0
+    set counts [dict create cmim 0 parasitic 0 plain 0]
+    foreach fields [dict get $netlist $subckt lines] {
+        lassign [element_nodes $fields] nodes model
+        if {[lsort $nodes] ne [lsort [list $first $second]]} {
+            continue
+        }
+        set parameters [instance_parameters $fields]
+        set multiplier [spice_number [dict get $parameters m]]
+        switch -glob -- $model {
+            cap_cmim {
+                foreach key {w l} {
+                    if {![dict exists $parameters $key]} {
+                        error "capacitance_between: [lindex $fields 0] has no $key"
+                    }
+                }
+                set value [expr {$multiplier * [cmim_value $corner [dict get $parameters w] [dict get $parameters l]]}]
+                dict incr counts cmim
+            }
+            cparasitic {
+                if {![dict exists $parameters c]} {
+                    error "capacitance_between: [lindex $fields 0] has no c"
+                }
+                set value [expr {$multiplier * [dict get $corner cap_cpara] * [spice_number [dict get $parameters c]]}]
+                dict incr counts parasitic
+            }
+            c {
+                set text [lindex $fields 3]
+                if {[dict exists $parameters c]} {
+                    set text [dict get $parameters c]
+                }
+                set value [expr {$multiplier * [spice_number $text]}]
+                dict incr counts plain
+            }
+            default {
+                error "capacitance_between: [lindex $fields 0] ($model) lies between $first and $second"
+            }
+        }
+        set total [expr {$total + $value}]
+    }
+    return [dict merge [dict create total $total] $counts]
+}
+
+# Size and value of the unit capacitor of a subcircuit whose cap_cmim
+# instances are all of one size. Returns the value and the number of units.
+proc ::measure::unit_capacitor {netlist subckt corner} {
+    if {![dict exists $netlist $subckt]} {
+        error "unit_capacitor: no subcircuit $subckt in the netlist"
+    }
+    set sizes {}
+    foreach fields [dict get $netlist $subckt lines] {
+        if {[lindex [element_nodes $fields] 1] ne "cap_cmim"} {
+            continue
+        }
+        set parameters [instance_parameters $fields]
+        if {[spice_number [dict get $parameters m]] != 1} {
+            error "unit_capacitor: [lindex $fields 0] has m other than 1"
+        }
+        lappend sizes [list [spice_number [dict get $parameters w]] [spice_number [dict get $parameters l]]]
+    }
+    if {[llength $sizes] == 0} {
+        error "unit_capacitor: $subckt has no cap_cmim"
+    }
+    if {[llength [lsort -unique $sizes]] > 1} {
+        error "unit_capacitor: the cap_cmim of $subckt differ in size: [lsort -unique $sizes]"
+    }
+    lassign [lindex $sizes 0] width length
+    return [list [cmim_value $corner $width $length] [llength $sizes]]
 }
 
 # Largest of a list by magnitude, sign kept.

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl measure.tcl]
 set cases [file join $here cases]
+configure -tmpdir [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -275,21 +276,228 @@ test packets-4 {window opening after its trip fails} -body {
     measure::packets {1 2} {1 1} {3} {2.5} {4}
 } -returnCodes error -match glob -result {*opens at 3, after its trip*}
 
-test charge_error-1 {exact count} -body {
-    measure::charge_error 100 1 100
-} -result 0.0
+test charge_error-1 {packets equal to the units of cint} -body {
+    near [measure::charge_error 100 10e-15 1000e-15] 0.0 1e-9
+} -result 1
 
 test charge_error-2 {three packets more and three fewer} -body {
-    list [measure::charge_error 103 1 100] [measure::charge_error 97 1 100]
-} -result {3.0 -3.0}
+    list [near [measure::charge_error 103 10e-15 1000e-15] 3.0 1e-9] [near [measure::charge_error 97 10e-15 1000e-15] -3.0 1e-9]
+} -result {1 1}
 
-test charge_error-3 {weight multiplies the packet} -body {
-    measure::charge_error 52 2 100
-} -result 4.0
+test charge_error-3 {a split last packet and wiring in cint} -body {
+    # 101.5 units against 100 units and 2 fF of wiring
+    near [measure::charge_error 101.5 10e-15 1002e-15] [expr {100.0 * (1015.0 - 1002.0) / 1002.0}] 1e-9
+} -result 1
 
-test charge_error-4 {garbled count fails} -body {
-    measure::charge_error 10.5 1 100
-} -returnCodes error -match glob -result {*'10.5' is not a count}
+test charge_error-4 {unit and cint swapped reads far off} -body {
+    expr {abs([measure::charge_error 100 1000e-15 10e-15]) > 1e5}
+} -result 1
+
+test charge_error-5 {garbled or zero input fails} -body {
+    list [catch {measure::charge_error x 10e-15 1e-12} one] $one [catch {measure::charge_error 100 10e-15 0} two] $two
+} -match glob -result {1 {charge_error: not a number: 'x'} 1 {*must be positive*}}
+
+test step_fraction-1 {rising step of 2.5 mV crossed 1 mV up} -body {
+    near [measure::step_fraction 0.8400 0.8425 0.8410] 0.4 1e-9
+} -result 1
+
+test step_fraction-2 {falling step crossed 1 mV down} -body {
+    near [measure::step_fraction 0.8500 0.8475 0.8490] 0.4 1e-9
+} -result 1
+
+test step_fraction-3 {level past the step gives more than one} -body {
+    near [measure::step_fraction 0.8400 0.8425 0.8450] 2.0 1e-9
+} -result 1
+
+test step_fraction-4 {flat step fails} -body {
+    measure::step_fraction 0.84 0.84 0.841
+} -returnCodes error -match glob -result {*the step is zero}
+
+test step_fraction-5 {missing input fails} -body {
+    measure::step_fraction 0.84 {} 0.841
+} -returnCodes error -match glob -result {step_fraction: not a number*}
+
+test line_fit-1 {weights 1 to 15 on a known line} -body {
+    set ys [lmap w {1 2 4 8 15} {expr {2.5 * $w - 0.02}}]
+    all_near [measure::line_fit {1 2 4 8 15} $ys] {2.5 -0.02} 1e-12
+} -result 1
+
+test line_fit-2 {same points in the other order} -body {
+    set ys [lmap w {15 8 4 2 1} {expr {2.5 * $w - 0.02}}]
+    all_near [measure::line_fit {15 8 4 2 1} $ys] {2.5 -0.02} 1e-12
+} -result 1
+
+test line_fit-3 {falling line and a positive offset} -body {
+    all_near [measure::line_fit {0 1 2} {0.5 -1.5 -3.5}] {-2.0 0.5} 1e-12
+} -result 1
+
+test line_fit-4 {scatter about the line averages out} -body {
+    all_near [measure::line_fit {0 0 1 1} {1 -1 3 1}] {2.0 0.0} 1e-12
+} -result 1
+
+test line_fit-5 {one x value fails} -body {
+    measure::line_fit {2 2 2} {1 2 3}
+} -returnCodes error -match glob -result {*every x is the same}
+
+test line_fit-6 {unequal lengths and garbled values fail} -body {
+    list [catch {measure::line_fit {1 2 3} {1 2}} one] $one [catch {measure::line_fit {1 2} {1 y}} two] $two
+} -result {1 {line_fit: 3 points of x against 2 of y} 1 {line_fit: not a number: 'y'}}
+
+# operating-point currents, against ammeters on each terminal of the kit's
+# devices at tt (off switches between 0.6 and 0.85 V, gates at the rails)
+
+test terminal_current-1 {nmos with drain above source} -body {
+    set d [measure::terminal_current d 1 1 5.6952e-13 1.8011e-13 -7.4664e-13]
+    set s [measure::terminal_current s 1 1 5.6952e-13 1.8011e-13 -7.4664e-13]
+    list [near $d 5.6977e-13 1e-15] [near $s 1.7986e-13 1e-15]
+} -result {1 1}
+
+test terminal_current-2 {nmos with source above drain, exchanged} -body {
+    set d [measure::terminal_current d 1 -1 5.6952e-13 1.8011e-13 -7.4664e-13]
+    set s [measure::terminal_current s 1 -1 5.6952e-13 1.8011e-13 -7.4664e-13]
+    list [near $d 1.7986e-13 1e-15] [near $s 5.6977e-13 1e-15]
+} -result {1 1}
+
+test terminal_current-3 {pmos with drain above source, exchanged, and its gate} -body {
+    set d [measure::terminal_current d -1 -1 6.1471e-13 3.0320e-13 -8.6878e-13]
+    set s [measure::terminal_current s -1 -1 6.1471e-13 3.0320e-13 -8.6878e-13]
+    set g [measure::terminal_current g -1 -1 6.1471e-13 3.0320e-13 -8.6878e-13]
+    list [near $d -3.0295e-13 1e-15] [near $s -6.1496e-13 1e-15] [near $g 8.6886e-13 1e-15]
+} -result {1 1 1}
+
+test terminal_current-4 {pmos with source above drain} -body {
+    set d [measure::terminal_current d -1 1 6.1471e-13 3.0320e-13 -8.6878e-13]
+    set s [measure::terminal_current s -1 1 6.1471e-13 3.0320e-13 -8.6878e-13]
+    list [near $d -6.1496e-13 1e-15] [near $s -3.0295e-13 1e-15]
+} -result {1 1}
+
+test terminal_current-5 {channel type that is neither sign fails} -body {
+    measure::terminal_current d 0.5 1 1e-12 1e-12 1e-12
+} -returnCodes error -match glob -result {*ctype is 0.5, not 1 or -1}
+
+test terminal_current-6 {bulk terminal and garbled current fail} -body {
+    list [catch {measure::terminal_current b 1 1 1e-12 1e-12 1e-12} one] $one [catch {measure::terminal_current d 1 1 nan 1e-12 1e-12} two] $two
+} -result {1 {terminal_current: terminal must be d, s or g, got 'b'} 1 {terminal_current: not a number: 'nan'}}
+
+# netlists
+
+test spice_number-1 {scale suffixes} -body {
+    set ratios [lmap text {2.53u 5f 0.2F 1meg 1m 10k 1e-15 3 .5p 40E-18} want {2.53e-6 5e-15 0.2e-15 1e6 1e-3 1e4 1e-15 3 0.5e-12 40e-18} {
+        expr {[measure::spice_number $text] / $want}
+    }]
+    all_near $ratios [lrepeat 10 1.0] 1e-12
+} -result 1
+
+test spice_number-2 {unit letters after the suffix} -body {
+    near [measure::spice_number 10fF] 10e-15 1e-24
+} -result 1
+
+test spice_number-3 {garbled numbers fail} -body {
+    list [catch {measure::spice_number abc} one] $one [catch {measure::spice_number 1.2.3} two]
+} -result {1 {spice_number: not a number: 'abc'} 1}
+
+test read_netlist-1 {subcircuits, ports and joined continuations} -body {
+    set netlist [measure::read_netlist [list [file join $cases column.spice]]]
+    list [lsort [dict keys $netlist]] [dict get $netlist integrator ports] [lindex [dict get $netlist integrator lines] 2]
+} -result {{{} amp integrator mixed switch synapse} {inp inn sum out vdd vss} {xc1 out sum cap_cmim w=2.53u l=2.53u m=2}}
+
+test read_netlist-2 {comments and control blocks are dropped} -body {
+    set netlist [measure::read_netlist [list [file join $cases column.spice]]]
+    list [lmap fields [dict get $netlist {} lines] {lindex $fields 0}] [lindex [dict get $netlist switch lines] end]
+} -result {{xdut xrst xsyn vjoin} {xdummy b vss b vss sg13_lv_nmos w=0.15u l=0.13u}}
+
+test read_netlist-3 {missing file fails} -body {
+    measure::read_netlist [list [file join $cases absent.spice]]
+} -returnCodes error -match glob -result {read_netlist: no readable file*}
+
+test read_netlist-4 {subcircuit without .ends fails} -body {
+    set path [makeFile ".subckt open a b\nr1 a b 1k\n" open.spice]
+    measure::read_netlist [list $path]
+} -returnCodes error -match glob -result {*subcircuit open*has no .ends}
+
+test devices_on-1 {every leaf on sum through the hierarchy} -body {
+    set netlist [measure::read_netlist [list [file join $cases column.spice]]]
+    lsort [measure::devices_on $netlist sum]
+} -result {{vjoin v 0} {xdut.cwire c 0} {xdut.xamp.xm1 sg13_lv_nmos 1} {xdut.xc0 cap_cmim 0} {xdut.xc1 cap_cmim 1} {xdut.xpar cparasitic 0} {xdut.xtop cparasitic 0} {xrst.xdummy sg13_lv_nmos {0 2}} {xrst.xmn sg13_lv_nmos 2} {xrst.xmp sg13_lv_pmos 2} {xsyn.xsw.xmn sg13_lv_nmos 0} {xsyn.xsw.xmp sg13_lv_pmos 0}}
+
+test devices_on-2 {a net inside an instance is not the top-level net} -body {
+    set netlist [measure::read_netlist [list [file join $cases column.spice]]]
+    lsort [measure::devices_on $netlist la]
+} -result {}
+
+test devices_on-3 {instance with the wrong number of nodes fails} -body {
+    set path [makeFile ".subckt pair a b\nr1 a b 1k\n.ends\nx1 sum pair\n" pair.spice]
+    measure::devices_on [measure::read_netlist [list $path]] sum
+} -returnCodes error -match glob -result {devices_on: x1 has 1 nodes, pair has 2 ports}
+
+proc corner_deck {section} {
+    global cases
+    makeFile ".lib [file join $cases cornerCAP.lib] $section\n.temp 27\n" corner.sp
+}
+
+test cap_corner-1 {typical plates at 27 C} -body {
+    set corner [measure::cap_corner [corner_deck cap_typ] 27]
+    list [dict get $corner section] [near [dict get $corner area] 1.5e-15 1e-24] [near [dict get $corner edge] 40e-18 1e-27] [near [dict get $corner temperature_factor] 1.0 1e-12] [dict get $corner cap_cpara]
+} -result {cap_typ 1 1 1 1.0}
+
+test cap_corner-2 {best case at 70 C, not the section with the longer name} -body {
+    set corner [measure::cap_corner [corner_deck cap_bcs] 70]
+    list [near [dict get $corner area] 1.35e-15 1e-24] [near [dict get $corner temperature_factor] [expr {1 + 3.6e-6 * 43 + 2e-9 * 43 ** 2}] 1e-12] [near [dict get $corner cap_cpara] 0.9 1e-12]
+} -result {1 1 1}
+
+test cap_corner-3 {missing section, no corner line and a parameter expression fail} -body {
+    set one [catch {measure::cap_corner [corner_deck cap_wcs] 27} first]
+    set two [catch {measure::cap_corner [makeFile ".temp 27\n" bare.sp] 27} second]
+    set three [catch {measure::cap_corner [corner_deck cap_odd] 27} third]
+    list $one $first $two $second $three $third
+} -match glob -result {1 {*has no section cap_wcs} 1 {*loads no section of cornerCAP.lib} 1 {*not a plain number*}}
+
+test cmim_value-1 {synapse unit at typical, and at the best case} -body {
+    set typical [measure::cap_corner [corner_deck cap_typ] 27]
+    set best [measure::cap_corner [corner_deck cap_bcs] 27]
+    # 1.5 fF/um2 times 6.4009 um2 and 40 aF/um times 10.12 um; ngspice
+    # gives 9.0474 fF for the unit at bcs and 70 C
+    list [near [measure::cmim_value $typical 2.53u 2.53u] 10.00615e-15 1e-20] [near [measure::cmim_value $best 2.53u 2.53u] 9.046015e-15 1e-20]
+} -result {1 1}
+
+test cmim_value-2 {zero size fails} -body {
+    measure::cmim_value [measure::cap_corner [corner_deck cap_typ] 27] 0 2.53u
+} -returnCodes error -match glob -result {*sizes must be positive*}
+
+test capacitance_between-1 {units, a double unit, wiring and a parasitic between sum and out} -body {
+    set netlist [measure::read_netlist [list [file join $cases column.spice]]]
+    set result [measure::capacitance_between $netlist integrator sum out [measure::cap_corner [corner_deck cap_typ] 27]]
+    list [near [dict get $result total] [expr {3 * 10.00615e-15 + 0.2e-15 + 1e-15}] 1e-21] [dict get $result cmim] [dict get $result parasitic] [dict get $result plain]
+} -result {1 2 1 1}
+
+test capacitance_between-2 {best case scales the kit's capacitors and not the wiring} -body {
+    set netlist [measure::read_netlist [list [file join $cases column.spice]]]
+    set result [measure::capacitance_between $netlist integrator out sum [measure::cap_corner [corner_deck cap_bcs] 27]]
+    near [dict get $result total] [expr {3 * 9.046015e-15 + 0.2e-15 + 0.9e-15}] 1e-21
+} -result 1
+
+test capacitance_between-3 {a resistor between the nets fails} -body {
+    set netlist [measure::read_netlist [list [file join $cases column.spice]]]
+    measure::capacitance_between $netlist mixed sum out [measure::cap_corner [corner_deck cap_typ] 27]
+} -returnCodes error -match glob -result {*rleak (r) lies between sum and out}
+
+test capacitance_between-4 {unknown subcircuit or port fails} -body {
+    set netlist [measure::read_netlist [list [file join $cases column.spice]]]
+    set corner [measure::cap_corner [corner_deck cap_typ] 27]
+    list [catch {measure::capacitance_between $netlist core sum out $corner} one] $one [catch {measure::capacitance_between $netlist integrator sum vmem $corner} two] $two
+} -result {1 {capacitance_between: no subcircuit core in the netlist} 1 {capacitance_between: integrator has no port vmem}}
+
+test unit_capacitor-1 {three equal units} -body {
+    set netlist [measure::read_netlist [list [file join $cases column.spice]]]
+    lassign [measure::unit_capacitor $netlist synapse [measure::cap_corner [corner_deck cap_typ] 27]] value count
+    list [near $value 10.00615e-15 1e-21] $count
+} -result {1 3}
+
+test unit_capacitor-2 {units of two sizes or none fail} -body {
+    set netlist [measure::read_netlist [list [file join $cases column.spice]]]
+    set corner [measure::cap_corner [corner_deck cap_typ] 27]
+    list [catch {measure::unit_capacitor $netlist mixed $corner} one] $one [catch {measure::unit_capacitor $netlist switch $corner} two] $two
+} -match glob -result {1 {*differ in size*} 1 {unit_capacitor: switch has no cap_cmim}}
 
 test worst-1 {largest magnitude in both orders} -body {
     list [measure::worst {2 -3}] [measure::worst {-3 2}] [measure::worst {3 -2}] [measure::worst {-2 3}]

@@ -1,0 +1,80 @@
+iguron net current into sum, integrating with no events
+.include spice/neuron.spice
+
+vsup vdd 0 {vdd}
+iib vdd ibias dc 100n
+rib vdd ibias 1g
+vvt vth_source 0 0.85
+rvt vth_source vth 1k
+vvr vreset_source 0 0.6
+rvr vreset_source vreset 1k
+
+* logic through 1 kohm: integrating (rst and cal low), code 10000, events
+* accepted, no strobes
+vrst rst_source 0 {vdd}
+rrst rst_source rst 1k
+rcal cal 0 1k
+rt4 vdd trim4 1k
+rt3 trim3 0 1k
+rt2 trim2 0 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+racc vdd accept 1k
+rexc exc_ev 0 1k
+rew3 exc_w3 0 1k
+rew2 exc_w2 0 1k
+rew1 exc_w1 0 1k
+rew0 exc_w0 0 1k
+rinh inh_ev 0 1k
+riw3 inh_w3 0 1k
+riw2 inh_w2 0 1k
+riw1 inh_w1 0 1k
+riw0 inh_w0 0 1k
+
+xdut vdd 0 ibias vreset vth inn sum rst cal trim4 trim3 trim2 trim1 trim0 accept
++ exc_ev exc_w3 exc_w2 exc_w1 exc_w0 inh_ev inh_w3 inh_w2 inh_w1 inh_w0 fire vmem neuron_open
+xfire fire_logic fire vdd 0 sg13g2_buf_1
+cvmem vmem 0 2p
+
+* the input pair's gate current, where inn joins sum
+vjoin sum inn dc 0
+
+* An ideal transconductor holds out at the level of vlevel by feeding sum
+* the current that the devices on it leave over. It stands in for the
+* charge that would pile up on cint, so that each level is a dc operating
+* point. Its own current is not read: the 55 mohm plate resistors of cint
+* put about 1.8 kS on sum, and the rounding of their currents leaves about
+* 1 pA of error in the sum of currents at a dc solution, so the net current
+* is summed from the devices on the node instead.
+vlevel level 0 0.6
+gservo 0 sum xdut.out level 100n
+
+* An operating point with the reset switch open can settle on a false
+* solution with sum above vdd, so each level is reached by a dc sweep that
+* opens the switch from the closed reset loop.
+* The devices are read from their operating-point outputs, which PSP gives
+* in the NMOS sense, with drain and source exchanged where sdint is -1.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let supply = v(vdd)
+let step = -supply / 24
+set devices = ( xrst.xmnsw.nsg13_lv_nmos xrst.xmpsw.nsg13_lv_pmos )
+foreach port xexc xinh
+  foreach bit 0 1 2 3
+    set devices = ( $devices {$port}.xmntop{$bit}sum.nsg13_lv_nmos {$port}.xmptop{$bit}sum.nsg13_lv_pmos )
+  end
+end
+set vectors = ( xdut.out level rst vjoin#branch )
+foreach device $devices
+  foreach output ctype sdint ide ise ige vgs
+    set vectors = ( $vectors @n.xdut.{$device}[{$output}] )
+  end
+end
+save $vectors
+dc vrst $&supply 0 $&step vlevel 0.6 0.85 125m
+wrdata leak.dat $vectors
+.endc
+.end

@@ -64,7 +64,7 @@ if {$count < 2} {
 # before the switch opened plus vth - vreset, and the step is read 0.1 us
 # before its strobe and 0.1 us before the next strobe or the spike's reset.
 set reset_level [measure::value_at $times $out [expr {$open - 0.1e-6}]]
-set swing [expr {[measure::value_at $times [measure::column $table threshold] $open] - [measure::value_at $times [measure::column $table reference] $open]}]
+set swing [expr {[measure::value_at $times [measure::column $table threshold] [expr {$open - 0.1e-6}]] - [measure::value_at $times [measure::column $table reference] [expr {$open - 0.1e-6}]]}]
 set before [measure::value_at $times $out [expr {$last - 0.1e-6}]]
 set after_time [expr {min($last + 3.9e-6, $spike_reset - 0.1e-6)}]
 if {$after_time < $last + 1.5e-6} {

@@ -9,9 +9,10 @@ rvt vth_source vth 1k
 vvr vreset_source 0 0.6
 rvr vreset_source vreset 1k
 
-* logic through 1 kohm: integrating (rst and cal low), code 10000, events
-* accepted, no strobes
-vrst rst_source 0 {vdd}
+* logic through 1 kohm: rst falls as the sweep variable open goes from 0 to
+* 1, then integrating with cal low, code 10000, events accepted and no
+* strobes
+brst rst_source 0 v = {vdd} * (1 - v(open))
 rrst rst_source rst 1k
 rcal cal 0 1k
 rt4 vdd trim4 1k
@@ -42,39 +43,38 @@ vjoin sum inn dc 0
 * An ideal transconductor holds out at the level of vlevel by feeding sum
 * the current that the devices on it leave over. It stands in for the
 * charge that would pile up on cint, so that each level is a dc operating
-* point. Its own current is not read: the 55 mohm plate resistors of cint
-* put about 1.8 kS on sum, and the rounding of their currents leaves about
-* 1 pA of error in the sum of currents at a dc solution, so the net current
+* point. Its own current is not read, because the 55 mohm plate resistors
+* of cint put about 1.8 kS on sum and the rounding of their currents leaves
+* about 1 pA of error in the balance of currents there, so the net current
 * is summed from the devices on the node instead.
+* An operating point with the switch open and the servo on can settle on a
+* false solution with sum above vdd, or fail at slow_cold. Each level is
+* therefore reached by a dc sweep of open, which starts from the plain reset
+* loop and brings the servo in as rst falls.
+vopen open 0 0
 vlevel level 0 0.6
-gservo 0 sum xdut.out level 100n
+bservo 0 sum i = 100n * v(open) * (v(xdut.out) - v(level))
 
-* An operating point with the reset switch open can settle on a false
-* solution with sum above vdd, so each level is reached by a dc sweep that
-* opens the switch from the closed reset loop.
 * The devices are read from their operating-point outputs, which PSP gives
 * in the NMOS sense, with drain and source exchanged where sdint is -1.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let supply = v(vdd)
-let step = -supply / 24
 set devices = ( xrst.xmnsw.nsg13_lv_nmos xrst.xmpsw.nsg13_lv_pmos )
 foreach port xexc xinh
   foreach bit 0 1 2 3
     set devices = ( $devices {$port}.xmntop{$bit}sum.nsg13_lv_nmos {$port}.xmptop{$bit}sum.nsg13_lv_pmos )
   end
 end
-set vectors = ( xdut.out level rst vjoin#branch )
+set vectors = ( xdut.out level open vjoin#branch )
 foreach device $devices
   foreach output ctype sdint ide ise ige vgs
     set vectors = ( $vectors @n.xdut.{$device}[{$output}] )
   end
 end
 save $vectors
-dc vrst $&supply 0 $&step vlevel 0.6 0.85 125m
+dc vopen 0 1 50m vlevel 0.6 0.85 125m
 wrdata leak.dat $vectors
 .endc
 .end

@@ -17,7 +17,7 @@ set measured {}
 set capacitors {cap_cmim cparasitic c}
 foreach device [measure::devices_on $netlist sum] {
     lassign $device path model terminals
-    if {$model in $capacitors || $path in {vjoin gservo}} {
+    if {$model in $capacitors || $path in {vjoin bservo}} {
         continue
     }
     set outputs "@n.$path.n$model"
@@ -42,14 +42,14 @@ if {[llength $measured] == 0} {
     error "leak: no device found on sum"
 }
 
-# operating points with the reset switch open
+# the points at the end of each sweep, with the switch open and the servo on
 set levels {0.6 0.725 0.85}
-set picked {}
+set rows {}
 foreach wanted $levels {
     set row -1
     set index 0
-    foreach rst [measure::column $table rst] level [measure::column $table level] {
-        if {abs($rst) < 1e-3 && abs($level - $wanted) < 1e-6} {
+    foreach open [measure::column $table open] level [measure::column $table level] {
+        if {abs($open - 1) < 1e-6 && abs($level - $wanted) < 1e-6} {
             set row $index
         }
         incr index
@@ -61,14 +61,14 @@ foreach wanted $levels {
     if {abs($out - $wanted) > 1e-3} {
         error "leak: out is [format %.4f $out] V at the $wanted V point, the servo has not held it"
     }
-    lappend picked $row
+    lappend rows $row
 }
 
 # shares of the net current into sum, in pA
 set nets {}
 set groups [dict create]
 set shares [dict create]
-foreach wanted $levels row $picked {
+foreach wanted $levels row $rows {
     set label [format %.0f [expr {1000 * $wanted}]]
     set net [expr {-1e12 * [lindex [measure::column $table vjoin#branch] $row]}]
     dict set groups pair $label $net

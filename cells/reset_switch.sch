@@ -34,15 +34,15 @@ C {lab_pin.sym} 220 -750 0 0 {name=l13 sig_type=std_logic lab=rstp}
 C {lab_pin.sym} 220 -690 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 -720 0 0 {name=l15 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 220 -720 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -560 0 0 {name=MNsw l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -560 0 0 {name=MNsw l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 220 -590 0 0 {name=l17 sig_type=std_logic lab=a}
 C {lab_pin.sym} 220 -530 0 0 {name=l18 sig_type=std_logic lab=b}
 C {lab_pin.sym} 180 -560 0 0 {name=l19 sig_type=std_logic lab=rstp}
 C {lab_pin.sym} 220 -560 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {switch, NMOS 0.8 of the PMOS so their injection cancels} 260 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MPsw l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.85p ad=0.85p ps=5.68u pd=5.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MPsw l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 220 -430 0 0 {name=l21 sig_type=std_logic lab=b}
 C {lab_pin.sym} 220 -370 0 0 {name=l22 sig_type=std_logic lab=a}
 C {lab_pin.sym} 180 -400 0 0 {name=l23 sig_type=std_logic lab=rstb}

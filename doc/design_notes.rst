@@ -115,3 +115,82 @@ controller had already advanced, and the Icarus shim of d_cosim stopped the
 run with a time reversal. The bench runs
 at the common tolerance of 1e-4, and the configuration doubles the time-outs
 so that it can finish on a loaded machine.
+
+Current into sum at fast_hot
+----------------------------
+
+The ``leak`` bench found a net current of +3.57 pA into ``sum`` at fast_hot
+with the first cut's reset switch (NMOS W 2 um, PMOS W 2.5 um), against the
+2 pA of the ``sum_leak`` row. The PMOS alone put 6.97 pA into the node, about
+4.0 pA of it by gate-overlap tunnelling from its gate at vdd and 3.0 pA from
+its drain-to-well junction. The input pair drew 5.29 pA and the synapses'
+top-plate switches put in 3.04 pA. The switch now has an NMOS of W 0.8 um
+and a PMOS of W 1.0 um, in the first cut's ratio so that their charge at
+opening still cancels, and the net current is -1.00 pA at tt, -0.42 pA at
+slow_cold and +0.02 pA at fast_hot. The pair's gate current, which the trim
+absorbs as offset, is left as it is. Smaller switches were tried first. With
+a PMOS of W 0.2 um the operating point of the reset loop failed to converge
+at slow_cold in the ``loop`` and ``psrr`` benches, because at 1.08 V the
+NMOS hardly conducts at 0.6 V and the PMOS alone closes the loop. With
+W 0.15 um and 0.5 um the net current was -1.02 pA at fast_hot, and the
+switch moved out by 0.2 mV as it opened.
+
+Leakage read from a transient
+-----------------------------
+
+In a transient the column drifts at a rate that does not match its dc
+leakage: the empty windows of the ``packet`` bench read 2.24 pA out of
+``sum`` at tt where the devices of the first cut draw 0.74 pA, and 3.3 pA
+out of it at fast_hot where the devices of the present column put in
+0.02 pA. The cause is the 55 mOhm plate resistor in the
+kit's cap_cmim. Each of the 100 units of cint puts 18 S on ``sum``, and
+ngspice resolves the currents through them only to about 1e-15 of their
+conductance times the node voltage. A test circuit of 100 such units charged
+by 1 pA rose at -0.33 V/s instead of 1 V/s with the default solver and at
+1.035 V/s with KLU, while ideal capacitors or 1 kOhm in place of 55 mOhm gave
+1.000 V/s. The same column with an ideal 1 pF in place of cint drifts at
+exactly its dc leakage at all three corners. The ``leak`` bench therefore
+sums the dc currents of the devices on the node, and the ``packet`` bench
+removes the drift of its empty windows. The ``charge`` bench cannot remove
+it, so its figures carry an error of up to about 0.6 % at fast_hot.
+
+Operating point of the open integrator
+--------------------------------------
+
+An operating point with the reset switch open and out held by a servo settled
+on a false solution at tt, with ``sum`` at 1.5 V and the junctions of the
+switches forward biased, and after the reset switch was made smaller it did
+not converge at slow_cold at all. The ``leak`` bench now reaches each level by
+a dc sweep that starts from the plain reset loop, which converges, and brings
+in the servo as rst falls. PSP reports the operating-point currents of a
+PMOS with the sign of an NMOS, and those of a device whose source lies above
+its drain under the other terminal, so the bench converts them
+(``measure::terminal_current``) and checks against the netlist that it reads
+every device on ``sum``.
+
+Charge left on sum by each event
+--------------------------------
+
+The ``packet`` bench showed a fixed charge of about 0.015 fC at tt and
+0.034 fC at fast_hot that every weight-1 event left on ``sum`` in the
+direction of inhibition, 0.6 % and 1.5 % of its packet, and nearly none at
+slow_cold. It does not change when the top-plate switches are made larger
+or smaller together, because the charge that the reference switch puts on
+the floating top plate as it opens and the charge that the switch to ``sum``
+leaves on it as it opens cancel for equal devices. Lengthening the NMOS of
+the reference switch adds channel charge in proportion to its overdrive, as
+the residue grows, so it cancels the residue at every corner. The NMOS of
+bit 0 now has L 0.26 um and that of bit 1 L 0.2 um, and the charge left by a
+weight-1 event is within 0.006 fC (0.25 % of its packet) at the three
+corners. The residue depends on the timing of the synapse's phases, so the
+lengths must be checked with the ``packet`` bench whenever the phase
+generator changes.
+
+Charge bench run time
+---------------------
+
+The ``charge`` bench counted two windows in 1.08 ms and took 1982 CPU seconds
+at tt, with 2.3 GB of memory for every node of the column. It now counts one
+window, from the end of the calibration reset to the first spike, stops at
+the spike and saves only the vectors that it reads. At tt it took 928 CPU
+seconds and 167 MB on the first-cut circuit.

@@ -133,7 +133,10 @@ foreach {k units top bottom} {0 1 1.5f 2f 1 2 2f 3f 2 4 3f 5f 3 8 5f 9f} {
     inverter vaoff$k vaon$k
 
     note "top plate switches, minimum size and equal, so that injection mostly cancels over an event"
-    mos nmos Ntop${k}ref vref vrefon$k top$k vss 0.15
+    if {$k < 2} {
+        lappend lines "T {longer reference NMOS, so that it takes back the charge that the sum switches leave on sum} [expr {260 + 420 * $column}] -1250 0 0 0.2 0.2 {}"
+    }
+    mos nmos Ntop${k}ref vref vrefon$k top$k vss 0.15 [dict get {0 0.26 1 0.2 2 0.13 3 0.13} $k]
     mos pmos Ptop${k}ref vref vrefoff$k top$k vdd 0.2
     mos nmos Ntop${k}sum sum sumon$k top$k vss 0.15
     mos pmos Ptop${k}sum sum sumoff$k top$k vdd 0.2

@@ -176,5 +176,11 @@ with the first cut's synapse as well, and the run's figures are complete.
      - 69
 
 The CPU time depends on the load of the machine, and identical runs differed
-by up to 30 %. The iterations and time points repeat from run to run.
+by up to 30 %. The iterations and time points repeat from run to run. These
+figures are from the schematic of the whole column. With the core's
+extraction in place of its schematic (``signoff sim signoff/iguron.toml
+event_cost --corner tt``, same synapse) an event cost 3.9 CPU-s, 1161
+iterations and 209 time points, 69 of them in the microsecond after a strobe
+edge. The iterations and points are those of the schematic within 1 %, and
+the CPU time lies within the spread that the load of the machine gives.
 

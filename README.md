@@ -81,22 +81,25 @@ threshold figures are from the run without mismatch (`--samples 0`).
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
-| Loop gain in reset at low frequency | 73.7 dB | | loop |
-| Loop unity-gain frequency | 829 kHz | | loop |
+| Loop gain in reset at low frequency | 73.8 dB | | loop |
+| Loop unity-gain frequency | 823 kHz | | loop |
 | Loop phase margin | 78.7 deg | at least 55 deg | loop |
-| Op-amp open-loop DC gain | 73.7 dB | at least 60 dB | openloop |
-| PSRR at 1 kHz, output in reset | 60.4 dB | at least 40 dB | psrr |
-| Overshoot of a 10 mV step in reset | 3.57 % | | step |
-| Phase margin from the overshoot | 66.6 deg | | step |
-| Threshold-swing error after trim | 0.21 mV | at most 2.5 mV | threshold |
+| Op-amp open-loop DC gain | 73.8 dB | at least 60 dB | openloop |
+| PSRR at 1 kHz, output in reset | 60.3 dB | at least 40 dB | psrr |
+| Overshoot of a 10 mV step in reset | 3.64 % | | step |
+| Phase margin from the overshoot | 66.5 deg | | step |
+| Threshold-swing error after trim | 0.30 mV | at most 2.5 mV | threshold |
 | Offset before trim (code 16) | 0.47 mV | | threshold |
-| Largest trim step, input-referred | 0.98 mV | at most 1.5 mV | threshold |
+| Largest trim step, input-referred | 0.99 mV | at most 1.5 mV | threshold |
 | Calibration time from enable | 95 us | at most 150 us | calibrate |
-| Threshold error after the calibration transient | 0.18 mV | at most 2.5 mV | calibrate |
-| Charge per spike, weight-1 events (101 packets) | 1.0 % | within 3 % | charge, in `signoff run` |
+| Threshold error after the calibration transient | 0.22 mV | at most 2.5 mV | calibrate |
+| Charge per spike, weight-1 events (100 packets) | 0.0 % | within 3 % | charge |
+| Charge to the nominal trip, with the last packet split | 99.61 packets, -0.39 % | | charge |
+| Net current into `sum`, worst of three output levels | -1.00 pA | at most 2 pA (own row) | leak |
+| Charge of a weight-1 excitatory event | 2.512 fC | | packet |
 | Idle current, supply and bias input | 1.00 uA | at most 2.8 uA | idle |
 | Spikes for four bursts of 1.2 thresholds and one of 0.6 | 4 | exactly 4 | neuron |
-| Packet error at the closest strobe spacing | 0.54 % | | overlap |
+| Packet error at the closest strobe spacing | 0.45 % | | overlap |
 | Lowest vmem reached by full weight-15 steps | 0.037 V | | floor |
 
 The `threshold` bench holds each of the 32 codes for 5 us in a transient of
@@ -113,31 +116,86 @@ notes).
 
 ## Results over corners and mismatch
 
-The figures below come from the schematic, in the run
-`signoff run signoff/iguron.toml` (the threshold rows from
-`signoff sim signoff/iguron.toml threshold --corner CORNER`, 20 mismatch
-seeds each). For the mismatch rows the worst seed is given.
+The figures below come from the schematic, in runs of
+`signoff sim signoff/iguron.toml BENCH --corner CORNER`, the threshold rows
+with 20 mismatch seeds each. For the mismatch rows the worst seed is given.
+Figures in italics are from the first cut, before the reset switch and the
+reference switches of the synapse were resized, and have not been repeated
+since.
 
 | Figure | tt | slow_cold | fast_hot | Specification |
 |---|---|---|---|---|
-| Op-amp open-loop DC gain | 73.7 dB | 72.7 dB | 73.0 dB | at least 60 dB |
-| Loop phase margin | 78.7 deg | 84.2 deg | 76.8 deg | at least 55 deg |
-| PSRR at 1 kHz | 60.4 dB | 59.6 dB | 63.1 dB | at least 40 dB |
-| Threshold-swing error, worst of 20 seeds | 1.01 mV | 1.10 mV | 0.97 mV | at most 2.5 mV (stretch 1 mV) |
-| Largest trim step, worst of 20 seeds | 1.10 mV | 1.21 mV | 1.16 mV | at most 1.5 mV |
-| Codes to the nearer end of the range, fewest | 10 | 11 | 11 | at least 1 |
-| Calibration time | 95 us | 95 us | 95 us | at most 150 us |
-| Threshold error after the calibration transient | 0.18 mV | 0.37 mV | 0.14 mV | at most 2.5 mV |
-| Charge per spike | 1.0 % | 1.0 % | 3.0 % | within 3 % |
-| Spikes of the neuron train | 4 | 4 | 4 | exactly 4 |
-| Packet error at the closest strobe spacing | 0.54 % | 0.45 % | 0.25 % | at most 1 % (own row) |
-| Lowest vmem reached by full weight-15 steps | 0.037 V | 0.037 V | 0.113 V | at most 0.3 V (own row) |
+| Op-amp open-loop DC gain | 73.8 dB | 72.8 dB | 73.1 dB | at least 60 dB |
+| Loop phase margin | 78.7 deg | 83.4 deg | 77.0 deg | at least 55 deg |
+| PSRR at 1 kHz | 60.3 dB | 59.5 dB | 63.0 dB | at least 40 dB |
+| Threshold-swing error, worst of 20 seeds | 0.95 mV (18 seeds) | *1.10 mV* | *0.97 mV* | at most 2.5 mV (stretch 1 mV) |
+| Largest trim step, worst of 20 seeds | 1.10 mV (18 seeds) | *1.21 mV* | *1.16 mV* | at most 1.5 mV |
+| Codes to the nearer end of the range, fewest | 13 (18 seeds) | *11* | *11* | at least 1 |
+| Calibration time | 95 us | *95 us* | *95 us* | at most 150 us |
+| Threshold error after the calibration transient | 0.22 mV | *0.37 mV* | *0.14 mV* | at most 2.5 mV |
+| Charge per spike | 0.0 % | 1.0 % | 1.0 % | within 3 % |
+| Spikes of the neuron train | 4 | *4* | *4* | exactly 4 |
+| Packet error at the closest strobe spacing | 0.45 % | *0.45 %* | *0.25 %* | at most 1 % (own row) |
+| Lowest vmem reached by full weight-15 steps | 0.037 V | *0.037 V* | *0.113 V* | at most 0.3 V (own row) |
+| Net current into `sum` | -1.00 pA | -0.42 pA | +0.02 pA | at most 2 pA (own row) |
 
-The charge per spike at fast_hot (103 packets a spike) meets its limit with
-no margin, because a packet is 1 % of the threshold. The stretch limit of
-1 mV on the threshold error is missed by one seed at tt and two at
-slow_cold. Rows that are still open are listed in
-`signoff/pending`.
+At tt two of the 20 seeds of the `threshold` bench (samples 4 and 16) give no
+value, because a point of the trip sweep fails to converge. The same two
+seeds fail with the first cut's reset switch, and the other 18 give the same
+figures with either switch to within 0.1 uV. The bench also fails at
+slow_cold without mismatch, with either switch. The stretch limit of 1 mV on
+the threshold error was missed by one seed at tt and two at slow_cold in the
+first cut. Rows that are still open are listed in `signoff/pending`.
+
+## Current into sum and charge per spike
+
+The current into `sum` is the column's leak rate. The `leak` bench holds the
+integrator output at 0.6, 0.725 and 0.85 V with the reset switch open and no
+events, and sums the dc currents of the devices on the node. The figures
+below are for 0.6 V, and the other two levels differ by at most 0.005 pA.
+Current into the node is positive and lowers the integrator output.
+
+| Current into `sum` | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Input pair gates (`inn`) | -1.389 pA | -0.472 pA | -5.290 pA |
+| Reset switch | +0.168 pA | +0.022 pA | +2.264 pA |
+| Excitatory synapse, top-plate switches | +0.108 pA | +0.014 pA | +1.522 pA |
+| Inhibitory synapse, top-plate switches | +0.108 pA | +0.014 pA | +1.522 pA |
+| Net | -1.005 pA | -0.422 pA | +0.019 pA |
+
+The `packet` bench delivers single events of weight 1, 2, 4, 8 and 15 on each
+port, 10 us apart, and fits a straight line to the charge of each event, taken
+as cint times the step of the integrator output less the drift of empty
+windows. Charge is counted in the port's own direction.
+
+| Single events | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Unit capacitor times 0.25 V | 2.502 fC | 2.741 fC | 2.262 fC |
+| Excitatory weight 1 | 2.512 fC | 2.753 fC | 2.268 fC |
+| Excitatory slope, per weight unit | 2.515 fC | 2.756 fC | 2.269 fC |
+| Excitatory offset, per event | -0.019 fC | -0.015 fC | -0.012 fC |
+| Inhibitory weight 1 | 2.491 fC | 2.733 fC | 2.253 fC |
+| Inhibitory slope, per weight unit | 2.507 fC | 2.747 fC | 2.263 fC |
+| Inhibitory offset, per event | -0.025 fC | -0.032 fC | -0.010 fC |
+
+The `charge` bench counts the weight-1 events accepted from the end of the
+calibration reset to the first trip, and refers them to the corner's cint as
+evaluated from the simulated netlist (100 cap_cmim units between `sum` and
+`out` on the schematic). It also splits the last packet at the nominal trip
+level, the reset level plus `vth - vreset`, which leaves the threshold-swing
+error out of that figure.
+
+| Charge per spike | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Weight-1 events per spike | 100 | 101 | 101 |
+| Charge per spike against cint times 0.25 V | 0.0 % | 1.0 % | 1.0 % |
+| Charge to the nominal trip | 99.61 packets | 100.40 packets | 99.99 packets |
+| Cint | 1000.6 fF | 1096.5 fF | 904.7 fF |
+
+A transient of the column drifts at a rate that differs from its dc leakage
+by 1.3 to 3.3 pA, in a direction that depends on the corner, because ngspice
+rounds the currents in the 55 mOhm plate resistors of the kit's cap_cmim. Over a window of 430 us this moves the charge-per-spike
+figures by up to about 0.6 % at fast_hot (see the design notes).
 
 ## Use
 

@@ -193,4 +193,5 @@ The ``charge`` bench counted two windows in 1.08 ms and took 1982 CPU seconds
 at tt, with 2.3 GB of memory for every node of the column. It now counts one
 window, from the end of the calibration reset to the first spike, stops at
 the spike and saves only the vectors that it reads. At tt it took 928 CPU
-seconds and 167 MB on the first-cut circuit.
+seconds and 167 MB on the first-cut circuit, and 999 CPU seconds on the
+present one, against a plan of about 600.

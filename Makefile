@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1;
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout png rules sim test check train inhibit step crossings power_up ramp_rates opamp_load forced_code cost
+.PHONY: all netlists layout png rules sim test check train inhibit step crossings power_up ramp_rates opamp_load forced_code worst_seed cost
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -90,3 +90,6 @@ cost: all
 
 forced_code: all
 	signoff sim signoff/iguron.toml charge_code --corner tt --at code=15,14 -j 2
+
+worst_seed: all
+	signoff sim crossings/iguron.toml charge neuron --corner tt --samples 4 -j 4

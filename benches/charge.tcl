@@ -81,6 +81,7 @@ puts [format "signed_error_pct = %.3f" $error]
 puts [format "trip_packets = %.3f" $packets]
 puts [format "trip_error_pct = %.3f" [measure::charge_error $packets $unit_f $cint_f]]
 puts [format "last_step_mv = %.4f" [expr {1000 * ($after - $before)}]]
+puts [format "vo_mv = %.3f" [expr {1000 * ($reset_level - [measure::value_at $times [measure::column $table reference] [expr {$open - 0.1e-6}]])}]]
 puts [format "cint_ff = %.3f" [expr {1e15 * $cint_f}]]
 puts [format "unit_ff = %.4f" [expr {1e15 * $unit_f}]]
 puts "window from [format %.2f [expr {1e6 * $open}]] us to the trip at [format %.2f [expr {1e6 * $trip}]] us, last packet at [format %.2f [expr {1e6 * $last}]] us"

@@ -44,14 +44,16 @@ riw2 inh_w2 0 1k
 riw1 inh_w1 0 1k
 riw0 inh_w0 0 1k
 
-bfired fired 0 v = v(fire) / {vdd}
+* the run stops 6 us after the trip, with the last packet and the next behind it
+bcount 0 count i = 1u * u(v(fire) - {vdd / 2})
+ccount count 0 1p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save exc_ev fire rst vdd fired vmem
-stop when v(fired) > 0.75
+save exc_ev fire rst vdd count vmem
+stop when v(count) > 6
 tran 100n 560u
 let strobe = v(exc_ev)
 let trip = v(fire)

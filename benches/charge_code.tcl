@@ -29,7 +29,23 @@ if {$open eq "" || $trip eq ""} {
 set rises [measure::edges $times [measure::column $table strobe] $half rise]
 set accepted [lrepeat [llength $rises] 1]
 set count [lindex [dict get [measure::packets $rises $accepted [list $open] [list $trip] {}] counts] 0]
+
+# the last packet split at the reset level plus vth - vreset, as in the charge bench
+set level [measure::column $table level]
+set last ""
+foreach rise $rises {
+    if {$rise > $open && $rise <= $trip} {
+        set last $rise
+    }
+}
+set reset_level [measure::value_at $times $level [expr {$open - 0.1e-6}]]
+set before [measure::value_at $times $level [expr {$last - 0.1e-6}]]
+set after [measure::value_at $times $level [expr {$last + 3.9e-6}]]
+set packets [expr {$count - 1 + [measure::step_fraction $before $after [expr {$reset_level + 0.25}]]}]
+
 set error [measure::charge_error $count $unit_f $cint_f]
 puts [format "events_per_spike = %d" $count]
 puts [format "signed_error_pct = %.3f" $error]
-puts [format "reset_level_v = %.5f" [measure::value_at $times [measure::column $table level] [expr {$open - 0.1e-6}]]]
+puts [format "trip_packets = %.3f" $packets]
+puts [format "trip_error_pct = %.3f" [measure::charge_error $packets $unit_f $cint_f]]
+puts [format "reset_level_v = %.5f" $reset_level]

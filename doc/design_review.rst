@@ -171,3 +171,128 @@ Cases of the second reading
        ``inhibit`` run recorded in the records of runs (``make inhibit``).
        The comparison of the model with the transistors on this burst is the
        open item ``inhibit_model``.
+
+Review of the changes after the first cut
+-----------------------------------------
+
+After the first cut the plan was changed for the current into ``sum``, the
+centring of the trim DAC, the order of ``cal`` and ``rst``, the layout of the
+core, the model and the run time. One reader who had no part in these
+changes read them against the specification, the whole plan and the first
+cut's files, and worked the cases below by hand and with operating points of
+single transistors. The plan was changed for each of them, and no limit was
+eased. Cases 14, 19 and 20 concern parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A reset switch of two gates in series (a T-switch) still leaves
+       0.42 pA into ``sum`` at tt and 5.7 pA at fast_hot from its inner gate,
+       about what the single switch gives. The current is gate-overlap
+       tunnelling and the drain-to-well junction of the switch's PMOS, with
+       5.3 pA drawn by the input pair's gates and 3.0 pA added by the
+       synapses' top-plate switches at fast_hot. The net +3.4 pA is 0.55 % of
+       a 400 us window, against 0.3 % in the charge budget.
+     - serious
+     - No T-switch. The net current is measured per corner and per device
+       and held to 2 pA by the sizes of the devices on the node. The reset
+       switch is now W 0.8 um and 1.0 um (from 2 and 2.5 um), which brought
+       fast_hot from +3.57 pA to +0.02 pA on the schematic. On the extracted
+       core the net current is -1.01, -0.42 and -0.43 pA at tt, slow_cold
+       and fast_hot.
+     - ``leak`` bench at every corner, own row ``sum_leak`` (at most 2 pA).
+       At fast_hot with 1.08 V, a crossing outside the sign-off corners, the
+       input pair draws more and the net current reads -4.9 pA (open item
+       ``crossings``).
+   * - 14
+     - Spikes are resolved at the falling clock edge. With strobes every 4 us
+       and a 10 us clock, a latency difference of 0.5 us between model and
+       transistors moves about one spike in four by a whole period, about
+       0.9 % of the mean interval, so three net slips fail the 2 % agreement,
+       and where none happens the figure reads 0.00 % whatever the gains.
+     - serious
+     - The model's train is locked to the clock (strobes 5 us apart, each
+       0.5 us after a clock edge), the model's comparator delay follows the
+       overdrive, and the bench prints packets per spike and fire times.
+     - Not built yet: the ``model`` bench (row ``model_agreement``, open).
+   * - 15
+     - The run-time budgets did not close. Twenty spikes need about 2100 net
+       weight units, 290 to 420 strobes with weights 6 to 15, which is 39 to
+       57 CPU-minutes at the first cut's 8 CPU-seconds an event, beside a
+       threshold bench at 40 s a seed.
+     - serious
+     - The cost of an event was cut at its cause (see the design notes on the
+       cost of a simulated event): 9.8 CPU-s on the ``event_cost`` bench at
+       tt before, 3.2 to 3.7 CPU-s on the schematic after, and 3.9 CPU-s on
+       the column with the extracted core. The charge bench counts one window.
+       The model's train is to be sized from the extracted figure.
+     - ``event_cost`` bench (``make cost``), the CPU figures of each bench
+       and the CI wall time.
+   * - 16
+     - The TopMetal1 straps that join the top plates of Cint cross the bottom
+       plates' Metal5 and add capacitance between ``sum`` and ``out``, 10 to
+       25 fF. Counted against 100 units, fast_hot would go from 103 to 104
+       or 105 packets and fail.
+     - serious
+     - The charge row is referred to each corner's Cint as summed from the
+       simulated netlist, which the bench prints. The drawn core adds
+       48.9 fF (1049.5 fF at tt), and the charge per spike on the extracted
+       core is 0.11, 0.52 and 0.39 % at tt, slow_cold and fast_hot.
+     - ``charge`` bench on the extracted core at every corner.
+   * - 17
+     - Moving a half unit at the end of calibration shifts every seed by half
+       the nominal step, so the worst error is the local step less that half
+       step, 0.93 mV with a 1.4 mV step, plus up to 0.5 mV of common-mode
+       shift, which misses the 1 mV stretch row.
+     - moderate
+     - The trim DAC has a half unit steered by ``cal`` and units a third
+       smaller (W 1.5 um, L 12 um, three in series). On the extracted core
+       the largest step of 20 seeds is 0.69, 0.81 and 0.69 mV and the worst
+       threshold error 0.31, 0.45 and 0.30 mV at tt, slow_cold and fast_hot,
+       with at least 9 codes to spare.
+     - ``threshold`` bench, 20 seeds at every corner (rows
+       ``threshold_error``, ``trim_step``, ``trim_range`` and the stretch
+       row).
+   * - 18
+     - ``cal`` and ``rst`` fell on the same clock edge, so no settled reset
+       with ``cal`` low existed before the first window, and a bench read in
+       one state kept either the one-sided error or a shift of every decision.
+     - moderate
+     - ``cal`` falls with ``done`` and ``rst`` one clock later. The threshold
+       bench reads the decisions with ``cal`` high and the final reset level
+       with ``cal`` low at the searched code, and prints the shift between
+       them (about 0.29 mV at tt).
+     - ``threshold`` and ``calibrate`` benches.
+   * - 19
+     - A synapse-weight row taken from the model bench would make the planted
+       weight fault rerun 20 to 60 CPU-minutes at three corners.
+     - moderate
+     - The synapse-weight row gets a short deck of its own.
+     - Not built yet (open items ``model`` and ``fault_model``).
+   * - 20
+     - The model lacked the DAC's transfer. A trip written from ``vreset``
+       rather than from the reset level puts the swing off by Vo, 0.4 % per
+       mV, and the logic bench needs calibrations at known offsets.
+     - moderate
+     - The model's reset level follows the code, and its trip is the reset
+       level plus 0.25 V plus the threshold error.
+     - Not built yet (open items ``model`` and ``iguron:spec:logic_bench``).
+   * - 21
+     - A cross-coupled quad needs four devices a side against the first cut's
+       two, and swapping gate and drain together only relabels the devices,
+       which LVS passes.
+     - minor
+     - The input pair and the mirror load are four devices a side (W 2 um
+       and W 1 um). The planted layout fault crosses the gates of the input
+       quad's upper row only.
+     - LVS in ``signoff/integrator.toml`` and its planted fault
+       ``layout_crossed_gates``.
+
+The same reading also corrected Rz, which is about 268 kOhm as built.

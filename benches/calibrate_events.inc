@@ -1,10 +1,10 @@
-* after done, 6 events of weight 15 and 8 of weight 1 leave out 5 mV below
-* the nominal trip (98 units of 2.5 mV), then vreset ramps by 10 mV up to
-* ramp_end (20 V/s in the calibrate bench), which carries the virtual ground
-* and out with it
+* after done, 6 events of weight 15 and 13 of weight 1 (103 units) leave out
+* about 5 mV below the trip, since a unit is about 2.38 mV against the
+* extracted Cint. Then vreset ramps by 10 mV up to ramp_end (20 V/s in the
+* calibrate bench), which carries the virtual ground and out with it.
 vvr vreset_source 0 pwl(0 0.6 300u 0.6 {ramp_end} 0.61)
 rvr vreset_source vreset 1k
-vexc exc_source 0 pulse(0 {vdd} 200u 5n 5n 1.5u 4u 14)
+vexc exc_source 0 pulse(0 {vdd} 200u 5n 5n 1.5u 4u 19)
 rexc exc_source exc_ev 1k
 vw3 w3_source 0 pwl(0 {vdd} 223u {vdd} 223.005u 0)
 vw2 w2_source 0 pwl(0 {vdd} 223u {vdd} 223.005u 0)

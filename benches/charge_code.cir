@@ -47,6 +47,7 @@ riw0 inh_w0 0 1k
 * the run stops 6 us after the trip, with the last packet and the next behind it
 bcount 0 count i = 1u * u(v(fire) - {vdd / 2})
 ccount count 0 1p
+rcount count 0 1g
 
 .control
 set num_threads=1

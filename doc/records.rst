@@ -97,33 +97,45 @@ Op-amp alone with a direct load (make opamp_load)
 
 The op-amp with its bias, as a unity-gain follower with a capacitor directly
 on ``out`` and ``sum`` tied to ``out``, so that Cint carries no signal. Loop
-gain by the Tian probe between ``out`` and ``inn``, from the schematic at tt
-(``signoff sim signoff/iguron.toml opamp_load --corner tt --at
-cload=...``).
+gain by the Tian probe between ``out`` and ``inn``, on the extracted core
+(``signoff sim signoff/iguron.toml opamp_load --corner tt,slow_cold,fast_hot
+--at cload=0,0.25p,0.5p,0.75p,1p``).
 
 .. list-table::
    :header-rows: 1
 
    * - Load on ``out``
-     - Unity-gain frequency
-     - Phase margin
+     - Phase margin, tt
+     - slow_cold
+     - fast_hot
    * - none
-     - 1.21 MHz
-     - 80.9 deg
+     - 72.1 deg
+     - 79.5 deg
+     - 67.6 deg
    * - 0.25 pF
-     - 1.11 MHz
-     - 68.2 deg
+     - 60.4 deg
+     - 67.7 deg
+     - 55.4 deg
    * - 0.5 pF
-     - 1.00 MHz
+     - 52.6 deg
      - 59.7 deg
+     - 47.8 deg
+   * - 0.75 pF
+     - 47.1 deg
+     - 53.9 deg
+     - 42.6 deg
    * - 1 pF
-     - 849 kHz
-     - 49.2 deg
+     - 43.0 deg
+     - 49.6 deg
+     - 38.8 deg
 
-Interpolated, 55 degrees are kept up to about 0.7 pF directly on ``out``. In
-the column ``out`` drives the comparator input and the 370 kOhm ``vmem``
-resistor, and Cint is shorted by the reset switch in reset, which is why the
-reset loop has far more margin than this follower with a bare capacitor.
+Interpolated, 55 degrees are kept up to 0.42 pF directly on ``out`` at tt,
+0.70 pF at slow_cold and 0.26 pF at fast_hot. The same run on the schematic,
+before the core was drawn, gave 49.2 degrees with 1 pF at tt and about
+0.7 pF for 55 degrees. In the column ``out`` drives the comparator input and
+the 370 kOhm ``vmem`` resistor, and Cint is shorted by the reset switch in
+reset, so the reset loop has more margin than this follower with a bare
+capacitor.
 
 Ramp rates (make ramp_rates)
 ----------------------------
@@ -184,3 +196,33 @@ iterations and 209 time points, 69 of them in the microsecond after a strobe
 edge. The iterations and points are those of the schematic within 1 %, and
 the CPU time lies within the spread that the load of the machine gives.
 
+
+Charge at the calibrated code and one code lower (make forced_code)
+-------------------------------------------------------------------
+
+The column without its controller, released from reset at a trim code set by
+the bench with ``cal`` low, takes weight-1 events every 4 us until it trips
+(bench ``charge_code``, every event accepted). The code is 15, which the
+``calibrate`` bench finds at tt without mismatch, and 14. Extracted core, tt
+(``signoff sim signoff/iguron.toml charge_code --corner tt --at code=15,14``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Reset level
+     - Events per spike
+     - Charge to the nominal trip
+   * - 15
+     - 0.59981 V
+     - 105
+     - 104.12 packets, -0.73 %
+   * - 14
+     - 0.59921 V
+     - 105
+     - 104.40 packets, -0.47 %
+
+One code lower moves the reset level by 0.6 mV and the charge to the trip by
+0.26 %, within the 0.5 % that the charge budget allows for this case. The
+whole count does not move. The charge is referred to the corner's Cint from
+the simulated netlist (1049.5 fF).

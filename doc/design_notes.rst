@@ -487,3 +487,15 @@ window, from the end of the calibration reset to the first spike, stops at
 the spike and saves only the vectors that it reads. At tt it took 928 CPU
 seconds and 167 MB on the first-cut circuit, and 999 CPU seconds on the
 present one, against a plan of about 600.
+
+Calibration bench short of the trip on the extracted core
+---------------------------------------------------------
+
+The ``calibrate`` bench brought the integrator to about 5 mV below the trip
+with 98 weight units and then ramped ``vreset`` by 10 mV. With the core drawn,
+Cint carries 48.9 fF beyond its 100 units (plate fringe and the strap tree),
+while the synapse units are still schematics, so a unit moves ``vmem`` by
+about 2.38 mV rather than 2.5 mV. The 98 units then left about 16 mV to go
+and the ramp never reached the trip at three of the four crossings. The bench
+now gives 103 units (6 of weight 15 and 13 of weight 1), which leaves 3.5 to
+5.7 mV at the sign-off corners, and the comment states the unit size.

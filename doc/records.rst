@@ -226,3 +226,82 @@ One code lower moves the reset level by 0.6 mV and the charge to the trip by
 0.26 %, within the 0.5 % that the charge budget allows for this case. The
 whole count does not move. The charge is referred to the corner's Cint from
 the simulated netlist (1049.5 fF).
+
+Crossings of the ranges (make crossings)
+----------------------------------------
+
+Each block's shortest bench, run once at four crossings of the
+specification's ranges that the sign-off corners do not cover, on the
+extracted core without mismatch (``signoff sim crossings/iguron.toml loop
+openloop psrr threshold packet leak calibrate --corner
+slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
+--samples 0``). slow_cold_high is ss at 0 C and 1.32 V with wcs passives,
+fast_hot_low ff at 70 C and 1.08 V with bcs passives, slow_fast_passives ss
+at 0 C and 1.08 V with bcs passives, and fast_slow_passives ff at 70 C and
+1.32 V with wcs passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold_high
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - Op-amp open-loop DC gain
+     - 76.1 dB
+     - 70.4 dB
+     - 73.0 dB
+     - 73.3 dB
+   * - Loop phase margin
+     - 78.5 deg
+     - 67.8 deg
+     - 64.4 deg
+     - 80.9 deg
+   * - PSRR at 1 kHz
+     - 59.7 dB
+     - 62.4 dB
+     - 61.1 dB
+     - 61.3 dB
+   * - Threshold-swing error, no mismatch
+     - 0.04 mV
+     - 0.15 mV
+     - 0.09 mV
+     - 0.06 mV
+   * - Largest trim step
+     - 0.74 mV
+     - 0.62 mV
+     - 0.73 mV
+     - 0.63 mV
+   * - Excitatory packet slope
+     - 2.757 fC
+     - 2.268 fC
+     - 2.275 fC
+     - 2.751 fC
+   * - Net current into ``sum``
+     - -0.27 pA
+     - -4.93 pA
+     - -0.42 pA
+     - -0.43 pA
+   * - Calibration time
+     - 95.1 us
+     - 95.1 us
+     - 95.1 us
+     - 95.1 us
+   * - Threshold error after the calibration transient
+     - 0.04 mV
+     - 0.04 mV
+     - 0.08 mV
+     - 0.05 mV
+
+Every block works at every crossing, and every locked row is met. One own
+row is missed: at fast_hot_low the input pair draws 7.6 pA out of ``inn``
+against 5.7 pA at fast_hot, while the switches on the node put in less at
+the lower supply, so the net current into ``sum`` is -4.9 pA against the
+2 pA of the row ``sum_leak``. It stays an open item. The loop phase margin
+at slow_fast_passives, 64.4 degrees, is below the 65 degrees that the plan
+aims at on the sign-off corners and above the specification's 55 degrees.
+The first ``calibrate`` runs of this set stopped without a trip at three of
+the four crossings, because the bench's events were counted for a Cint of
+100 units; the bench now gives 103 units before its ramp (see the design
+notes).

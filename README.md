@@ -65,138 +65,19 @@ takes part of the other port's new packet with it (about a fifth of a weight-1
 packet when a weight-15 strobe falls 50 ns after the rise).
 
 The integrator is linear for `vmem` from 0.3 V to 0.95 V (0.3 V to 0.9 V at
-slow_cold), which holds 120 weight units of net inhibition below the reset
-level. Inhibition beyond that drives `vmem` towards vss and is not clipped.
-The summing node then leaves `vreset`, inhibitory packets shrink and the next
-excitatory packets are larger, so the count to the next spike no longer
-follows 2.5 mV per weight unit. In the `inhibit` run at tt with the first cut, 1005 units of
-inhibition were followed by 420 excitatory units before the spike.
+slow_cold), which holds about 120 weight units of net inhibition below the
+reset level. Inhibition beyond that drives `vmem` towards vss and is not
+clipped. The summing node then leaves `vreset`, inhibitory packets shrink and
+the next excitatory packets are larger, so the count to the next spike no
+longer follows the weight units. In the `inhibit` run at tt with the first
+cut, 1005 units of inhibition were followed by 420 excitatory units before
+the spike.
 
-## Results at typical
-
-Every figure below comes from the schematic (transistor level, run before
-the core was drawn), at the tt corner (1.2 V, 27 C), from the run named
-beside it.
-The runs are `signoff sim signoff/iguron.toml BENCH --corner tt`; the
-threshold figures are from the run without mismatch (`--samples 0`).
-
-| Figure | Value | Specification | Run |
-|---|---|---|---|
-| Loop gain in reset at low frequency | 73.8 dB | | loop |
-| Loop unity-gain frequency | 823 kHz | | loop |
-| Loop phase margin | 78.7 deg | at least 55 deg | loop |
-| Op-amp open-loop DC gain | 73.8 dB | at least 60 dB | openloop |
-| PSRR at 1 kHz, output in reset | 60.3 dB | at least 40 dB | psrr |
-| Overshoot of a 10 mV step in reset | 3.64 % | | step |
-| Phase margin from the overshoot | 66.5 deg | | step |
-| Threshold-swing error after trim | 0.30 mV | at most 2.5 mV | threshold |
-| Offset before trim (code 16) | 0.47 mV | | threshold |
-| Largest trim step, input-referred | 0.99 mV | at most 1.5 mV | threshold |
-| Calibration time from enable | 95 us | at most 150 us | calibrate |
-| Threshold error after the calibration transient | 0.22 mV | at most 2.5 mV | calibrate |
-| Charge per spike, weight-1 events (100 packets) | 0.0 % | within 3 % | charge |
-| Charge to the nominal trip, with the last packet split | 99.61 packets, -0.39 % | | charge |
-| Net current into `sum`, worst of three output levels | -1.00 pA | at most 2 pA (own row) | leak |
-| Charge of a weight-1 excitatory event | 2.512 fC | | packet |
-| Idle current, supply and bias input | 1.00 uA | at most 2.8 uA | idle |
-| Spikes for four bursts of 1.2 thresholds and one of 0.6 | 4 | exactly 4 | neuron |
-| Packet error at the closest strobe spacing | 0.45 % | | overlap |
-| Lowest vmem reached by full weight-15 steps | 0.037 V | | floor |
-
-The `threshold` bench holds each of the 32 codes for 5 us in a transient of
-the reset loop and reads the reset level and the comparator's decision at
-the end of each step. The specification asks for DC sweeps of the codes, but
-the DC sweep of this loop failed to converge at some slow_cold seeds. In the
-tt run without mismatch the two agree to within 3 uV.
-
-The loop and the step give different phase margins because the reset loop is
-not a second-order system. The pad load behind the `vmem` resistor adds a
-slow pole-zero pair near 200 kHz, and a weight-15 packet delivered with the
-shortest strobe comes out 0.4 % small for the same reason (see the design
-notes).
-
-## Results over corners and mismatch
-
-The figures below come from the schematic, in runs of
-`signoff sim signoff/iguron.toml BENCH --corner CORNER`, the threshold rows
-with 20 mismatch seeds each. For the mismatch rows the worst seed is given.
-Figures in italics are from the first cut, before the reset switch and the
-reference switches of the synapse were resized, and have not been repeated
-since.
-
-| Figure | tt | slow_cold | fast_hot | Specification |
-|---|---|---|---|---|
-| Op-amp open-loop DC gain | 73.8 dB | 72.8 dB | 73.1 dB | at least 60 dB |
-| Loop phase margin | 78.7 deg | 83.4 deg | 77.0 deg | at least 55 deg |
-| PSRR at 1 kHz | 60.3 dB | 59.5 dB | 63.0 dB | at least 40 dB |
-| Threshold-swing error, worst of 20 seeds | 0.95 mV (18 seeds) | *1.10 mV* | *0.97 mV* | at most 2.5 mV (stretch 1 mV) |
-| Largest trim step, worst of 20 seeds | 1.10 mV (18 seeds) | *1.21 mV* | *1.16 mV* | at most 1.5 mV |
-| Codes to the nearer end of the range, fewest | 13 (18 seeds) | *11* | *11* | at least 1 |
-| Calibration time | 95 us | *95 us* | *95 us* | at most 150 us |
-| Threshold error after the calibration transient | 0.22 mV | *0.37 mV* | *0.14 mV* | at most 2.5 mV |
-| Charge per spike | 0.0 % | 1.0 % | 1.0 % | within 3 % |
-| Spikes of the neuron train | 4 | *4* | *4* | exactly 4 |
-| Packet error at the closest strobe spacing | 0.45 % | *0.45 %* | *0.25 %* | at most 1 % (own row) |
-| Lowest vmem reached by full weight-15 steps | 0.037 V | *0.037 V* | *0.113 V* | at most 0.3 V (own row) |
-| Net current into `sum` | -1.00 pA | -0.42 pA | +0.02 pA | at most 2 pA (own row) |
-
-At tt two of the 20 seeds of the `threshold` bench (samples 4 and 16) give no
-value, because a point of the trip sweep fails to converge. The same two
-seeds fail with the first cut's reset switch, and the other 18 give the same
-figures with either switch to within 0.1 uV. The bench also fails at
-slow_cold without mismatch, with either switch. The stretch limit of 1 mV on
-the threshold error was missed by one seed at tt and two at slow_cold in the
-first cut. Rows that are still open are listed in `signoff/pending`.
-
-## Current into sum and charge per spike
-
-The current into `sum` is the column's leak rate. The `leak` bench holds the
-integrator output at 0.6, 0.725 and 0.85 V with the reset switch open and no
-events, and sums the dc currents of the devices on the node. The figures
-below are for 0.6 V, and the other two levels differ by at most 0.005 pA.
-Current into the node is positive and lowers the integrator output.
-
-| Current into `sum` | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Input pair gates (`inn`) | -1.389 pA | -0.472 pA | -5.290 pA |
-| Reset switch | +0.168 pA | +0.022 pA | +2.264 pA |
-| Excitatory synapse, top-plate switches | +0.108 pA | +0.014 pA | +1.522 pA |
-| Inhibitory synapse, top-plate switches | +0.108 pA | +0.014 pA | +1.522 pA |
-| Net | -1.005 pA | -0.422 pA | +0.019 pA |
-
-The `packet` bench delivers single events of weight 1, 2, 4, 8 and 15 on each
-port, 10 us apart, and fits a straight line to the charge of each event, taken
-as cint times the step of the integrator output less the drift of empty
-windows. Charge is counted in the port's own direction.
-
-| Single events | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Unit capacitor times 0.25 V | 2.502 fC | 2.741 fC | 2.262 fC |
-| Excitatory weight 1 | 2.512 fC | 2.753 fC | 2.268 fC |
-| Excitatory slope, per weight unit | 2.515 fC | 2.756 fC | 2.269 fC |
-| Excitatory offset, per event | -0.019 fC | -0.015 fC | -0.012 fC |
-| Inhibitory weight 1 | 2.491 fC | 2.733 fC | 2.253 fC |
-| Inhibitory slope, per weight unit | 2.507 fC | 2.747 fC | 2.263 fC |
-| Inhibitory offset, per event | -0.025 fC | -0.032 fC | -0.010 fC |
-
-The `charge` bench counts the weight-1 events accepted from the end of the
-calibration reset to the first trip, and refers them to the corner's cint as
-evaluated from the simulated netlist (100 cap_cmim units between `sum` and
-`out` on the schematic). It also splits the last packet at the nominal trip
-level, the reset level plus `vth - vreset`, which leaves the threshold-swing
-error out of that figure.
-
-| Charge per spike | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Weight-1 events per spike | 100 | 101 | 101 |
-| Charge per spike against cint times 0.25 V | 0.0 % | 1.0 % | 1.0 % |
-| Charge to the nominal trip | 99.61 packets | 100.40 packets | 99.99 packets |
-| Cint | 1000.6 fF | 1096.5 fF | 904.7 fF |
-
-A transient of the column drifts at a rate that differs from its dc leakage
-by 1.3 to 3.3 pA, in a direction that depends on the corner, because ngspice
-rounds the currents in the 55 mOhm plate resistors of the kit's cap_cmim. Over a window of 430 us this moves the charge-per-spike
-figures by up to about 0.6 % at fast_hot (see the design notes).
+A weight unit moves `vmem` by about 2.38 mV, so a weight-1 train fires after
+105 events. The drawn Cint carries 48.9 fF of wiring and plate fringe beyond
+its 100 units, while the synapse units are still schematics without it. The
+column leaks about 1 pA out of `sum` (the input pair's gate current), which
+raises `vmem` by about 1 mV/ms at tt with no events.
 
 ## Drawn core
 
@@ -207,7 +88,10 @@ kit's device generators and draws the wiring. `make layout` writes
 the kit's DRC deck, LVS against the schematic and the open-loop gain of the
 core alone. Every bench of `signoff/iguron.toml` simulates the core's
 capacitance-only extraction, while the other blocks are still schematics.
-`doc/integrator_layout.png` is drawn by `make png`.
+`make rules` measures LU.b and the wide-metal spacing rules on the GDS with
+the project's own script (`layout/rules.tcl`), which CI runs.
+
+![layout of the integrator core](doc/integrator_layout.png)
 
 The trim DAC is on the left, with its 31 unit strings and the two halves of
 the half unit as 33 rows of one string each, dummy rows at both ends and the
@@ -217,33 +101,133 @@ input quad and a row with the tail and the sink are in the centre, above
 Cint, and M6 sits beside the load in the same well. Cint is 10 by 10 units in
 a ring of dummy units, with `sum` leaving on TopMetal2 at the bottom edge.
 Cc is at the bottom right and Rz, nine straight rppd segments of 57.78 um in
-series, in a column on the right. The other ports are on the top edge.
+series, in a column on the right. The other ports are on the top edge. The
+picture is drawn by `make png` (`layout/plot.tcl`).
 
 | Figure | Value | Run |
 |---|---|---|
-| Cell size | 118.7 um by 93.5 um (11,098 um2) | lvs in `signoff run signoff/integrator.toml` |
+| Cell size | 118.7 um by 93.5 um (11,098 um2, `integrator.area_um2`) | lvs in `signoff run signoff/integrator.toml` |
 | DRC, kit deck | no violation | drc, same run |
 | LVS | 279 devices and 13 ports match | lvs, same run |
 | Extracted wiring capacitance | 711 fF | pex, same run |
-| Wiring between `sum` and `out` beyond the 100 units | 48.9 fF | `signoff extract signoff/integrator.toml` |
+| Capacitance between `sum` and `out` beyond the 100 units | 48.9 fF | `signoff extract signoff/integrator.toml` |
 | Core open-loop DC gain, tt, slow_cold, fast_hot | 73.98, 72.98, 73.30 dB (at least 60 dB) | openloop, same run |
-| Loop phase margin at tt | 70.7 deg (78.3 deg on the schematic) | `signoff sim signoff/iguron.toml loop --corner tt` |
-| Loop unity-gain frequency at tt | 740 kHz (796 kHz on the schematic) | same |
-| Op-amp open-loop DC gain at tt | 73.98 dB (73.97 dB on the schematic) | `signoff sim signoff/iguron.toml openloop --corner tt` |
+| LU.b, farthest N+ point from a substrate tie | 19.74 um (at most 20 um) | `make rules` |
+| Wide-metal spacing, Metal1 to Metal5 and TopMetal2 | no violation | `make rules` |
 
-The schematic figures in this table are from the schematic as it now is,
-without wire loads and with Rz in segments, so they differ a little from the
-first cut's 78.7 degrees and 73.7 dB. The core is larger than the plan's
-90 by 80 um, mostly because of the 100 Cint units with their ring, the
-99 unit devices of the DAC and the 54 um wide input quad with its dummies.
-The kit rules that the specification asks to be measured by an own script
-(LU.b and the wide-metal spacing) have no such script yet.
+The core is larger than the plan's 90 by 80 um, mostly because of the 100
+Cint units with their ring, the 99 unit devices of the DAC and the 54 um wide
+input quad with its dummies.
 
-The figures over corners predate the synapse and the controller boundary
-described in the design notes (Cost of a simulated event), and have not been
-run again since. At typical, the previous table holds figures run after that
-change, except those of the loop, openloop, psrr and step runs, whose circuit
-holds the synapses at rest only and was not run again.
+## Results
+
+The figures below come from the extracted core (C-only) with every other
+block as a schematic, at this revision, from the runs
+`signoff sim signoff/iguron.toml BENCH --corner tt,slow_cold,fast_hot`. The
+threshold rows are the worst of 20 mismatch seeds (`threshold` bench).
+
+| Figure | tt | slow_cold | fast_hot | Specification |
+|---|---|---|---|---|
+| Op-amp open-loop DC gain | 73.98 dB | 72.98 dB | 73.29 dB | at least 60 dB |
+| Loop gain in reset at low frequency | 73.97 dB | 72.98 dB | 73.28 dB | |
+| Loop unity-gain frequency | 740 kHz | 724 kHz | 1.02 MHz | |
+| Loop phase margin | 70.7 deg | 75.3 deg | 68.8 deg | at least 55 deg |
+| PSRR at 1 kHz, output in reset | 60.3 dB | 59.5 dB | 62.8 dB | at least 40 dB |
+| Overshoot of a 10 mV step in reset | 4.11 % | 3.26 % | 3.85 % | |
+| Phase margin from the overshoot (second-order relation) | 65.8 deg | 67.0 deg | 66.2 deg | |
+| Threshold-swing error after trim | 0.31 mV | 0.45 mV | 0.30 mV | at most 2.5 mV (stretch 1 mV) |
+| Largest trim step, input-referred | 0.69 mV | 0.81 mV | 0.69 mV | at most 1.5 mV |
+| Codes to the nearer end of the range, fewest | 9 | 10 | 10 | at least 1 |
+| Offset before trim (code 16), range of 20 seeds | -2.2 to 3.9 mV | -2.6 to 3.9 mV | -2.2 to 3.4 mV | |
+| Calibration time from enable | 95.1 us | 95.1 us | 95.1 us | at most 150 us |
+| Threshold error after the calibration transient | 0.013 mV | 0.129 mV | 0.067 mV | at most 2.5 mV |
+| Weight-1 events per spike | 105 | 105 | 105 | |
+| Charge per spike against Cint times 0.25 V | 0.11 % | 0.52 % | 0.39 % | within 3 % |
+| Charge to the nominal trip, last packet split | 104.10 packets, -0.75 % | 104.61 packets, +0.14 % | 104.35 packets, -1.00 % | |
+| Cint from the simulated netlist | 1049.5 fF | 1145.4 fF | 953.7 fF | |
+| Net current into `sum`, worst of three output levels | -1.01 pA | -0.42 pA | -0.43 pA | at most 2 pA (own row) |
+| Idle current, supply and bias input | 0.98 uA | | | at most 2.8 uA (stretch 1.5 uA) |
+| Spikes for four bursts of 1.2 thresholds and one of 0.6 | 4 | | | exactly 4 |
+| Packet error at the closest strobe spacing | 0.65 % | | | at most 1 % (own row) |
+| Lowest vmem reached by full weight-15 steps | 0.028 V | | | at most 0.3 V (own row) |
+
+The figures left blank here at slow_cold and fast_hot are printed by
+`signoff run signoff/iguron.toml`. Every locked row that is not met, and every
+part not built yet, stands in `signoff/pending`.
+
+The `threshold` bench holds each of the 32 codes for 5 us in a transient of
+the reset loop with `cal` high, reads the reset level and the comparator's
+decision at the end of each step and applies the search rule. A second run
+sets the searched code, drops `cal` as the controller does one clock before
+`rst`, reads the final reset level and sweeps the comparator's trip at `vth`.
+The specification asks for DC sweeps of the codes, but the DC sweep of this
+loop failed to converge at some slow_cold seeds. In the tt run without
+mismatch the two agree to within 3 uV. The half unit moves the reset level by
+0.29 mV at tt when `cal` falls, about half the nominal step.
+
+The loop and the step give different phase margins because the reset loop is
+not a second-order system. The pad load behind the `vmem` resistor adds a
+slow pole-zero pair near 200 kHz, and a weight-15 packet delivered with the
+shortest strobe comes out 0.4 % small for the same reason (see the design
+notes). The op-amp alone keeps 55 degrees with at most 0.42 pF directly on
+`out` at tt and 0.26 pF at fast_hot (`make opamp_load`, records of runs),
+so any load on `out` beyond the comparator input must go through the
+`vmem` resistor.
+
+## Current into sum and charge per spike
+
+The current into `sum` is the column's leak rate. The `leak` bench holds the
+integrator output at 0.6, 0.725 and 0.85 V with the reset switch open and no
+events, and sums the dc currents of the devices on the node. The figures
+below are for 0.6 V on the extracted core, and the other two levels differ by
+at most 0.01 pA. Current into the node is positive and lowers the integrator
+output.
+
+| Current into `sum` | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Input pair gates (`inn`) | -1.40 pA | -0.47 pA | -5.74 pA |
+| Reset switch | +0.17 pA | +0.02 pA | +2.27 pA |
+| Excitatory synapse, top-plate switches | +0.11 pA | +0.01 pA | +1.52 pA |
+| Inhibitory synapse, top-plate switches | +0.11 pA | +0.01 pA | +1.52 pA |
+| Net | -1.01 pA | -0.42 pA | -0.43 pA |
+
+At fast_hot with the low supply (1.08 V), a crossing outside the sign-off
+corners, the input pair draws 7.6 pA and the net current is -4.9 pA, beyond
+the 2 pA of the own row (records of runs, crossings).
+
+The `packet` bench delivers single events of weight 1, 2, 4, 8 and 15 on each
+port, 10 us apart, and fits a straight line to the charge of each event, taken
+as Cint times the step of the integrator output less the drift of empty
+windows. Charge is counted in the port's own direction.
+
+| Single events | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Excitatory slope, per weight unit | 2.515 fC | 2.757 fC | 2.269 fC |
+| Excitatory offset, per event | -0.019 fC | -0.018 fC | -0.009 fC |
+| Inhibitory slope, per weight unit | 2.508 fC | 2.749 fC | 2.263 fC |
+| Inhibitory offset, per event | -0.029 fC | -0.037 fC | -0.011 fC |
+
+The `charge` bench counts the weight-1 events accepted from the end of the
+calibration reset to the first trip, and refers them to the corner's Cint as
+summed from the simulated netlist (the 100 cap_cmim units and the extracted
+capacitance between `sum` and `out`). It also splits the last packet at the
+nominal trip level, the reset level plus `vth - vreset`, which leaves the
+threshold-swing error out of that figure. A transient of the column drifts at
+a rate that differs from its dc leakage by 1.3 to 3.3 pA, in a direction that
+depends on the corner, because ngspice rounds the currents in the 55 mOhm
+plate resistors of the kit's cap_cmim. Over a window of 430 us this moves the
+charge-per-spike figures by up to about 0.6 % at fast_hot (see the design
+notes).
+
+## Simulation cost
+
+An event on the whole column costs about 3.9 CPU-seconds on the extracted
+core at tt (`event_cost` bench, `make cost`), against 9.8 CPU-seconds for the
+first cut on the same bench. Most of the gain comes from keeping ngspice's
+truncation-error tolerance at its default in decks with XSPICE devices, from
+a synapse whose bits run their own plate sequence in place of shared delay
+chains, and from a controller boundary of one kit inverter per signal with a
+100 ns output delay of d_cosim. The design notes give the figures.
 
 ## Use
 
@@ -253,10 +237,14 @@ make check    # everything that CI runs
 ```
 
 `make` builds the xschem netlists, the controller for d_cosim and the layout
-of the core. `make png` redraws the layout picture. `make test`
-runs the tcltest suite of the measurement code. `make inhibit`,
-`make step` and `make cost` repeat runs kept outside CI, whose results are in
-`doc/records.rst`.
+of the core. `make test` runs the tcltest suite of the measurement code and
+of the layout-rule script, `make rules` measures LU.b and the wide-metal
+spacing on the core, and `make png` redraws the layout picture. `make
+inhibit`, `step`, `cost`, `power_up`, `ramp_rates`, `opamp_load`,
+`forced_code`, `worst_seed` and `crossings` repeat runs kept outside CI, whose
+results are in `doc/records.rst`. The crossings and worst seeds run on the
+configuration `crossings/iguron.toml`, which adds corners and sampled rows
+to `signoff/iguron.toml` outside `signoff/`, so that CI does not run it.
 
 The sign-off is made by `signoff`, a tool that the project needs and does not
 contain (`signoff help`). The last line of `signoff run` is its verdict, and
@@ -267,12 +255,13 @@ not yet built stands in `signoff/pending`, which `make check` prints.
 
 | Folder | Contents |
 |---|---|
-| cells | xschem leaf cells and symbols: bias, opamp, trim_dac, reset_switch, comparator, synapse |
+| cells | xschem leaf cells and symbols: bias, opamp, trim_dac, reset_switch, comparator, synapse (written by `cells/synapse.tcl`) |
 | spice | integrator, neuron and iguron levels |
-| layout | Magic script of the drawn core and of its picture |
+| layout | Magic script of the drawn core and of its picture, and the own layout-rule script |
 | rtl | controller in SystemVerilog and its d_cosim wrapper |
 | benches | ngspice decks and their Tcl measurement scripts |
-| tcl | measurement procedures |
-| tests | tcltest suite and its cases |
-| signoff | configuration, locked limits and the pending list |
-| doc | design review, design notes and recorded runs |
+| tcl | measurement procedures and the GDS reader of the layout-rule script |
+| tests | tcltest suites, their cases and the planted faults |
+| signoff | configurations, locked limits and the pending list |
+| crossings | configuration of the recorded crossing and mismatch runs |
+| doc | design review, design notes, recorded runs and the layout picture |

@@ -1,6 +1,7 @@
 iguron reset-loop gain and phase margin, Tian probe between sum and inn
 .include spice/neuron.spice
 .include benches/reset_loop.inc
+vhold hold_level 0 0
 
 vsup vdd 0 {vdd}
 vvr vreset_source 0 0.6

@@ -1,6 +1,7 @@
 iguron supply rejection in reset
 .include spice/neuron.spice
 .include benches/reset_loop.inc
+vhold hold_level 0 0
 
 vsup vdd 0 dc {vdd} ac 1
 vvr vreset_source 0 0.6

@@ -24,17 +24,20 @@ rt3 trim3_source trim3 1k
 rt2 trim2_source trim2 1k
 rt1 trim1_source trim1 1k
 rt0 trim0_source trim0 1k
-racc accept 0 1k
-rexc exc_ev 0 1k
-rinh inh_ev 0 1k
-rew3 exc_w3 0 1k
-rew2 exc_w2 0 1k
-rew1 exc_w1 0 1k
-rew0 exc_w0 0 1k
-riw3 inh_w3 0 1k
-riw2 inh_w2 0 1k
-riw1 inh_w1 0 1k
-riw0 inh_w0 0 1k
+* strobes, weights and accept sit at the deck's node hold_level times vdd:
+* 0 for the synapses at rest, 1 for every bit of both ports held on sum
+bheld held 0 v = v(vdd) * v(hold_level)
+racc accept held 1k
+rexc exc_ev held 1k
+rinh inh_ev held 1k
+rew3 exc_w3 held 1k
+rew2 exc_w2 held 1k
+rew1 exc_w1 held 1k
+rew0 exc_w0 held 1k
+riw3 inh_w3 held 1k
+riw2 inh_w2 held 1k
+riw1 inh_w1 held 1k
+riw0 inh_w0 held 1k
 
 xdut vdd 0 ibias vreset vth inn sum rst cal trim4 trim3 trim2 trim1 trim0 accept
 + exc_ev exc_w3 exc_w2 exc_w1 exc_w0 inh_ev inh_w3 inh_w2 inh_w1 inh_w0 fire vmem neuron_open

@@ -1,6 +1,7 @@
 iguron 10 mV step on vreset in unity-gain reset
 .include spice/neuron.spice
 .include benches/reset_loop.inc
+vhold hold_level 0 0
 
 vsup vdd 0 {vdd}
 vvr vreset_source 0 pwl(0 0.6 20u 0.6 20.01u 0.61)

@@ -39,6 +39,7 @@ proc deck {title control} {
         "vvr vreset_source 0 0.6" \
         "rvr vreset_source vreset 1k" \
         "vjoin inn sum dc 0" \
+        "vhold hold_level 0 0" \
         ".options reltol=1e-4 method=gear itl1=500" \
         ".control" \
         $control \
@@ -115,34 +116,52 @@ set code [measure::search $decisions]
 # staircase (code 0, cal high), takes the searched code at 1 us and drops cal
 # at 6 us, as the controller does one clock before rst, and the level is read
 # at 20 us. Then the comparator is switched to vth and vreset swept so that the
-# reset level crosses vth, in 3 mV steps and then in 40 uV steps around the
+# reset level crosses vth, in 2.5 mV steps and then in 40 uV steps around the
 # crossing. The
 # trip is read against out, so the code of this sweep does not matter. Near
 # the trip the default iteration limit sent one seed to ngspice's transient
 # operating point, which left a point 12 mV off the curve, so the trip sweeps
 # get a higher limit.
 set settle 20e-6
-set control [list \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "alter @vcode\[pwl\] = \[ 0 0 1u 0 1.01u $code \]" \
-    "alter @vcal\[pwl\] = \[ 0 $vdd 6u $vdd 6.01u 0 \]" \
-    "tran 10n [format %.9g $settle] 0 1u" \
-    "let out = v(xdut.out)" \
-    "let code = v(code)" \
-    "let state = v(cal)" \
-    "wrdata final.dat out code state" \
-    "alter vcal dc = 0" \
-    "option itl2=500" \
-    "dc vvr 0.82 0.88 3m" \
-    "meas dc coarse when v(fire)=$half cross=1" \
-    "let low = coarse - 1.6m" \
-    "let high = coarse + 1.6m" \
-    "dc vvr \$&low \$&high 40u" \
-    "let out = v(xdut.out)" \
-    "let decision = v(fire)" \
-    "wrdata trip.dat out decision"]
-simulate final [deck "iguron reset level in operation and comparator trip" [join $control \n]]
+proc final_control {start margin} {
+    global code vdd settle half
+    return [join [list \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "alter @vcode\[pwl\] = \[ 0 0 1u 0 1.01u $code \]" \
+        "alter @vcal\[pwl\] = \[ 0 $vdd 6u $vdd 6.01u 0 \]" \
+        "tran 10n [format %.9g $settle] 0 1u" \
+        "let out = v(xdut.out)" \
+        "let code = v(code)" \
+        "let state = v(cal)" \
+        "wrdata final.dat out code state" \
+        "alter vcal dc = 0" \
+        "option itl2=500" \
+        "dc vvr $start 0.88 2.5m" \
+        "meas dc coarse when v(fire)=$half cross=1" \
+        "let low = coarse - $margin" \
+        "let high = coarse + $margin" \
+        "dc vvr \$&low \$&high 40u" \
+        "let out = v(xdut.out)" \
+        "let decision = v(fire)" \
+        "wrdata trip.dat out decision"] \n]
+}
+
+# The operating point at the first point of the trip sweep failed to
+# converge at one slow_cold seed, and points a few mV higher converged, so a
+# failed run is repeated from two other first points, of both sweeps, before
+# the seed fails.
+set attempts {{0.83 1.6m} {0.834 1.7m} {0.826 1.5m}}
+foreach attempt $attempts {
+    if {![catch {simulate final [deck "iguron reset level in operation and comparator trip" [final_control {*}$attempt]]} failure]} {
+        break
+    }
+    puts "trip sweep from [lindex $attempt 0] V failed: $failure"
+    if {$attempt eq [lindex $attempts end]} {
+        error "threshold: the trip sweep failed from every first point"
+    }
+}
+puts "trip sweep from [lindex $attempt 0] V"
 
 set final [measure::read_table [file join $run final.dat]]
 set times [measure::column $final time]

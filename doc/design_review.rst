@@ -296,3 +296,75 @@ eased. Cases 14, 19 and 20 concern parts that are not built yet.
        ``layout_crossed_gates``.
 
 The same reading also corrected Rz, which is about 268 kOhm as built.
+
+Review of the built changes
+---------------------------
+
+The changes of this round that the plan does not spell out (the synapse's
+per-bit plate sequence and its latch, the controller boundary of one kit
+inverter with a 100 ns output delay of d_cosim, the smaller reset switch,
+the trim DAC's half unit, the drawn core's deviations from the floorplan and
+ngspice's truncation tolerance of 7 in the column benches) were read by one
+reviewer who had no part in them, with the specification and the plan. The
+reviewer worked the cases by hand and in short runs at one corner on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - At fast_hot with the truncation tolerance of 7, a synapse latch can
+       flip within one time step while ``hold`` is still high. A weight-15
+       strobe during which ``accept`` rises, or whose four weights go from 0
+       to 15 at its fall, then delivers a packet of about 22 mV where none is
+       due, and a strobe still high when the calibration reset ends gives an
+       18.8 mV step at its fall. At a tolerance of 1 no packet appears, and tt
+       and slow_cold are clean, so the fault lies in the simulation of the
+       latch and not in the circuit.
+     - moderate
+     - Not fixed yet. The latch could open only once its bit's sequence is
+       back at rest, or the benches with such timings run at a tolerance
+       of 1. No bench of CI has these timings.
+     - Open item ``latch_numerics``.
+   * - 23
+     - An accepted strobe may still be high when ``rst`` rises, and its
+       selected top plates then sit on ``sum`` and load ``out`` through the
+       reset switch. With every bit of both ports held the reset loop's phase
+       margin falls to 62.1 degrees at tt and 60.3 at fast_hot (59.1 at the
+       fast_hot crossing with 1.08 V), above the specification's 55 degrees
+       and below the plan's 65 degree target. The ``loop`` bench measures
+       with the synapses at rest only.
+     - moderate
+     - A bench of the loop with both ports' weight-15 strobes held, and an
+       own row at 55 degrees. The margin itself is not raised yet.
+     - ``loop_strobe`` bench, own row ``phase_margin_strobe`` at tt and
+       fast_hot. At slow_cold the operating point leaves the latches at
+       rest and the bench prints no figure (open item
+       ``phase_margin_strobe_slow_cold``).
+   * - 24
+     - When ``accept`` falls during a strobe at fast_hot, the weight-15
+       packet reads 0.15 % larger than at a truncation tolerance of 1.
+     - minor
+     - As for case 22.
+     - Open item ``latch_numerics``.
+
+The reviewer found sound: the plate order at both strobe edges and the
+unselected bits (by hand from the netlist), ``accept`` changing around the
+strobe's rise (all or nothing), weights changing 100 ns before the rise, the
+two ports 1.5 us apart (0.15 % at fast_hot, 0.45 % at slow_cold), the 100 ns
+output delay against the search's settling, the dead time and the model's
+train, the inversions at the controller boundary, the reset switch's
+on-resistance (at most 94 kOhm at slow_cold, a settling time constant of
+about 0.1 us), the half unit's settling between ``cal`` and ``rst``, the bias
+start-up at slow_cold, the trim DAC's symmetry in one axis against a linear
+gradient, and the effect of the truncation tolerance on the packet (at most
+0.07 % at tt). Not reached: the long column benches with mismatch at
+slow_cold and fast_hot, the half unit's settling by simulation, time
+reversal in d_cosim at the other corners, DRC and LVS, and quadratic
+gradients on the trim DAC.

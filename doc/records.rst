@@ -305,3 +305,52 @@ The first ``calibrate`` runs of this set stopped without a trip at three of
 the four crossings, because the bench's events were counted for a Cint of
 100 units; the bench now gives 103 units before its ramp (see the design
 notes).
+
+Charge per spike at mismatch seeds (make worst_seed)
+----------------------------------------------------
+
+The ``charge`` bench and the ``neuron`` train at four mismatch seeds at tt, on
+the extracted core (``signoff sim crossings/iguron.toml charge neuron --corner
+tt --samples 4``). The charge bench prints Vo, the reset level less
+``vreset`` that calibration leaves on the virtual ground.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Vo
+     - Events per spike
+     - Charge per spike
+     - Charge to the nominal trip
+     - Spikes of the neuron train
+   * - 1
+     - +0.45 mV
+     - 106
+     - +1.06 %
+     - 105.02 packets, +0.13 %
+     - 4
+   * - 2
+     - +1.19 mV
+     - 104
+     - -0.85 %
+     - 103.19 packets, -1.62 %
+     - 4
+   * - 3
+     - +0.70 mV
+     - 104
+     - -0.85 %
+     - 103.43 packets, -1.39 %
+     - 4
+   * - 4
+     - -1.58 mV
+     - 106
+     - +1.06 %
+     - 105.30 packets, +0.40 %
+     - 4
+
+The charge to the trip moves with Vo by about 0.7 % per mV between samples
+2 and 4, against the 0.4 % per mV of the packet gain alone, because the
+threshold error of each seed adds to it. Every seed stays within the 2 %
+that the charge budget aims at. The neuron train of four bursts worth 1.2
+thresholds and one worth 0.6 fired four times at every seed. A train with
+balanced excitatory and inhibitory traffic at these seeds has not been run.

@@ -132,6 +132,7 @@ threshold rows are the worst of 20 mismatch seeds (`threshold` bench).
 | Loop gain in reset at low frequency | 73.97 dB | 72.98 dB | 73.28 dB | |
 | Loop unity-gain frequency | 740 kHz | 724 kHz | 1.02 MHz | |
 | Loop phase margin | 70.7 deg | 75.3 deg | 68.8 deg | at least 55 deg |
+| Loop phase margin with every top plate of both ports on `sum` | 62.1 deg | not measured | 60.3 deg | at least 55 deg (own row) |
 | PSRR at 1 kHz, output in reset | 60.3 dB | 59.5 dB | 62.8 dB | at least 40 dB |
 | Overshoot of a 10 mV step in reset | 4.11 % | 3.26 % | 3.85 % | |
 | Phase margin from the overshoot (second-order relation) | 65.8 deg | 67.0 deg | 66.2 deg | |

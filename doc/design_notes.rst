@@ -499,3 +499,18 @@ about 2.38 mV rather than 2.5 mV. The 98 units then left about 16 mV to go
 and the ramp never reached the trip at three of the four crossings. The bench
 now gives 103 units (6 of weight 15 and 13 of weight 1), which leaves 3.5 to
 5.7 mV at the sign-off corners, and the comment states the unit size.
+
+Trip sweep without an operating point at one seed
+-------------------------------------------------
+
+After the reset switch was made smaller, one slow_cold seed of the
+``threshold`` bench gave no value in CI. The DC sweep of the comparator's
+trip starts from a fresh operating point at its first point, with ``cal``
+low and code 16, and at 0.82 V that operating point failed (gmin and source
+stepping and the transient operating point, with trouble reported at
+``ibias``), while first points at 0.83 and 0.84 V converged. The first sweep
+now starts at 0.83 V in 2.5 mV steps, which still lies about 15 mV below the
+trip of every seed, and a failed run is repeated from two other first points
+of both sweeps (0.834 V and 0.826 V, with the fine window widened or
+narrowed by 0.1 mV) before the seed fails. Every attempt is printed, so a
+repeated sweep shows in the run's log.

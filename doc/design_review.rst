@@ -231,8 +231,11 @@ eased. Cases 14, 19 and 20 concern parts that are not built yet.
      - The cost of an event was cut at its cause (see the design notes on the
        cost of a simulated event): 9.8 CPU-s on the ``event_cost`` bench at
        tt before, 3.2 to 3.7 CPU-s on the schematic after, and 3.9 CPU-s on
-       the column with the extracted core. The charge bench counts one window.
-       The model's train is to be sized from the extracted figure.
+       the column with the extracted core. The charge bench counts one window
+       and took about 6 minutes a corner in CI. The threshold bench still
+       takes about 50 CPU-seconds a seed, above its 40 s budget, and CI took
+       13.4 minutes and about 102 CPU-minutes on 8 cores. The model's train
+       is to be sized from the extracted figure.
      - ``event_cost`` bench (``make cost``), the CPU figures of each bench
        and the CI wall time.
    * - 16

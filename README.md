@@ -122,9 +122,11 @@ input quad with its dummies.
 ## Results
 
 The figures below come from the extracted core (C-only) with every other
-block as a schematic, at this revision, from the runs
-`signoff sim signoff/iguron.toml BENCH --corner tt,slow_cold,fast_hot`. The
-threshold rows are the worst of 20 mismatch seeds (`threshold` bench).
+block as a schematic. The rows of the specification and the own rows are
+from `signoff run signoff/iguron.toml` in a CI run of this revision's
+circuits and benches (`.ci/run` on a fresh clone), the others from
+`signoff sim signoff/iguron.toml BENCH --corner tt,slow_cold,fast_hot` on the
+same circuits. The threshold rows are the worst of 20 mismatch seeds.
 
 | Figure | tt | slow_cold | fast_hot | Specification |
 |---|---|---|---|---|
@@ -136,10 +138,11 @@ threshold rows are the worst of 20 mismatch seeds (`threshold` bench).
 | PSRR at 1 kHz, output in reset | 60.3 dB | 59.5 dB | 62.8 dB | at least 40 dB |
 | Overshoot of a 10 mV step in reset | 4.11 % | 3.26 % | 3.85 % | |
 | Phase margin from the overshoot (second-order relation) | 65.8 deg | 67.0 deg | 66.2 deg | |
-| Threshold-swing error after trim | 0.31 mV | 0.45 mV | 0.30 mV | at most 2.5 mV (stretch 1 mV) |
+| Threshold-swing error after trim | 0.32 mV | 0.48 mV | 0.30 mV | at most 2.5 mV (stretch 1 mV) |
 | Largest trim step, input-referred | 0.69 mV | 0.81 mV | 0.69 mV | at most 1.5 mV |
 | Codes to the nearer end of the range, fewest | 9 | 10 | 10 | at least 1 |
 | Offset before trim (code 16), range of 20 seeds | -2.2 to 3.9 mV | -2.6 to 3.9 mV | -2.2 to 3.4 mV | |
+| Vo left on the virtual ground, range of 20 seeds | -2.3 to 1.7 mV | -1.9 to 2.1 mV | -2.4 to 1.7 mV | |
 | Calibration time from enable | 95.1 us | 95.1 us | 95.1 us | at most 150 us |
 | Threshold error after the calibration transient | 0.013 mV | 0.129 mV | 0.067 mV | at most 2.5 mV |
 | Weight-1 events per spike | 105 | 105 | 105 | |
@@ -148,13 +151,17 @@ threshold rows are the worst of 20 mismatch seeds (`threshold` bench).
 | Cint from the simulated netlist | 1049.5 fF | 1145.4 fF | 953.7 fF | |
 | Net current into `sum`, worst of three output levels | -1.01 pA | -0.42 pA | -0.43 pA | at most 2 pA (own row) |
 | Idle current, supply and bias input | 0.98 uA | | | at most 2.8 uA (stretch 1.5 uA) |
-| Spikes for four bursts of 1.2 thresholds and one of 0.6 | 4 | | | exactly 4 |
-| Packet error at the closest strobe spacing | 0.65 % | | | at most 1 % (own row) |
-| Lowest vmem reached by full weight-15 steps | 0.028 V | | | at most 0.3 V (own row) |
+| Spikes for four bursts of 1.2 thresholds and one of 0.6 | 4 | 4 | 4 | exactly 4 |
+| Strobes lost in the spikes' dead time, same train | 4 | 4 | 4 | |
+| Packet error at the closest strobe spacing | 0.65 % | 0.45 % | 0.15 % | at most 1 % (own row) |
+| Lowest vmem reached by full weight-15 steps | 0.028 V | 0.025 V | 0.103 V | at most 0.3 V (own row) |
 
-The figures left blank here at slow_cold and fast_hot are printed by
-`signoff run signoff/iguron.toml`. Every locked row that is not met, and every
-part not built yet, stands in `signoff/pending`.
+At slow_cold the operating point of the `loop_strobe` bench leaves the
+synapse latches at rest, so that row runs at tt and fast_hot only. Every
+locked row that is not met, and every part not built yet, stands in
+`signoff/pending`. The model, the controller's logic bench and its flow are
+not built, so `signoff run signoff/iguron.toml` ends SIGNOFF OPEN, and
+`signoff run signoff/integrator.toml` ends SIGNOFF PASS.
 
 The `threshold` bench holds each of the 32 codes for 5 us in a transient of
 the reset loop with `cal` high, reads the reset level and the comparator's
@@ -224,7 +231,10 @@ notes).
 
 An event on the whole column costs about 3.9 CPU-seconds on the extracted
 core at tt (`event_cost` bench, `make cost`), against 9.8 CPU-seconds for the
-first cut on the same bench. Most of the gain comes from keeping ngspice's
+first cut on the same bench. In the CI run of this revision `make check` took
+13.4 minutes on 8 cores and about 102 CPU-minutes. The charge bench took
+about 6 minutes a corner, and the threshold bench about 50 CPU-seconds a seed
+with the machine fully loaded, above the 40 seconds that the plan allows. Most of the gain comes from keeping ngspice's
 truncation-error tolerance at its default in decks with XSPICE devices, from
 a synapse whose bits run their own plate sequence in place of shared delay
 chains, and from a controller boundary of one kit inverter per signal with a

@@ -22,14 +22,7 @@ puts "code = $code"
 # reset level just before the first event, trip where fire first rises after it
 set vmem [measure::column $table vmem_level]
 set reset [measure::value_at $times $vmem 199e-6]
-set trips [measure::edges $times [measure::column $table fire_level] $half rise]
-set trip_time ""
-foreach time $trips {
-    if {$time > 200e-6} {
-        set trip_time $time
-        break
-    }
-}
+set trip_time [measure::first_after [measure::edges $times [measure::column $table fire_level] $half rise] 200e-6]
 if {$trip_time eq ""} {
     error "calibrate: the comparator never tripped after the events"
 }

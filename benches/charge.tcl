@@ -23,23 +23,11 @@ set open [lindex [measure::edges $times [measure::column $table reset] $half fal
 if {$open eq ""} {
     error "charge: rst never fell, so calibration did not end"
 }
-set trip ""
-foreach time [measure::edges $times [measure::column $table fire] $half rise] {
-    if {$time > $open} {
-        set trip $time
-        break
-    }
-}
+set trip [measure::first_after [measure::edges $times [measure::column $table fire] $half rise] $open]
 if {$trip eq ""} {
     error "charge: the comparator never tripped after the calibration reset"
 }
-set spike_reset ""
-foreach time [measure::edges $times [measure::column $table reset] $half rise] {
-    if {$time > $trip} {
-        set spike_reset $time
-        break
-    }
-}
+set spike_reset [measure::first_after [measure::edges $times [measure::column $table reset] $half rise] $trip]
 if {$spike_reset eq ""} {
     error "charge: the record ends before the spike's reset"
 }

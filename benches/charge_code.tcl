@@ -16,15 +16,12 @@ set cint_f [dict get [measure::capacitance_between $netlist integrator sum out $
 set unit_f [lindex [measure::unit_capacitor $netlist synapse $corner] 0]
 
 set open [lindex [measure::edges $times [measure::column $table reset] $half fall] 0]
-set trip ""
-foreach time [measure::edges $times [measure::column $table trip] $half rise] {
-    if {$open ne "" && $time > $open} {
-        set trip $time
-        break
-    }
+if {$open eq ""} {
+    error "charge_code: no release from reset"
 }
-if {$open eq "" || $trip eq ""} {
-    error "charge_code: no release from reset or no trip after it"
+set trip [measure::first_after [measure::edges $times [measure::column $table trip] $half rise] $open]
+if {$trip eq ""} {
+    error "charge_code: no trip after the release from reset"
 }
 set rises [measure::edges $times [measure::column $table strobe] $half rise]
 set accepted [lrepeat [llength $rises] 1]

@@ -121,6 +121,18 @@ proc ::measure::edges {times values level direction} {
     return $found
 }
 
+# First of the times later than start, or "" where there is none.
+proc ::measure::first_after {times start} {
+    numbers $times first_after 0
+    number $start first_after
+    foreach time $times {
+        if {$time > $start} {
+            return $time
+        }
+    }
+    return ""
+}
+
 # First x at which ys crosses level, either way, interpolated.
 proc ::measure::crossing {xs ys level} {
     numbers $xs crossing 2

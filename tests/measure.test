@@ -55,6 +55,22 @@ test column-1 {unknown vector fails} -body {
 
 # edges and interpolation
 
+test first-after-known {the first edge after the start, not the first of all} -body {
+    measure::first_after {1e-6 3e-6 5e-6} 2e-6
+} -result 3e-6
+
+test first-after-strict {an edge exactly at the start does not count} -body {
+    measure::first_after {1e-6 3e-6 5e-6} 3e-6
+} -result 5e-6
+
+test first-after-none {no edge after the start gives an empty result} -body {
+    list [measure::first_after {1e-6 3e-6} 4e-6] [measure::first_after {} 0]
+} -result {{} {}}
+
+test first-after-garbled {a garbled time fails} -body {
+    measure::first_after {1e-6 x 5e-6} 2e-6
+} -returnCodes error -match glob -result {*not a number*}
+
 test edges-1 {rising strobe edges at half supply} -body {
     set table [measure::read_table [file join $cases strobes.dat]]
     all_near [measure::edges [measure::column $table time] [measure::column $table v(ev)] 0.6 rise] {1.05e-6 4.05e-6} 1e-12

@@ -34,6 +34,7 @@ puts [format "drift_fc = %.4f" [expr {1e15 * $cint_f * $drift}]]
 # charge of each event in fC, positive in the port's own direction
 # (excitatory raises out, inhibitory lowers it)
 set weights {1 2 4 8 15}
+set weight_errors {}
 foreach port {exc inh} first {1 7} sign {1 -1} {
     set charges {}
     foreach weight $weights window {0 1 2 3 4} {
@@ -46,6 +47,15 @@ foreach port {exc inh} first {1 7} sign {1 -1} {
     set residuals [lmap weight $weights charge $charges {expr {$charge - ($slope * $weight + $offset)}}]
     puts [format "%s_residual_fc = %.5f" $port [expr {abs([measure::worst $residuals])}]]
     puts "$port charge in fC for weights $weights: [join [lmap charge $charges {format %.4f $charge}]]"
+
+    lassign [measure::weight_error $weights $charges] error weight
+    puts [format "%s_weight_error_pct = %.3f" $port [expr {100 * $error}]]
+    lappend weight_errors [list [expr {abs($error)}] $weight $port]
 }
+
+# every weight against w times the weight-1 packet, worst of both ports
+lassign [lindex [lsort -real -decreasing -index 0 $weight_errors] 0] error weight port
+puts [format "weight_error_pct = %.3f" [expr {100 * $error}]]
+puts "largest weight error: $port weight $weight"
 puts [format "cint_ff = %.3f" [expr {1e15 * $cint_f}]]
 puts "cint: [dict get $cint cmim] cap_cmim, [dict get $cint parasitic] cparasitic and [dict get $cint plain] other capacitors between sum and out of subcircuit integrator in $env(SIGNOFF_NETLIST), cap_cmim at [dict get $corner section] of cornerCAP.lib and $env(SIGNOFF_TEMP) C"

@@ -357,6 +357,33 @@ proc ::measure::line_fit {xs ys} {
     return [list $slope [expr {$mean_y - $slope * $mean_x}]]
 }
 
+# Worst relative error of each weight's charge against the weight times the
+# weight-1 charge, as {error weight}. The first weight must be 1.
+proc ::measure::weight_error {weights charges} {
+    numbers $weights weight_error 2
+    numbers $charges weight_error 2
+    if {[llength $weights] != [llength $charges]} {
+        error "weight_error: [llength $weights] weights against [llength $charges] charges"
+    }
+    if {[lindex $weights 0] != 1} {
+        error "weight_error: the first weight is [lindex $weights 0], not 1"
+    }
+    set unit [lindex $charges 0]
+    if {$unit == 0} {
+        error "weight_error: the weight-1 charge is zero"
+    }
+    set worst 0.0
+    set worst_weight [lindex $weights 1]
+    foreach weight [lrange $weights 1 end] charge [lrange $charges 1 end] {
+        set error [expr {($charge - $weight * $unit) / double($weight * $unit)}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+            set worst_weight $weight
+        }
+    }
+    return [list $worst $worst_weight]
+}
+
 # operating-point currents
 
 # Current into terminal d, s or g of a PSP device from its operating-point

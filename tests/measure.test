@@ -359,6 +359,30 @@ test line_fit-6 {unequal lengths and garbled values fail} -body {
     list [catch {measure::line_fit {1 2 3} {1 2}} one] $one [catch {measure::line_fit {1 2} {1 y}} two] $two
 } -result {1 {line_fit: 3 points of x against 2 of y} 1 {line_fit: not a number: 'y'}}
 
+test weight_error-1 {one weight off by a known fraction} -body {
+    set charges [lmap w {1 2 4 8 15} {expr {$w == 8 ? 7 * 2.5 : $w * 2.5}}]
+    lassign [measure::weight_error {1 2 4 8 15} $charges] error weight
+    list [near $error -0.125 1e-12] $weight
+} -result {1 8}
+
+test weight_error-2 {the larger error wins in either order, with its sign} -body {
+    set first [measure::weight_error {1 2 4} {2.0 4.02 8.2}]
+    set second [measure::weight_error {1 4 2} {2.0 7.8 4.02}]
+    list [near [lindex $first 0] 0.025 1e-12] [lindex $first 1] [near [lindex $second 0] -0.025 1e-12] [lindex $second 1]
+} -result {1 4 1 4}
+
+test weight_error-3 {a doubled weight-1 charge halves every ratio} -body {
+    lassign [measure::weight_error {1 2 15} {5.0 5.0 37.5}] error weight
+    list [near $error -0.5 1e-12] $weight
+} -result {1 2}
+
+test weight_error-4 {a first weight other than 1, a zero unit and garbled input fail} -body {
+    list [catch {measure::weight_error {2 4} {1 2}} one] $one \
+        [catch {measure::weight_error {1 2} {0 2}} two] $two \
+        [catch {measure::weight_error {1 2} {1 x}} three] $three \
+        [catch {measure::weight_error {1 2 4} {1 2}} four] $four
+} -result {1 {weight_error: the first weight is 2, not 1} 1 {weight_error: the weight-1 charge is zero} 1 {weight_error: not a number: 'x'} 1 {weight_error: 3 weights against 2 charges}}
+
 # operating-point currents, against ammeters on each terminal of the kit's
 # devices at tt (off switches between 0.6 and 0.85 V, gates at the rails)
 

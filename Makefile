@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1;
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout png rules sim test check train inhibit step crossings power_up ramp_rates opamp_load forced_code worst_seed cost
+.PHONY: all netlists layout png rules sim test check train inhibit inhibit_model step crossings power_up ramp_rates opamp_load forced_code worst_seed cost
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -62,10 +62,14 @@ check: all test rules
 
 train:
 	tclsh benches/neuron_train.tcl
+	tclsh benches/model_train.tcl
 
 # runs kept outside CI, recorded in doc/records.rst
 inhibit: all
 	signoff sim signoff/iguron.toml inhibit --corner tt
+
+inhibit_model: all
+	signoff sim signoff/iguron.toml inhibit_model --corner tt
 
 step: all
 	signoff sim signoff/iguron.toml step --corner tt

@@ -406,7 +406,10 @@ starts to switch. The step before was 1.3 ns long, and every retry from there
 failed down to the least step, with an iteration limit of 40 as with the
 default of 10. The same run with 2 fF instead of 4 fF on ``lock`` and the
 version without ``lock`` both completed, which points to the sequence of time
-steps rather than to the circuit. Its cause was not found, and the run is open.
+steps rather than to the circuit. Its cause was not found. With the longer
+reference devices in bits 0 and 1, the smaller reset switch and the extracted
+core, the same deck completes at tt without any change to its options or
+sources (records of runs).
 
 Current into sum at fast_hot
 ----------------------------
@@ -514,3 +517,31 @@ trip of every seed, and a failed run is repeated from two other first points
 of both sweeps (0.834 V and 0.826 V, with the fine window widened or
 narrowed by 0.1 mV) before the seed fails. Every attempt is printed, so a
 repeated sweep shows in the run's log.
+
+Trip with cal high from a ramp of the code
+------------------------------------------
+
+The ``model`` bench first read the comparator's trip with ``cal`` high in a
+transient of the reset loop, with the trim code ramped over 40 us from the
+highest code at which ``fire`` stayed low to the next. Between two codes the
+bench's trim sources interpolate every bit linearly, so from 15 to 16 all
+five bits pass through mid levels together and ``out`` swung about 21 mV
+above both levels. ``fire`` rose in that swing, and the trip was read as
+0.60032 V, above the code-16 level of 0.60013 V at which ``fire`` is high.
+The model then kept code 16 where the column's calibration ended at 15. The
+model uses this trip only for its decisions at whole codes, so the bench now
+places it midway between the levels of the two codes where the decision
+changes, and fails where the decisions change more than once.
+
+Drift of an idle window against the time step
+---------------------------------------------
+
+The idle window of the ``model`` bench gave a leak of -4.73 V/s at tt (``out``
+rising) with a largest time step of 1 us, and -2.45 V/s with 100 ns, the
+largest step of the column benches. The dc current into ``sum`` (``leak``
+bench) corresponds to about -1 V/s. A transient of the column drifts away
+from its dc leakage, as the charge bench shows, and the size of that
+difference depends on the step. Its cause was not isolated here. The idle
+window now runs with the 100 ns step of the train, which is the drift that
+the model has to reproduce.
+

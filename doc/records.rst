@@ -7,30 +7,48 @@ only. Each is repeated by the make target named in its heading, which calls
 schematic at the tt corner, without mismatch, and were recorded before the
 core was drawn. The targets now simulate the extracted core.
 
-Long inhibitory burst (make inhibit)
-------------------------------------
+Long inhibitory burst (make inhibit, make inhibit_model)
+--------------------------------------------------------
 
 The column, released from reset with code 16 and every event accepted,
 receives 67 inhibitory events of weight 15 (1005 units) 4 us apart, and then
-excitatory events of weight 15 until it trips.
+excitatory events of weight 15 until it trips. The model receives the same
+burst 5 us after its own calibration reset has ended, with the parameters
+that the block runs of the ``model`` bench give at tt (``signoff sim
+signoff/iguron.toml inhibit_model --corner tt``). Both runs are from the
+extracted core with every other block as a schematic, at tt without mismatch.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Transistors
+     - Model
    * - Excitatory units to the trip
-     - 420
-   * - Lowest value of the integrator output, a dip below vss as packets arrive
-     - -0.061 V
+     - 450
+     - 435
+   * - Lowest value of the integrator output
+     - -0.058 V, a dip below vss as packets arrive
+     - 0.028 V, the floor parameter
    * - Highest level of ``sum``
      - 0.828 V
+     - not printed
 
-The integrator output steps by 37.6 mV per event down to about 0.04 V, and
-then sits at vss. From there on each inhibitory packet raises ``sum`` instead,
-towards ``vth``. The excitatory events first have to bring ``sum`` back to the
-virtual ground, so the trip needs 420 units, against 100 from the reset level
-for a linear integrator.
+The integrator output steps by 35.8 mV per event down to about 0.03 V, and
+then sits at vss. From there on each inhibitory packet raises ``sum``
+instead, to 0.827 V at the end of the burst, close to ``vth``. The first five
+excitatory events bring ``sum`` back to the virtual ground, and the trip
+follows the thirtieth, against 100 units from the reset level for a linear
+integrator. The model holds its output at the floor and shares each further
+packet between the selected units and the capacitance on ``sum``, and trips
+one event earlier. Its calibration ended at code 15, as the column's does in
+the ``model`` bench.
+
+The transistor run completes at tt with the deck as it was (6.3 CPU-minutes).
+The run on an earlier synapse, before the longer reference devices of bits 0
+and 1 and the smaller reset switch, had stopped with "timestep too small"
+(see the design notes). The model run took 4.4 CPU-minutes, nearly all of it
+in the block runs.
 
 Step response in reset (make step)
 ----------------------------------

@@ -69,9 +69,9 @@ slow_cold), which holds about 120 weight units of net inhibition below the
 reset level. Inhibition beyond that drives `vmem` towards vss and is not
 clipped. The summing node then leaves `vreset`, inhibitory packets shrink and
 the next excitatory packets are larger, so the count to the next spike no
-longer follows the weight units. In the `inhibit` run at tt with the first
-cut, 1005 units of inhibition were followed by 420 excitatory units before
-the spike.
+longer follows the weight units. In the `inhibit` run at tt on the extracted
+core, 1005 units of inhibition were followed by 450 excitatory units before
+the spike, and by 435 on the model (records of runs).
 
 A weight unit moves `vmem` by about 2.38 mV, so a weight-1 train fires after
 105 events. The drawn Cint carries 48.9 fF of wiring and plate fringe beyond
@@ -159,8 +159,8 @@ same circuits. The threshold rows are the worst of 20 mismatch seeds.
 At slow_cold the operating point of the `loop_strobe` bench leaves the
 synapse latches at rest, so that row runs at tt and fast_hot only. Every
 locked row that is not met, and every part not built yet, stands in
-`signoff/pending`. The model, the controller's logic bench and its flow are
-not built, so `signoff run signoff/iguron.toml` ends SIGNOFF OPEN, and
+`signoff/pending`. The controller's logic bench and its flow are not built,
+so `signoff run signoff/iguron.toml` ends SIGNOFF OPEN, and
 `signoff run signoff/integrator.toml` ends SIGNOFF PASS.
 
 The `threshold` bench holds each of the 32 codes for 5 us in a transient of
@@ -227,6 +227,62 @@ plate resistors of the kit's cap_cmim. Over a window of 430 us this moves the
 charge-per-spike figures by up to about 0.6 % at fast_hot (see the design
 notes).
 
+## Real-number model
+
+The model (`rtl/neuron_model.sv`) holds the integrator output as a real
+number around the controller's own RTL. The `model` bench takes its
+parameters at each corner from short transient runs of the real blocks and
+writes them to `parameters.txt` in its run folder, so nothing is carried
+over from another run.
+
+| Block run | Parameters |
+|---|---|
+| Single events of weight 1, 2, 4, 8 and 15 on each port, 10 us apart, less the drift of empty windows | `exc_W`, `inh_W`, `packet_delay`, `release_step` |
+| 300 us without events after the release, 100 ns steps | `leak` |
+| 24 inhibitory events of weight 15 | `floor` |
+| Reset loop stepped through the 32 codes, with `cal` high and low | `reset_cal_N`, `reset_run_N`, `trip_cal` (midway between the two codes where `fire` changes) |
+| DC sweep of `vreset` through `vth` with `cal` low | `trip_run` |
+| Steps of `out` from 10 mV below the trip to 0.5, 2.5, 10 and 30 mV above, and a fall to 0.6 V | `overdrive_N`, `delay_N`, `fall_delay` |
+
+The bench then runs one event train on the column, with the controller
+through d_cosim, and on the model in Icarus (`benches/model_train.sv`). Both
+read the list `benches/model_train.txt`, which `benches/model_train.tcl`
+writes from a fixed seed. It holds 300 strobes 5 us apart, each rising
+0.5 us after a clock edge from 170.5 us, so that every trip has at least
+4.5 us to the falling edge that samples it. Eleven strobes in twelve are
+excitatory with weights 8 to 15, and the others inhibitory with weights 4
+to 12. The mean interval is the time from the end of the calibration reset
+to the 20th spike, divided by 20, with the spike times of the controller's
+output. The column stops 100 us after the model's 20th spike.
+
+| Figure | tt | slow_cold | fast_hot | Specification |
+|---|---|---|---|---|
+| Mean spike interval, model against transistors | 0.00 % | 0.00 % | 0.00 % | at most 2 % |
+| Mean spike interval | 69.25 us | 69.25 us | 69.25 us | |
+| Accepted events per spike, model against transistors | equal at every spike | equal at every spike | equal at every spike | |
+| Largest difference of the fire times, model less transistors | -0.22 us | -0.22 us | -0.19 us | |
+| Calibrated code, column and model | 15, 15 | 15, 15 | 15, 15 | |
+| CPU time of the bench | 24.2 min | 24.8 min | 23.2 min | |
+
+Spikes are resolved at the falling clock edge, so the interval error reads
+zero whenever every spike of the model falls in the same clock period as on
+the transistors. The fire times show the remaining margin. The figures come
+from `signoff sim signoff/iguron.toml model` at each corner, on the
+extracted core with every other block as a schematic. Some of the
+parameters:
+
+| Parameter | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `exc_1`, `exc_15` | 2.400, 35.95 mV | 2.403, 36.10 mV | 2.390, 35.69 mV |
+| `inh_1`, `inh_15` | 2.368, 35.83 mV | 2.384, 35.98 mV | 2.352, 35.58 mV |
+| `leak` (negative where `out` rises) | -2.45 V/s | 1.22 V/s | -2.87 V/s |
+| `floor` | 0.028 V | 0.025 V | 0.103 V |
+| `trip_cal`, `trip_run` | 0.59983, 0.84987 V | 0.59984, 0.84992 V | 0.59977, 0.84982 V |
+| `delay_1` to `delay_4` (0.5 to 30 mV) | 1.73, 1.02, 0.58, 0.36 us | 1.38, 0.80, 0.44, 0.27 us | 1.48, 0.86, 0.48, 0.29 us |
+| `fall_delay` | 0.37 us | 0.40 us | 0.24 us |
+| `packet_delay` | 0.145 us | 0.155 us | 0.115 us |
+| `release_step` | 0.08 uV | -7.1 uV | 39 uV |
+
 ## Simulation cost
 
 An event on the whole column costs about 3.9 CPU-seconds on the extracted
@@ -239,6 +295,10 @@ truncation-error tolerance at its default in decks with XSPICE devices, from
 a synapse whose bits run their own plate sequence in place of shared delay
 chains, and from a controller boundary of one kit inverter per signal with a
 100 ns output delay of d_cosim. The design notes give the figures.
+The model bench, which that CI run did not include, takes about 24
+CPU-minutes a corner, about 4 of them in the block runs and the rest in the
+column's train of about 295 strobes, which runs until 100 us after the
+model's 20th spike.
 
 ## Use
 
@@ -251,11 +311,12 @@ make check    # everything that CI runs
 of the core. `make test` runs the tcltest suite of the measurement code and
 of the layout-rule script, `make rules` measures LU.b and the wide-metal
 spacing on the core, and `make png` redraws the layout picture. `make
-inhibit`, `step`, `cost`, `power_up`, `ramp_rates`, `opamp_load`,
-`forced_code`, `worst_seed` and `crossings` repeat runs kept outside CI, whose
-results are in `doc/records.rst`. The crossings and worst seeds run on the
-configuration `crossings/iguron.toml`, which adds corners and sampled rows
-to `signoff/iguron.toml` outside `signoff/`, so that CI does not run it.
+inhibit`, `inhibit_model`, `step`, `cost`, `power_up`, `ramp_rates`,
+`opamp_load`, `forced_code`, `worst_seed` and `crossings` repeat runs kept
+outside CI, whose results are in `doc/records.rst`. The crossings and worst
+seeds run on the configuration `crossings/iguron.toml`, which adds corners
+and sampled rows to `signoff/iguron.toml` outside `signoff/`, so that CI does
+not run it.
 
 The sign-off is made by `signoff`, a tool that the project needs and does not
 contain (`signoff help`). The last line of `signoff run` is its verdict, and

@@ -92,4 +92,4 @@ forced_code: all
 	signoff sim signoff/iguron.toml charge_code --corner tt --at code=15,14 -j 2
 
 worst_seed: all
-	signoff sim crossings/iguron.toml charge neuron --corner tt --samples 4 -j 4
+	signoff sim crossings/iguron.toml charge neuron balanced --corner tt --samples 4 -j 4

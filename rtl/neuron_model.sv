@@ -309,8 +309,13 @@ module neuron_model (
     return delay[point] * $exp(slope * $ln(above / overdrive[point]));
   endfunction
 
+  // The threshold error is taken afresh at every comparison, because in a
+  // gate netlist cal can fall a delta cycle before the final code reaches trim.
   function automatic real trip();
-    return cal ? trip_cal : reset_run[trim] + SWING + threshold_error;
+    if (cal)
+      return trip_cal;
+    threshold_error = trip_run - reset_run[trim] - SWING;
+    return reset_run[trim] + SWING + threshold_error;
   endfunction
 
   task automatic compare();
@@ -337,10 +342,6 @@ module neuron_model (
       end
     end
   end
-
-  // trip in operation, fixed by the calibrated code
-  always @(negedge cal)
-    threshold_error = trip_run - reset_run[trim] - SWING;
 
   always @(negedge rst) begin
     advance();

@@ -814,3 +814,85 @@ proc ::measure::points_after {times edges window} {
     }
     return $counts
 }
+
+# flow reports
+
+proc ::measure::read_text {path what} {
+    if {![file readable $path]} {
+        error "$what: no readable file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Entries of a detailed router's DRC report. Each entry is a violation type,
+# its sources and its box, and an empty report holds none.
+proc ::measure::drc_violations {path} {
+    set text [read_text $path drc_violations]
+    set count 0
+    set open 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^violation type:\s*\S} $line]} {
+            if {$open} {
+                error "drc_violations: $path line $number starts a violation before the last one's box"
+            }
+            incr count
+            set open 1
+        } elseif {$open && [regexp {^(srcs|congestion information):} $line]} {
+            continue
+        } elseif {$open && [regexp {^bbox = \(.*\) - \(.*\) on Layer \S+$} $line]} {
+            set open 0
+        } else {
+            error "drc_violations: $path line $number is no part of a violation: '$line'"
+        }
+    }
+    if {$open} {
+        error "drc_violations: $path ends inside a violation"
+    }
+    return $count
+}
+
+# Count under a key of a flow's metrics file, a JSON object.
+proc ::measure::flow_count {path key} {
+    package require json
+    set text [read_text $path flow_count]
+    if {[catch {::json::json2dict $text} metrics] || [catch {dict size $metrics}]} {
+        error "flow_count: $path holds no JSON object"
+    }
+    if {![dict exists $metrics $key]} {
+        error "flow_count: $path has no metric $key"
+    }
+    set value [dict get $metrics $key]
+    if {![string is integer -strict $value] || $value < 0} {
+        error "flow_count: $path has '$value' as $key"
+    }
+    return $value
+}
+
+# Setup and hold slack that report_worst_slack -max and -min printed into an
+# OpenSTA log, each exactly once.
+proc ::measure::sta_slacks {path} {
+    set text [read_text $path sta_slacks]
+    set slacks {}
+    foreach kind {max min} {
+        set found [regexp -all -inline -line "^worst slack $kind (\\S+)\\s*\$" $text]
+        if {[llength $found] != 2} {
+            error "sta_slacks: $path has [expr {[llength $found] / 2}] lines of worst slack $kind, expected one"
+        }
+        lappend slacks [number [lindex $found 1] sta_slacks]
+    }
+    return $slacks
+}
+
+proc ::measure::least {values} {
+    numbers $values least 1
+    return [tcl::mathfunc::min {*}$values]
+}

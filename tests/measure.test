@@ -569,4 +569,93 @@ test points_after-5 {garbled time fails} -body {
     measure::points_after {0 1 x 3} {1} 1
 } -returnCodes error -match glob -result {points_after: not a number: 'x'}
 
+# flow reports
+
+test drc_violations-1 {three entries} -body {
+    measure::drc_violations [file join $cases drc.rpt]
+} -result 3
+
+test drc_violations-2 {empty report holds none} -body {
+    measure::drc_violations [file join $cases empty.dat]
+} -result 0
+
+test drc_violations-3 {missing report fails} -body {
+    measure::drc_violations [file join $cases absent.rpt]
+} -returnCodes error -match glob -result {drc_violations: no readable file*}
+
+test drc_violations-4 {entry without a box fails} -body {
+    measure::drc_violations [file join $cases drc_unboxed.rpt]
+} -returnCodes error -match glob -result {*line 3 starts a violation before the last one's box}
+
+test drc_violations-5 {stray line fails} -body {
+    measure::drc_violations [file join $cases drc_garbled.rpt]
+} -returnCodes error -match glob -result {*line 4 is no part of a violation*}
+
+test drc_violations-6 {report cut inside an entry fails} -body {
+    measure::drc_violations [file join $cases drc_cut.rpt]
+} -returnCodes error -match glob -result {*ends inside a violation}
+
+test flow_count-1 {counts by key} -body {
+    set path [file join $cases route_metrics.json]
+    list [measure::flow_count $path detailedroute__route__drc_errors] \
+        [measure::flow_count $path detailedroute__antenna__violating__nets] \
+        [measure::flow_count $path detailedroute__route__drc_errors__iter:0]
+} -result {3 2 56}
+
+test flow_count-2 {missing file fails} -body {
+    measure::flow_count [file join $cases absent.json] detailedroute__route__drc_errors
+} -returnCodes error -match glob -result {flow_count: no readable file*}
+
+test flow_count-3 {missing key fails} -body {
+    measure::flow_count [file join $cases route_metrics.json] finish__timing__setup__ws
+} -returnCodes error -match glob -result {*has no metric finish__timing__setup__ws}
+
+test flow_count-4 {garbled file fails} -body {
+    measure::flow_count [file join $cases route_metrics_garbled.json] detailedroute__route__net
+} -returnCodes error -match glob -result {*holds no JSON object}
+
+test flow_count-5 {negative count fails} -body {
+    measure::flow_count [file join $cases route_metrics_negative.json] detailedroute__antenna_diodes_count
+} -returnCodes error -match glob -result {*has '-1' as detailedroute__antenna_diodes_count}
+
+test flow_count-6 {text that is no object fails} -body {
+    measure::flow_count [file join $cases drc.rpt] detailedroute__route__net
+} -returnCodes error -match glob -result {*holds no JSON object}
+
+test sta_slacks-1 {setup then hold} -body {
+    measure::sta_slacks [file join $cases sta_slack.log]
+} -result {1999.0299 0.2791}
+
+test sta_slacks-2 {negative slacks in the other order} -body {
+    measure::sta_slacks [file join $cases sta_slack_negative.log]
+} -result {-3.5 -0.0412}
+
+test sta_slacks-3 {missing log fails} -body {
+    measure::sta_slacks [file join $cases absent.log]
+} -returnCodes error -match glob -result {sta_slacks: no readable file*}
+
+test sta_slacks-4 {unconstrained design fails} -body {
+    measure::sta_slacks [file join $cases sta_slack_unconstrained.log]
+} -returnCodes error -match glob -result {sta_slacks: not a number: 'INF'}
+
+test sta_slacks-5 {repeated report fails} -body {
+    measure::sta_slacks [file join $cases sta_slack_twice.log]
+} -returnCodes error -match glob -result {*has 2 lines of worst slack min, expected one}
+
+test sta_slacks-6 {log without a report fails} -body {
+    measure::sta_slacks [file join $cases usage.log]
+} -returnCodes error -match glob -result {*has 0 lines of worst slack max, expected one}
+
+test least-1 {smallest in both orders} -body {
+    list [measure::least {0.28 0.12}] [measure::least {0.12 0.28}] [measure::least {1999 -0.5}] [measure::least {-0.5 1999}]
+} -result {0.12 0.12 -0.5 -0.5}
+
+test least-2 {empty list fails} -body {
+    measure::least {}
+} -returnCodes error -match glob -result {*at least 1 values*}
+
+test least-3 {garbled value fails} -body {
+    measure::least {0.2 nan}
+} -returnCodes error -match glob -result {least: not a number: 'nan'}
+
 cleanupTests

@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1;
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout png rules sim test check train inhibit step crossings power_up ramp_rates opamp_load forced_code worst_seed cost flow
+.PHONY: all netlists layout png rules sim test check train inhibit step crossings power_up ramp_rates opamp_load forced_code worst_seed cost flow logic
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -59,6 +59,10 @@ check: all test rules
 	done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# the controller's testbenches in Icarus
+logic:
+	signoff sim signoff/iguron.toml logic
 
 # the controller through the kit's stock OpenROAD flow
 flow:

@@ -1,0 +1,437 @@
+`timescale 1ns / 1ps
+
+module controller_tb;
+
+  localparam real PERIOD       = 10000.0;
+  localparam real VRESET       = 0.6;
+  localparam real SWING        = 0.25;
+  localparam real EXC_15       = 35.6e-3;
+  localparam real TRIP_RUN     = 0.8503;
+  localparam real RELEASE_STEP = 0.3e-3;
+  localparam int  CLOCK_LIMIT  = 40;
+  localparam int  STROBE_LIMIT = 40;
+
+  localparam int LEVELS     = 0;
+  localparam int STUCK_HIGH = 1;
+  localparam int STUCK_LOW  = 2;
+
+  logic       clk = 1'b0;
+  logic       en = 1'b0;
+  logic       exc_ev = 1'b0;
+  logic [3:0] exc_w = 4'd0;
+  logic       inh_ev = 1'b0;
+  logic [3:0] inh_w = 4'd0;
+  logic       spike, done;
+  real        vmem;
+
+  neuron_model dut (
+    .clk    (clk),
+    .en     (en),
+    .exc_ev (exc_ev),
+    .exc_w  (exc_w),
+    .inh_ev (inh_ev),
+    .inh_w  (inh_w),
+    .spike  (spike),
+    .done   (done),
+    .vmem   (vmem)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // checks
+  string case_name;
+  int    checks = 0;
+  int    failures = 0;
+
+  task automatic check(input bit passed, input string what);
+    checks++;
+    if (!passed) begin
+      failures++;
+      $display("FAIL %s: %s", case_name, what);
+    end
+  endtask
+
+  function automatic bit same_time(input real first, input real second);
+    return first - second < 0.001 && second - first < 0.001;
+  endfunction
+
+  // column of the case: reset levels around the trip at vreset
+  real offset;
+  real step;
+
+  function automatic real level(input int code);
+    return VRESET + offset + (code - 15.5) * step;
+  endfunction
+
+  task automatic load_parameters(input real case_offset, input real case_step);
+    offset = case_offset;
+    step = case_step;
+    dut.set_parameter("exc_1", 2.38e-3);
+    dut.set_parameter("exc_2", 4.76e-3);
+    dut.set_parameter("exc_4", 9.52e-3);
+    dut.set_parameter("exc_8", 19.04e-3);
+    dut.set_parameter("exc_15", EXC_15);
+    dut.set_parameter("inh_1", 2.38e-3);
+    dut.set_parameter("inh_2", 4.76e-3);
+    dut.set_parameter("inh_4", 9.52e-3);
+    dut.set_parameter("inh_8", 19.04e-3);
+    dut.set_parameter("inh_15", 35.6e-3);
+    dut.set_parameter("leak", -1.0);
+    dut.set_parameter("floor", 0.03);
+    for (int code = 0; code < 32; code++) begin
+      dut.set_parameter($sformatf("reset_cal_%0d", code), level(code));
+      dut.set_parameter($sformatf("reset_run_%0d", code), level(code) + step / 2.0);
+    end
+    dut.set_parameter("trip_cal", VRESET);
+    dut.set_parameter("trip_run", TRIP_RUN);
+    dut.set_parameter("overdrive_1", 0.5e-3);
+    dut.set_parameter("overdrive_2", 2.5e-3);
+    dut.set_parameter("overdrive_3", 10.0e-3);
+    dut.set_parameter("overdrive_4", 30.0e-3);
+    dut.set_parameter("delay_1", 2.0e-6);
+    dut.set_parameter("delay_2", 1.0e-6);
+    dut.set_parameter("delay_3", 0.5e-6);
+    dut.set_parameter("delay_4", 0.3e-6);
+    dut.set_parameter("fall_delay", 0.5e-6);
+    dut.set_parameter("packet_delay", 0.3e-6);
+    dut.set_parameter("release_step", RELEASE_STEP);
+    dut.check_parameters();
+  endtask
+
+  // Search rule: each step sets the next bit from the top, and a comparator
+  // that fires clears it again. A search that ends at 0 or 31 runs once more.
+  int presented [0:9];
+  int steps;
+  int final_code;
+
+  function automatic bit fires(input int mode, input int code);
+    if (mode == STUCK_HIGH)
+      return 1'b1;
+    if (mode == STUCK_LOW)
+      return 1'b0;
+    return level(code) > VRESET;
+  endfunction
+
+  task automatic plan_search(input int first_mode, input int second_mode);
+    int code;
+    int trial;
+    steps = 0;
+    code = 0;
+    for (int search = 0; search < 2; search++) begin
+      code = 0;
+      for (int position = 4; position >= 0; position--) begin
+        trial = code | (1 << position);
+        presented[steps] = trial;
+        steps++;
+        if (!fires(search == 0 ? first_mode : second_mode, trial))
+          code = trial;
+      end
+      if (code != 0 && code != 31)
+        break;
+    end
+    final_code = code;
+  endtask
+
+  // en rises 2.5 us after a falling edge, so edge 1 is the first rising
+  // edge 2.5 us later
+  task automatic calibrate(input int first_mode, input int second_mode);
+    int  done_edge;
+    int  rst_edge;
+    int  checked_steps;
+    int  cal_errors;
+    int  accept_errors;
+    bit  forced;
+    plan_search(first_mode, second_mode);
+    done_edge = 0;
+    rst_edge = 0;
+    checked_steps = 0;
+    cal_errors = 0;
+    accept_errors = 0;
+
+    @(negedge clk);
+    #(PERIOD / 4);
+    forced = first_mode != LEVELS;
+    if (first_mode == STUCK_HIGH)
+      force dut.fire = 1'b1;
+    else if (first_mode == STUCK_LOW)
+      force dut.fire = 1'b0;
+    en = 1'b1;
+
+    for (int edge_count = 1; edge_count <= CLOCK_LIMIT && rst_edge == 0; edge_count++) begin
+      @(posedge clk);
+      #1;
+      if (done_edge == 0 && edge_count >= 5 && edge_count < 5 + steps) begin
+        check(dut.trim === 5'(presented[edge_count - 5]),
+              $sformatf("search step %0d at edge %0d: trim %b, expected %b", edge_count - 4,
+                        edge_count, dut.trim, 5'(presented[edge_count - 5])));
+        checked_steps++;
+      end
+      if (done_edge == 0 && done === 1'b1)
+        done_edge = edge_count;
+      else if (done_edge != 0 && dut.rst === 1'b0)
+        rst_edge = edge_count;
+      if (dut.cal !== ~done)
+        cal_errors++;
+      if (rst_edge == 0 && dut.accept !== 1'b0)
+        accept_errors++;
+      if (forced && (done_edge != 0 || (second_mode != first_mode && edge_count == 10))) begin
+        release dut.fire;
+        forced = 0;
+      end
+    end
+    if (forced)
+      release dut.fire;
+
+    if (done_edge == 0) begin
+      check(0, $sformatf("calibration did not end within %0d clocks", CLOCK_LIMIT));
+      check(0, "final code not reached");
+      check(0, "rst did not fall");
+    end else begin
+      $display("%s: code %0d, done at rising edge %0d after en (%.1f us)", case_name, dut.trim,
+               done_edge, (done_edge - 0.75) * PERIOD / 1000.0);
+      check(done_edge == 5 + steps, $sformatf("done at edge %0d, expected %0d", done_edge, 5 + steps));
+      check(dut.trim === 5'(final_code), $sformatf("final code %0d, expected %0d", dut.trim, final_code));
+      check(rst_edge == done_edge + 1,
+            $sformatf("rst fell at edge %0d, one clock after done at %0d expected", rst_edge, done_edge));
+    end
+    check(checked_steps == steps, $sformatf("%0d of %0d search steps seen", checked_steps, steps));
+    check(cal_errors == 0, $sformatf("cal unlike ~done at %0d edges", cal_errors));
+    check(accept_errors == 0, $sformatf("accept high in calibration at %0d edges", accept_errors));
+    if (rst_edge != 0) begin
+      check(dut.threshold_error - (TRIP_RUN - level(final_code) - step / 2.0 - SWING) < 1.0e-9
+            && (TRIP_RUN - level(final_code) - step / 2.0 - SWING) - dut.threshold_error < 1.0e-9,
+            $sformatf("threshold error %g V, expected %g V", dut.threshold_error,
+                      TRIP_RUN - level(final_code) - step / 2.0 - SWING));
+    end
+  endtask
+
+  task automatic stop;
+    en = 1'b0;
+    exc_ev = 1'b0;
+    #(PERIOD);
+  endtask
+
+  task automatic outputs_at_reset(input string when);
+    check(dut.rst === 1'b1, $sformatf("%s: rst %b", when, dut.rst));
+    check(dut.cal === 1'b1, $sformatf("%s: cal %b", when, dut.cal));
+    check(dut.trim === 5'b10000, $sformatf("%s: trim %b", when, dut.trim));
+    check(dut.accept === 1'b0, $sformatf("%s: accept %b", when, dut.accept));
+    check(spike === 1'b0, $sformatf("%s: spike %b", when, spike));
+    check(done === 1'b0, $sformatf("%s: done %b", when, done));
+  endtask
+
+  // records of the spike and its reset
+  bit  watching = 0;
+  real fire_rise;
+  real spike_rise;
+  real spike_fall;
+  real rst_rise;
+  real rst_fall;
+  int  spikes;
+
+  always @(posedge dut.fire)
+    if (watching && fire_rise < 0.0)
+      fire_rise = $realtime;
+
+  always @(posedge spike)
+    if (watching) begin
+      spikes++;
+      if (spike_rise < 0.0)
+        spike_rise = $realtime;
+    end
+
+  always @(negedge spike)
+    if (watching && spike_rise >= 0.0 && spike_fall < 0.0)
+      spike_fall = $realtime;
+
+  always @(posedge dut.rst)
+    if (watching && rst_rise < 0.0)
+      rst_rise = $realtime;
+
+  always @(negedge dut.rst)
+    if (watching && rst_rise >= 0.0 && rst_fall < 0.0)
+      rst_fall = $realtime;
+
+  task automatic start_watching;
+    fire_rise = -1.0;
+    spike_rise = -1.0;
+    spike_fall = -1.0;
+    rst_rise = -1.0;
+    rst_fall = -1.0;
+    spikes = 0;
+    watching = 1;
+  endtask
+
+  // Strobes rise 0.5 us after every clock edge (5 us apart), so that a trip
+  // never falls on the edge that samples it. Returns whether the model
+  // accepted the strobe.
+  real strobe_rise [0:STROBE_LIMIT - 1];
+  bit  strobe_taken [0:STROBE_LIMIT - 1];
+
+  task automatic strobe(input int index, input logic [3:0] weight);
+    int earlier;
+    @(clk);
+    #400;
+    exc_w = weight;
+    #107;
+    earlier = dut.accepted;
+    exc_ev = 1'b1;
+    strobe_rise[index] = $realtime;
+    #1;
+    strobe_taken[index] = dut.accepted == earlier + 1;
+    #1600;
+    exc_ev = 1'b0;
+  endtask
+
+  // a weight-15 train to the trip, then weight 1 through the dead time
+  task automatic spike_and_dead_time;
+    real start;
+    real dead_end;
+    int  needed;
+    int  before_trip;
+    int  lost;
+    bit  expected;
+
+    start = level(final_code) + step / 2.0 + RELEASE_STEP;
+    needed = 0;
+    while (start + needed * EXC_15 <= TRIP_RUN && needed < STROBE_LIMIT - 8)
+      needed++;
+
+    start_watching();
+    for (int index = 0; index < needed + 8; index++)
+      strobe(index, index < needed ? 4'd15 : 4'd1);
+    #(2 * PERIOD);
+    watching = 0;
+
+    if (fire_rise < 0.0) begin
+      check(0, $sformatf("no trip in %0d strobes", needed + 8));
+      check(0, "spike not timed");
+      check(0, "spike length not measured");
+      check(0, "rst rise not timed");
+      check(0, "rst fall not timed");
+      check(0, "dead time not checked");
+      return;
+    end
+
+    before_trip = 0;
+    for (int index = 0; index < needed + 8; index++)
+      if (strobe_rise[index] < fire_rise && strobe_taken[index])
+        before_trip++;
+    check(before_trip == needed, $sformatf("trip after %0d accepted weight-15 strobes, expected %0d",
+                                           before_trip, needed));
+
+    dead_end = ($floor(fire_rise / PERIOD) + 2.0) * PERIOD;
+    check(same_time(spike_rise, dead_end - PERIOD),
+          $sformatf("spike rose at %.3f us, trip at %.3f us, expected the next falling edge at %.3f us",
+                    spike_rise / 1000.0, fire_rise / 1000.0, (dead_end - PERIOD) / 1000.0));
+    check(spike_fall >= 0.0 && same_time(spike_fall - spike_rise, PERIOD),
+          $sformatf("spike high for %.3f us", (spike_fall - spike_rise) / 1000.0));
+    check(same_time(rst_rise, spike_rise), $sformatf("rst rose at %.3f us", rst_rise / 1000.0));
+    check(rst_fall >= 0.0 && same_time(rst_fall, dead_end), $sformatf("rst fell at %.3f us, expected %.3f us",
+                                                                     rst_fall / 1000.0, dead_end / 1000.0));
+    check(spikes == 1, $sformatf("%0d spikes, expected 1", spikes));
+
+    lost = 0;
+    for (int index = 0; index < needed + 8; index++) begin
+      expected = strobe_rise[index] < fire_rise || strobe_rise[index] > dead_end;
+      if (!strobe_taken[index])
+        lost++;
+      check(strobe_taken[index] == expected,
+            $sformatf("strobe %0d at %.3f us (trip %.3f us, rst fall %.3f us): accepted %b, expected %b",
+                      index, strobe_rise[index] / 1000.0, fire_rise / 1000.0, dead_end / 1000.0,
+                      strobe_taken[index], expected));
+    end
+    $display("%s: trip after %0d strobes, %0d strobes lost in the dead time", case_name, before_trip, lost);
+  endtask
+
+  task automatic calibration_case(input string name, input real case_offset, input real case_step,
+                                  input int first_mode, input int second_mode);
+    case_name = name;
+    load_parameters(case_offset, case_step);
+    calibrate(first_mode, second_mode);
+    stop();
+  endtask
+
+  initial begin
+    #1;
+
+    // known offsets, codes inside the range
+    calibration_case("offset +4 steps of 0.65 mV", 4.0 * 0.65e-3, 0.65e-3, LEVELS, LEVELS);
+    calibration_case("offset -6 steps of 0.65 mV", -6.0 * 0.65e-3, 0.65e-3, LEVELS, LEVELS);
+    calibration_case("offset 0 with steps of 0.9 mV", 0.0, 0.9e-3, LEVELS, LEVELS);
+    calibration_case("offset +7 steps of 1.2 mV", 7.0 * 1.2e-3, 1.2e-3, LEVELS, LEVELS);
+    calibration_case("offset -9 steps of 1.2 mV", -9.0 * 1.2e-3, 1.2e-3, LEVELS, LEVELS);
+    calibration_case("offset -15 steps of 1 mV, one code from the top", -15.0e-3, 1.0e-3, LEVELS, LEVELS);
+
+    // range ends, with the repeated search
+    calibration_case("offset +15 steps of 1 mV, code 0", 15.0e-3, 1.0e-3, LEVELS, LEVELS);
+    calibration_case("offset +20 steps of 1 mV, beyond the bottom", 20.0e-3, 1.0e-3, LEVELS, LEVELS);
+    calibration_case("offset -20 steps of 1 mV, beyond the top", -20.0e-3, 1.0e-3, LEVELS, LEVELS);
+
+    // comparator stuck
+    calibration_case("fire stuck high", 0.0, 1.0e-3, STUCK_HIGH, STUCK_HIGH);
+    calibration_case("fire stuck low", 0.0, 1.0e-3, STUCK_LOW, STUCK_LOW);
+    calibration_case("fire stuck high in the first search only", 4.0 * 0.65e-3, 0.65e-3, STUCK_HIGH, LEVELS);
+
+    // spike reset and dead time
+    case_name = "spike and dead time";
+    load_parameters(-2.0 * 0.8e-3, 0.8e-3);
+    calibrate(LEVELS, LEVELS);
+    spike_and_dead_time();
+    stop();
+
+    // en falling in the search
+    case_name = "en falling in the search";
+    load_parameters(3.0 * 0.7e-3, 0.7e-3);
+    @(negedge clk);
+    #(PERIOD / 4);
+    en = 1'b1;
+    repeat (7) @(posedge clk);
+    #2000;
+    en = 1'b0;
+    #1;
+    outputs_at_reset("1 ns after en fell at search step 3");
+    #3000;
+    outputs_at_reset("3 us after en fell");
+    case_name = "fresh calibration after en fell in the search";
+    calibrate(LEVELS, LEVELS);
+    stop();
+
+    // en falling in a spike reset
+    case_name = "en falling in a spike reset";
+    load_parameters(1.0e-3, 1.0e-3);
+    calibrate(LEVELS, LEVELS);
+    begin : train
+      for (int index = 0; index < STROBE_LIMIT; index++) begin
+        strobe(index, 4'd15);
+        if (spike === 1'b1)
+          disable train;
+      end
+    end
+    if (spike !== 1'b1) begin
+      check(0, $sformatf("no spike within %0d strobes", STROBE_LIMIT));
+      for (int output_index = 0; output_index < 6; output_index++)
+        check(0, "reset values not checked");
+    end else begin
+      #1000;
+      en = 1'b0;
+      #1;
+      outputs_at_reset("1 ns after en fell in the spike reset");
+    end
+    exc_ev = 1'b0;
+    #3000;
+    case_name = "fresh calibration after en fell in a spike reset";
+    calibrate(LEVELS, LEVELS);
+    stop();
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #(2000.0 * PERIOD);
+    $fatal(1, "controller_tb: time-out after 2000 clocks");
+  end
+
+endmodule

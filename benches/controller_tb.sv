@@ -263,8 +263,8 @@ module controller_tb;
   endtask
 
   // Strobes rise 0.5 us after every clock edge (5 us apart), so that a trip
-  // never falls on the edge that samples it. Returns whether the model
-  // accepted the strobe.
+  // never falls on the edge that samples it. The model's count of accepted
+  // events tells whether each strobe was taken.
   real strobe_rise [0:STROBE_LIMIT - 1];
   bit  strobe_taken [0:STROBE_LIMIT - 1];
 

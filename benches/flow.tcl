@@ -40,8 +40,9 @@ if {[catch {
         error "flow: no count of unrouted nets in $log"
     }
 
-    # The slack comes from OpenSTA on the final netlist and the flow's
-    # parasitics, one corner at a time, with the project's constraints.
+    # The slack comes from OpenSTA on the final netlist with the parasitics
+    # that the flow extracted (one RC corner), each Liberty corner alone and
+    # the project's constraints, not from the flow's own reports.
     set env(IGURON_NETLIST) [file join $results 6_final.v]
     set env(IGURON_SPEF) [file join $results 6_final.spef]
     set env(IGURON_SDC) [file join $root flow constraint.sdc]

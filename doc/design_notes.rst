@@ -514,3 +514,17 @@ trip of every seed, and a failed run is repeated from two other first points
 of both sweeps (0.834 V and 0.826 V, with the fine window widened or
 narrowed by 0.1 mV) before the seed fails. Every attempt is printed, so a
 repeated sweep shows in the run's log.
+
+Model's threshold error with the controller's netlist
+-----------------------------------------------------
+
+The controller testbench was also run once by hand with the flow's final
+netlist (``6_final.v`` with the PDK's cell models, zero delay) in place of
+the RTL. Nine of its 262 checks failed, all of them the model's threshold
+error, one trim step away from the expected value. In the offset +7 steps of
+1.2 mV case the model read -0.9 mV where 0.3 mV was expected. The model takes
+``trim`` at the fall of ``cal``, and in the netlist ``cal`` falls one delta
+cycle before the final code reaches ``trim``, so the model reads the last
+trial code. With the RTL both change in the same update and every check
+passes. The model is not changed here, and the logic bench runs the RTL. The
+reset test passes on the same netlist.

@@ -1,5 +1,5 @@
-# The flow runs from the work folder, because OpenROAD leaves files in its
-# working directory and the flow's own folder must stay untouched.
+# The flow runs from the work folder, so that nothing it writes in its
+# working directory lands in the flow's own folder.
 
 if {$argc != 1} {
     puts stderr "usage: tclsh flow/run.tcl WORK_FOLDER"

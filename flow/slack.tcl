@@ -1,5 +1,5 @@
-# One corner's Liberty is loaded alone, because a session with both corners
-# can mix their clock latencies.
+# Each corner's Liberty is loaded alone, since a session that holds both
+# corners can mix their clock latencies.
 
 foreach name {IGURON_LIBERTY IGURON_NETLIST IGURON_SPEF IGURON_SDC} {
     if {![info exists env($name)] || ![file readable $env($name)]} {

@@ -159,9 +159,9 @@ same circuits. The threshold rows are the worst of 20 mismatch seeds.
 At slow_cold the operating point of the `loop_strobe` bench leaves the
 synapse latches at rest, so that row runs at tt and fast_hot only. Every
 locked row that is not met, and every part not built yet, stands in
-`signoff/pending`. The model, the controller's logic bench and its flow are
-not built, so `signoff run signoff/iguron.toml` ends SIGNOFF OPEN, and
-`signoff run signoff/integrator.toml` ends SIGNOFF PASS.
+`signoff/pending`. Rows of the model are still open there, so `signoff run
+signoff/iguron.toml` ends SIGNOFF OPEN, and `signoff run
+signoff/integrator.toml` ends SIGNOFF PASS.
 
 The `threshold` bench holds each of the 32 codes for 5 us in a transient of
 the reset loop with `cal` high, reads the reset level and the comparator's
@@ -227,6 +227,76 @@ plate resistors of the kit's cap_cmim. Over a window of 430 us this moves the
 charge-per-spike figures by up to about 0.6 % at fast_hot (see the design
 notes).
 
+## Controller
+
+The controller (`rtl/controller.sv`) is synchronous to `clk` and uses both of
+its edges. `en` clears every register asynchronously, and its release passes
+a two-flop synchroniser before the calibration moves.
+
+| Register | Bits | Edge | Value while `en` is low |
+|---|---|---|---|
+| enable_sync | 2 | rising | 00 |
+| phase | 2 | rising | SETTLE |
+| settle_count | 2 | rising | 0 |
+| trial | 5 | rising | 10000 |
+| trim | 5 | rising | 10000 |
+| repeated, done, running | 1 each | rising | 0 |
+| decision | 1 | falling | 0 |
+| spike | 1 | falling | 0 |
+
+| Output | While `en` is low | In operation |
+|---|---|---|
+| rst | 1 | `~running \| spike` |
+| cal | 1 | `~done` |
+| trim[4:0] | 10000 | calibrated code |
+| accept | 0 | `running & ~fire & ~rst` |
+| spike | 0 | one period per trip |
+| done | 0 | 1 |
+
+Rising edges are counted from the first one after `en` rises. Edges 1 and 2
+pass the synchroniser, edges 3 and 4 wait, and edges 5 to 9 set the trial
+bits from the top. `fire` is sampled at the falling edge that follows each
+trial, 5 us after it, and a high sample clears the trial bit at the next
+rising edge. `done` rises and `cal` falls at edge 10, and `rst` falls at edge
+11. A search that ends at code 0 or 31 runs once more on edges 10 to 14, so
+that `done` rises at edge 15 and `rst` falls at edge 16. Calibration is thus
+done 90 to 100 us after `en` rises, or 140 to 150 us when the search repeats.
+In operation a high sample of `fire` at a falling edge holds `spike` and
+`rst` high until the next falling edge, and strobes from the trip until `rst`
+falls are not accepted (10 to 20 us of dead time).
+
+The testbench `benches/controller_tb.sv` runs the real-number model with the
+controller through calibrations at known offsets, both range ends with the
+repeated search, `fire` forced high or low, spikes with the dead time, and
+`en` falling in the search and in a spike reset. Its expected values come
+from the search rule written out in the testbench. The reset test
+`benches/controller_reset.sv` starts the controller with every input unknown
+and counts the output bits that are unknown or away from their reset value
+while `en` is low, first with `clk` and `fire` unknown and then with them
+running. `make logic` runs both in Icarus.
+
+The controller goes through the stock OpenROAD flow of the PDK
+(`flow/config.mk`, `flow/constraint.sdc`, run by `flow/run.tcl`). The clock
+is 10 us, `fire` and the outputs are budgeted 2 us of the period, and `en`
+is bounded to 2 us without a removal check. Both corners carry a 5 % derate.
+The `flow` bench counts violations from the flow's reports and times the
+final netlist with OpenSTA at each corner alone, with the parasitics that
+the flow extracted. The worst setup slack is that of the bound on `en`. The
+figures below are from `signoff sim signoff/iguron.toml flow` and `signoff
+sim signoff/iguron.toml logic` on this revision, and `make flow` repeats the
+first.
+
+| Figure | Value | Specification |
+|---|---|---|
+| Failed checks of the controller testbench | 0 of 262 | at most 0 |
+| Output bits unknown or wrong after reset | 0 of 20 (10 in each phase) | at most 0 |
+| Cells | 137 (22 registers), 2107 um2 | |
+| Die | 17,620 um2 (core 9,208 um2, 23 % used) | |
+| Routing DRC, antenna and unrouted nets | 0, 0, 0 | at most 0 in all |
+| Worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | 1999.03 ns, 1999.59 ns | at least 0 |
+| Worst hold slack, slow and fast | 0.279 ns, 0.118 ns | at least 0 |
+| CPU time of the flow bench | 60 to 73 s in two runs | |
+
 ## Simulation cost
 
 An event on the whole column costs about 3.9 CPU-seconds on the extracted
@@ -250,7 +320,8 @@ make check    # everything that CI runs
 `make` builds the xschem netlists, the controller for d_cosim and the layout
 of the core. `make test` runs the tcltest suite of the measurement code and
 of the layout-rule script, `make rules` measures LU.b and the wide-metal
-spacing on the core, and `make png` redraws the layout picture. `make
+spacing on the core, and `make png` redraws the layout picture. `make logic`
+and `make flow` run the controller's testbenches and its flow. `make
 inhibit`, `step`, `cost`, `power_up`, `ramp_rates`, `opamp_load`,
 `forced_code`, `worst_seed` and `crossings` repeat runs kept outside CI, whose
 results are in `doc/records.rst`. The crossings and worst seeds run on the
@@ -269,7 +340,8 @@ not yet built stands in `signoff/pending`, which `make check` prints.
 | cells | xschem leaf cells and symbols: bias, opamp, trim_dac, reset_switch, comparator, synapse (written by `cells/synapse.tcl`) |
 | spice | integrator, neuron and iguron levels |
 | layout | Magic script of the drawn core and of its picture, and the own layout-rule script |
-| rtl | controller in SystemVerilog and its d_cosim wrapper |
+| rtl | controller in SystemVerilog, its d_cosim wrapper and the real-number model |
+| flow | configuration, constraints and scripts of the controller's OpenROAD flow |
 | benches | ngspice decks and their Tcl measurement scripts |
 | tcl | measurement procedures and the GDS reader of the layout-rule script |
 | tests | tcltest suites, their cases and the planted faults |

@@ -66,6 +66,41 @@ proc ::measure::column {table name} {
     return [dict get $table $name]
 }
 
+# Values of one row in a spec/values.csv that signoff leaves, as a list of
+# {where value} pairs in the file's order.
+proc ::measure::row_values {path row} {
+    if {![file readable $path]} {
+        error "row_values: no readable file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "row_values: $path does not begin with the header row,where,value,unit,netlist"
+    }
+    set found {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "row_values: $path line $number has [llength $fields] fields, expected 5"
+        }
+        lassign $fields name where value
+        if {$name ne $row} {
+            continue
+        }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "row_values: $path line $number has '$value' as the value of $row"
+        }
+        lappend found [list $where $value]
+    }
+    if {[llength $found] == 0} {
+        error "row_values: $path has no value of row $row"
+    }
+    return $found
+}
+
 # interpolation and edges
 
 proc ::measure::value_at {times values time} {

@@ -53,6 +53,36 @@ test column-1 {unknown vector fails} -body {
     measure::column [measure::read_table [file join $cases strobes.dat]] v(fire)
 } -returnCodes error -match glob -result {column: no vector 'v(fire)'*}
 
+# values left by signoff
+
+test row_values-1 {values of one row in the file's order, other rows left out} -body {
+    measure::row_values [file join $cases values.csv] threshold_error
+} -result {{{tt sample 1} 0.1365} {{tt sample 2} -0.25} {{tt sample 3} 2.6}}
+
+test row_values-2 {a row of one value} -body {
+    measure::row_values [file join $cases values.csv] trim_step
+} -result {{{tt sample 1} 0.6363}}
+
+test row_values-3 {missing file fails} -body {
+    measure::row_values [file join $cases absent.csv] threshold_error
+} -returnCodes error -match glob -result {row_values: no readable file*}
+
+test row_values-4 {absent row fails} -body {
+    measure::row_values [file join $cases values.csv] trim_range
+} -returnCodes error -match glob -result {*has no value of row trim_range}
+
+test row_values-5 {empty value fails} -body {
+    measure::row_values [file join $cases values_garbled.csv] threshold_error
+} -returnCodes error -match glob -result {*line 3 has '' as the value of threshold_error}
+
+test row_values-6 {short line fails} -body {
+    measure::row_values [file join $cases values_short.csv] threshold_error
+} -returnCodes error -match glob -result {*line 2 has 4 fields, expected 5}
+
+test row_values-7 {a waveform table is not a values file} -body {
+    measure::row_values [file join $cases strobes.dat] threshold_error
+} -returnCodes error -match glob -result {*does not begin with the header*}
+
 # edges and interpolation
 
 test first-after-known {the first edge after the start, not the first of all} -body {

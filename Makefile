@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1;
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout png rules sim test check train inhibit step crossings power_up ramp_rates opamp_load forced_code worst_seed cost
+.PHONY: all netlists layout png rules sim test check train inhibit step crossings power_up ramp_rates opamp_load forced_code worst_seed cost characterize
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -93,3 +93,9 @@ forced_code: all
 
 worst_seed: all
 	signoff sim crossings/iguron.toml charge neuron --corner tt --samples 4 -j 4
+
+# op-amp characterization for the datasheet
+OPAMP_BENCHES := opamp_offset opamp_cmr opamp_swing opamp_openloop opamp_cmrr opamp_psrr opamp_rout opamp_slew opamp_step opamp_noise
+characterize: all
+	signoff sim signoff/iguron.toml $(OPAMP_BENCHES) --corner tt -j 2
+

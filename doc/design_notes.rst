@@ -514,3 +514,17 @@ trip of every seed, and a failed run is repeated from two other first points
 of both sweeps (0.834 V and 0.826 V, with the fine window widened or
 narrowed by 0.1 mV) before the seed fails. Every attempt is printed, so a
 repeated sweep shows in the run's log.
+
+Op-amp open-loop gain with Cint on the driven input
+---------------------------------------------------
+
+The first open-loop testbench of the op-amp alone drove ``inn`` from the ac
+source, as the column's ``openloop`` bench does, with ``sum`` joined to
+``inn``. Cint then ran from the driven input to ``out`` and fed the input
+straight into the output node, so that near the unity-gain frequency the
+reading was no longer the op-amp's. It gave 1.37 MHz with -144 degrees of
+phase there, against 647 kHz and -125.9 degrees now. The testbench now drives
+``inp`` and joins ``inn`` and ``sum`` to the servo's capacitor, so that Cint
+loads ``out`` towards ac ground, as it loads ``out`` towards the virtual
+ground while the column integrates. For the same reason the common-mode and
+output-resistance testbenches keep ``sum`` on ``out``.

@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1;
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout png rules sim test check train inhibit step crossings power_up ramp_rates opamp_load forced_code worst_seed cost characterize
+.PHONY: all netlists layout png rules sim test check train inhibit step crossings power_up ramp_rates opamp_load forced_code worst_seed cost characterize plots
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -99,3 +99,14 @@ OPAMP_BENCHES := opamp_offset opamp_cmr opamp_swing opamp_openloop opamp_cmrr op
 characterize: all
 	signoff sim signoff/iguron.toml $(OPAMP_BENCHES) --corner tt -j 2
 
+# plots of the datasheet, each from its own run at tt
+RUNS := build/signoff/iguron.sim
+plots: all
+	signoff sim signoff/iguron.toml neuron --corner tt
+	tclsh plots/neuron.tcl $(RUNS).neuron/spec/neuron/tt doc/neuron_train.png build/plots/neuron_train.gp
+	signoff sim signoff/iguron.toml loop --corner tt
+	tclsh plots/loop.tcl $(RUNS).loop/spec/loop/tt doc/loop_gain.png build/plots/loop_gain.gp
+	signoff sim signoff/iguron.toml threshold --corner tt -j 2
+	tclsh plots/threshold.tcl $(RUNS).threshold/spec/values.csv doc/threshold_error.png build/plots/threshold_error.gp
+	signoff sim signoff/iguron.toml opamp_openloop --corner tt
+	tclsh plots/opamp_gain.tcl $(RUNS).opamp_openloop/spec/opamp_openloop/tt doc/opamp_gain.png build/plots/opamp_gain.gp

@@ -35,5 +35,8 @@ let margin = 180 + phase_at_unity
 echo "phase_margin_deg = $&margin"
 echo "unity_gain_hz = $&unity_hz"
 echo "loop_gain_db = $&low_db"
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat loop_db loop_deg
 .endc
 .end

@@ -20,6 +20,7 @@ let fire = v(xdut.fire)
 let reset = v(xdut.rst)
 let spike_level = v(spike)
 let supply = v(vdd)
-wrdata neuron.dat excitatory inhibitory accept fire reset spike_level supply
+let membrane = v(vmem)
+wrdata neuron.dat excitatory inhibitory accept fire reset spike_level supply membrane
 .endc
 .end

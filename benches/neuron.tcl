@@ -30,4 +30,12 @@ if {[llength $trips] > 0} {
     set lost [dict get $result lost]
 }
 puts "lost_strobes = $lost"
+
+# dead time of each spike, from the trip to the end of its reset
+foreach trip $trips {
+    set open [measure::first_after $opens $trip]
+    if {$open ne ""} {
+        puts [format "dead_time_us = %.2f" [expr {1e6 * ($open - $trip)}]]
+    }
+}
 puts "strobes = [llength $rises]"

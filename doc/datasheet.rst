@@ -1,0 +1,631 @@
+Iguron neuron column
+====================
+
+Iguron is a microwatt integrate-and-fire neuron column for an event-based
+image sensor, on IHP SG13G2. Weighted pixel events arrive on an excitatory
+and an inhibitory port. Each accepted event moves a switched-capacitor charge
+packet into a charge integrator, and a continuous-time comparator fires a
+spike when the integrator output has risen by the threshold swing
+``vth - vreset`` (0.25 V). A SystemVerilog controller resets the integrator
+for one clock period after each spike. At every enable the controller
+calibrates the column by a successive-approximation search of a 5-bit trim
+DAC in the op-amp's first stage, so that the offsets of the op-amp and the
+comparator cancel in the threshold swing.
+
+The integrator is a two-stage Miller op-amp whose compensation capacitor Cc
+runs in series with an rppd nulling resistor Rz from the first-stage output
+to the output. Cint is 100 cap_cmim units equal to the synapse unit, so a
+weight-1 train fires after about 105 events. Devices are sg13_lv MOS,
+cap_cmim and rppd only.
+
+Block diagram
+-------------
+
+::
+
+               exc_ev, exc_w[3:0]        inh_ev, inh_w[3:0]
+                      |                         |
+                 +---------+               +---------+
+      vth, vreset| synapse |               | synapse |vreset, vth
+                 +----+----+               +----+----+
+                      |          sum            |
+                      +-----------+-------------+
+                                  |       +-------- Cint (100 x 10 fF) ---+
+                                  |       |                               |
+                                  +---+---+--- reset_switch (rst) --------+
+                                      |                                   |
+                               inn  --+-|-\                               |
+                                        |  >-- opamp, Cc + Rz ------------+-- out
+                             vreset ----|+/         ^                     |
+                                                    | la, lb              +-- rppd -- vmem
+                                               trim_dac <-- trim[4:0]     |
+                                                                          |
+                                    vth or vreset (cal) --+-- comparator -+
+                                                          |       |
+                                                        fire -----+
+                                                          |
+      clk, en --> controller (d_cosim) --> rst, cal, trim[4:0], accept, spike, done
+      ibias  --> bias --> nb (op-amp, trim DAC, comparator)
+
+The integrator core (op-amp with Cc and Rz, trim DAC with its half unit,
+Cint) is drawn in Magic. The bias, reset switch, comparator and synapses are
+xschem schematics, and the controller is SystemVerilog.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 18 50
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - one supply for the column and its logic
+   * - ibias
+     - in
+     - 100 nA
+     - bias current sunk into the column
+   * - vreset
+     - in
+     - 0.6 V
+     - reset level of the integrator and synapse reference
+   * - vth
+     - in
+     - 0.85 V
+     - comparator threshold and synapse reference
+   * - clk
+     - in
+     - 100 kHz
+     - controller clock
+   * - en
+     - in
+     - logic
+     - enable, asynchronous
+   * - exc_ev, inh_ev
+     - in
+     - logic
+     - event strobes
+   * - exc_w[3:0], inh_w[3:0]
+     - in
+     - logic
+     - event weights
+   * - spike
+     - out
+     - logic
+     - one clock period high per spike
+   * - done
+     - out
+     - logic
+     - calibration finished
+   * - vmem
+     - out
+     - analog
+     - integrator output for test, through a 370 kOhm rppd
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 70 C
+   * - Bias current into ``ibias``
+     - 100 nA, flowing for at least 50 us before ``en`` rises
+   * - ``en``
+     - low while ``vdd`` ramps
+   * - Strobe high time
+     - at least 1.5 us
+   * - Strobe low time
+     - at least 2.5 us
+   * - Strobe fall after the latest rise on either port
+     - at least 1.5 us
+   * - Weights
+     - stable from 100 ns before the strobe rises until it falls
+   * - Load on ``vmem``
+     - 2 pF, the test pad of the testbenches
+   * - Linear range of ``vmem``
+     - 0.3 to 0.95 V (0.3 to 0.9 V at slow_cold)
+
+The two strobe ports share the summing node, so a strobe that falls sooner
+than 1.5 us after a rise on the other port takes part of that port's packet
+with it. The linear range holds about 120 weight units of net inhibition
+below the reset level. Inhibition beyond that drives ``vmem`` towards vss,
+and the count to the next spike then no longer follows the weight units.
+
+The testbenches load ``vmem`` with 2 pF, and no other load was simulated.
+Nothing beyond the comparator input may load the integrator output ``out``
+directly, because the op-amp alone keeps 55 degrees of phase margin with at
+most 0.42 pF on ``out`` at tt and 0.26 pF at fast_hot (``make opamp_load``,
+see the recorded runs).
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (typical process, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
+0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). Every
+figure of the table comes from transistors, with the integrator core as its
+capacitance-only extraction and the bias, reset switch, comparator and
+synapses as schematics (netlist "extracted core"), except the area, which is
+taken from the drawn layout. Mismatch figures are the worst or the range of
+20 fixed seeds at each corner.
+
+The runs are named as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Run
+     - Command
+   * - CI
+     - the CI run of ``signoff run signoff/iguron.toml`` (``.ci/run`` on a
+       fresh clone) of this revision's circuits and benches, which gives the
+       rows of the specification and the project's own rows
+   * - sim
+     - ``signoff sim signoff/iguron.toml BENCH --corner tt,slow_cold,fast_hot``
+       on the same circuits
+   * - layout
+     - lvs in ``signoff run signoff/integrator.toml``
+   * - neuron
+     - ``signoff sim signoff/iguron.toml neuron --corner tt``, the run of
+       ``make plots`` for this draft
+   * - threshold
+     - ``signoff sim signoff/iguron.toml threshold --corner tt -j 2``, the run
+       of ``make plots`` for this draft
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 13 13 13 16 7 6
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Specification
+     - Run
+     - Netlist
+   * - Threshold error before trim, the offset at code 16, range of 20 seeds
+     - -2.2 to 3.9 mV
+     - -2.6 to 3.9 mV
+     - -2.2 to 3.4 mV
+     -
+     - sim
+     - extracted core
+   * - Trim range, code 0 to 31, referred to the op-amp input, range of 20 seeds
+     - 17.4 to 18.3 mV
+     - not measured
+     - not measured
+     - covers the worst seed
+     - threshold
+     - extracted core
+   * - Codes from the calibrated code to the nearer end of the range, fewest of 20 seeds
+     - 9
+     - 10
+     - 10
+     - at least 1
+     - CI
+     - extracted core
+   * - Largest trim step, referred to the op-amp input, worst of 20 seeds
+     - 0.69 mV
+     - 0.81 mV
+     - 0.69 mV
+     - at most 1.5 mV
+     - CI
+     - extracted core
+   * - Threshold-swing error after trim, worst of 20 seeds
+     - 0.32 mV
+     - 0.48 mV
+     - 0.30 mV
+     - at most 2.5 mV (stretch 1 mV)
+     - CI
+     - extracted core
+   * - Threshold-swing error after one calibration transient
+     - 0.013 mV
+     - 0.129 mV
+     - 0.067 mV
+     - at most 2.5 mV
+     - CI
+     - extracted core
+   * - Offset left on the virtual ground after trim, range of 20 seeds
+     - -2.3 to 1.7 mV
+     - -1.9 to 2.1 mV
+     - -2.4 to 1.7 mV
+     -
+     - sim
+     - extracted core
+   * - Calibration time from enable
+     - 95.1 us
+     - 95.1 us
+     - 95.1 us
+     - at most 150 us
+     - CI
+     - extracted core
+   * - Net current into ``sum`` (leak), worst of three output levels
+     - -1.01 pA
+     - -0.42 pA
+     - -0.43 pA
+     - at most 2 pA (own row)
+     - CI
+     - extracted core
+   * - Charge per spike against Cint times 0.25 V
+     - 0.11 %
+     - 0.52 %
+     - 0.39 %
+     - within 3 %
+     - CI
+     - extracted core
+   * - Weight-1 events per spike
+     - 105
+     - 105
+     - 105
+     -
+     - sim
+     - extracted core
+   * - Dead time, from the trip to the end of the reset, range over 4 spikes
+     - 11.3 to 19.4 us
+     - not measured
+     - not measured
+     -
+     - neuron
+     - extracted core
+   * - Strobes lost in the dead time, neuron train
+     - 4
+     - 4
+     - 4
+     -
+     - sim
+     - extracted core
+   * - Idle current, supply and bias input
+     - 0.98 uA
+     - not measured
+     - not measured
+     - at most 2.8 uA at tt (stretch 1.5 uA)
+     - CI
+     - extracted core
+   * - Area of the integrator core, 118.7 um by 93.5 um
+     - 11,098 um2
+     -
+     -
+     -
+     - layout
+     - drawn layout
+   * - Op-amp open-loop DC gain
+     - 73.98 dB
+     - 72.98 dB
+     - 73.29 dB
+     - at least 60 dB
+     - CI
+     - extracted core
+   * - Loop phase margin in unity-gain reset, .ac
+     - 70.7 deg
+     - 75.3 deg
+     - 68.8 deg
+     - at least 55 deg
+     - CI
+     - extracted core
+   * - Phase margin from the overshoot of a 10 mV step in reset (second-order relation)
+     - 65.8 deg
+     - 67.0 deg
+     - 66.2 deg
+     -
+     - sim
+     - extracted core
+   * - Overshoot of that step
+     - 4.11 %
+     - 3.26 %
+     - 3.85 %
+     -
+     - sim
+     - extracted core
+   * - Loop unity-gain frequency in reset
+     - 740 kHz
+     - 724 kHz
+     - 1.02 MHz
+     -
+     - sim
+     - extracted core
+   * - PSRR at the output in reset, 1 kHz
+     - 60.3 dB
+     - 59.5 dB
+     - 62.8 dB
+     - at least 40 dB
+     - CI
+     - extracted core
+
+The threshold error before trim is the offset of the op-amp less that of the
+comparator at the middle code, as the reset level reads it. The trim range
+spans about 9 mV either side of the middle code, so the worst seed keeps at
+least 9 codes to spare. Current into ``sum`` is counted positive and lowers
+the integrator output, so the leak at tt raises ``vmem`` by about 1 mV/ms
+with no events. In the ``leak`` bench it is mostly the gate current of the
+input pair (-1.40 pA at tt), partly offset by the reset switch and the
+synapses' top-plate switches. The idle current is specified at 1.2 V and
+27 C only. The dead time follows from the controller, which samples ``fire``
+at each falling clock edge and holds ``rst`` for the next full clock period.
+
+The phase margin from the overshoot is lower than that of the loop because
+the reset loop is not a second-order system. The pad load behind the
+``vmem`` resistor adds a slow pole-zero pair near 200 kHz.
+
+Model and controller figures
+----------------------------
+
+The real-number model's agreement with the transistors, the mean spike
+interval over a 20-spike train against the specification's 2 %, is not in
+this draft.
+
+The controller's figures from the kit's stock OpenROAD flow (routing
+violations, and setup and hold slack at the slow and fast corners with a 5 %
+derate) are not in this draft.
+
+Op-amp characterization
+-----------------------
+
+The op-amp of the drawn core was characterized after the procedures of
+Characterization of a Two-Stage Opamp (EE 415/515, University of Idaho). Each
+measurement is a testbench of its own, ``benches/opamp_*.cir``, which
+instantiates the ``integrator`` core at code 16 (10000) with ``cal`` low, so
+that the half unit steers into ``lb`` as in operation. The core is biased from
+the ``bias`` cell with 100 nA into ``ibias`` from a source with 1 GOhm in
+parallel, every input is driven through 1 kOhm, and ``out`` carries its
+loads in the column, the comparator input with its output buffer and the
+``vmem`` resistor with 2 pF beyond it. ``sum`` is joined to ``inn``, so that
+Cint lies between the inverting input and ``out``. In the followers this
+shorts Cint. In the common-mode and output-resistance testbenches ``sum`` sits
+on ``out`` instead, because on ``inn`` Cint would carry the test source into
+``out``.
+
+Every figure below is from ``make characterize``, which runs
+``signoff sim signoff/iguron.toml BENCH --corner tt -j 2`` on every testbench,
+at tt, on the extracted core (capacitance only) with the bias and comparator
+as schematics and without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 36 8 12
+
+   * - Figure
+     - Value
+     - Conditions
+     - Reference section
+     - Testbench
+   * - Input offset voltage, systematic
+     - 0.42 to 0.47 mV (mean 0.44 mV)
+     - follower, Vout - Vref at Vref of 0.6, 0.65, 0.7, 0.75, 0.8 and
+       0.85 V
+     - 2.1
+     - opamp_offset
+   * - Input common-mode range
+     - 0.113 to 1.048 V
+     - follower, input swept from 0 to vdd, error within 1 mV of its value
+       at 0.6 V
+     - 2.2
+     - opamp_cmr
+   * - Output swing
+     - 0.109 to 1.092 V
+     - inverting gain of 10 from rppd units of about 1 MOhm, Vref 0.6 V,
+       gain within 1 % of its value at Vref (9.94)
+     - 2.3
+     - opamp_swing
+   * - Open-loop differential gain, DC (1 Hz)
+     - 73.98 dB
+     - dc servo through a 1 TH inductor, Cint from ``out`` to ac ground
+     - 3.1
+     - opamp_openloop
+   * - Open-loop gain at 1 kHz
+     - 60.38 dB
+     - same
+     - 3.1
+     - opamp_openloop
+   * - Unity-gain frequency
+     - 647 kHz
+     - same
+     - 3.1
+     - opamp_openloop
+   * - Open-loop phase at the unity-gain frequency
+     - -125.9 deg
+     - same
+     - 3.1
+     - opamp_openloop
+   * - CMRR at 10 Hz
+     - 70.6 dB
+     - follower with one ac source on both inputs
+     - 3.2
+     - opamp_cmrr
+   * - CMRR at 1 kHz
+     - 70.6 dB
+     - same
+     - 3.2
+     - opamp_cmrr
+   * - PSRR from vdd at 10 Hz
+     - 79.1 dB
+     - follower, ac source in series with the supply
+     - 3.3
+     - opamp_psrr
+   * - PSRR from vdd at 1 kHz
+     - 60.1 dB
+     - same
+     - 3.3
+     - opamp_psrr
+   * - Output resistance, closed loop at 10 Hz
+     - 2.69 kOhm
+     - follower, test current into ``out``
+     - 3.4
+     - opamp_rout
+   * - Output resistance, open loop at 10 Hz
+     - 13.4 MOhm
+     - closed-loop value times (1 + A), A by voltage injection in the
+       feedback
+     - 3.4
+     - opamp_rout
+   * - Output resistance, open loop at 1 kHz
+     - 2.86 MOhm
+     - same, with the pad load in parallel
+     - 3.4
+     - opamp_rout
+   * - Slew rate, rising
+     - 0.62 V/us
+     - follower, step from 0.35 to 0.95 V with 5 ns edges, 20 % to 80 %
+     - 4.1
+     - opamp_slew
+   * - Slew rate, falling
+     - 0.127 V/us
+     - same, step from 0.95 to 0.35 V
+     - 4.1
+     - opamp_slew
+   * - Overshoot of a small step
+     - 3.68 %
+     - follower, 10 mV step at 0.6 V with a 10 ns edge
+     - 4.2
+     - opamp_step
+   * - Phase margin from the overshoot
+     - 66.4 deg
+     - second-order relation, Eq. 4.1 and 4.2
+     - 4.2
+     - opamp_step
+   * - Input-referred noise density at 1 kHz
+     - 277 nV/rtHz
+     - follower, .noise
+     -
+     - opamp_noise
+   * - Input-referred noise density at 10 kHz
+     - 150 nV/rtHz
+     - same
+     -
+     - opamp_noise
+   * - Integrated output noise, 1 Hz to 10 MHz
+     - 244 uV rms
+     - same
+     -
+     - opamp_noise
+
+The systematic offset includes the half unit, which moves the reset level by
+about 0.29 mV when ``cal`` falls. It rises by 0.05 mV from 0.6 to 0.85 V of
+Vref. The calibration removes it with the random offset, so it appears in no
+figure of the column beyond the trim codes that it uses.
+
+The common-mode range is a dc figure and says nothing of the op-amp's speed
+near its ends. The column uses the input at 0.6 V only.
+
+The reference document takes CMRR as the ratio of the differential and the
+common-mode gain, measured through a resistor network around the amplifier.
+The testbench moves both inputs of a follower by the same ac source, so that
+the output carries the common-mode gain over one plus the open-loop gain,
+which is 1/CMRR. The ratio is flat to 1 kHz because both gains pass through
+the same Miller pole.
+
+The phase margin from the overshoot of the follower (66.4 degrees) lies
+beside that of the column in reset, 70.7 degrees from the loop's .ac and
+65.8 degrees from its own step. The open-loop phase at the unity-gain
+frequency (-125.9 degrees) is that of the op-amp with Cint as a 1 pF load on
+``out``, a load that the op-amp never drives in unity gain.
+
+The falling slew rate is about a fifth of the rising one. The falling edge
+is set by the second-stage sink of about 400 nA, which must also discharge
+the 2 pF test pad through the ``vmem`` resistor (a time constant of about
+0.74 us). The rising edge is driven by the second-stage PMOS, whose current
+is not limited by the bias.
+
+Noise
+~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient. No transient figure of this datasheet therefore contains noise,
+and the noise of the clocked column is an estimate from .noise of the
+follower, which is the op-amp as the reset loop closes it. The integrated
+output noise of 244 uV rms estimates the noise on the reset level that starts
+each integration. It is not a simulated figure of the clocked column and is
+not part of the threshold error in the tables above.
+
+The kit's rppd resistors make thermal noise. In the same testbench a divider
+of two Rz segments (29.5 kOhm each) gives 1.0002 times the noise density of
+a divider of plain resistors of the same value at 100 kHz.
+
+CPU time
+~~~~~~~~
+
+The testbenches are short. The CPU times below (user and system) were
+measured with ``/usr/bin/time`` on single runs of ``signoff sim`` at tt,
+while other simulations shared the machine. The second column is ngspice
+alone on the same deck, and the rest is the tool's own preparation,
+including the extraction of the core. ``make characterize`` took 61
+CPU-seconds and 36 s of wall time with two runs at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - signoff sim
+     - ngspice
+   * - opamp_offset
+     - 2.8 s
+     - 0.8 s
+   * - opamp_cmr
+     - 3.5 s
+     - 1.6 s
+   * - opamp_swing
+     - 2.8 s
+     - 1.5 s
+   * - opamp_openloop
+     - 2.9 s
+     - 1.3 s
+   * - opamp_cmrr
+     - 2.8 s
+     - 1.3 s
+   * - opamp_psrr
+     - 2.6 s
+     - 1.2 s
+   * - opamp_rout
+     - 3.3 s
+     - 1.8 s
+   * - opamp_slew
+     - 25.2 s
+     - 25.7 s
+   * - opamp_step
+     - 15.7 s
+     - 14.6 s
+   * - opamp_noise
+     - 4.7 s
+     - 2.8 s
+
+Plots
+-----
+
+``make plots`` reruns the runs that the plots need at tt and redraws them.
+The scripts in ``plots/`` read the run folders and write the gnuplot input,
+and gnuplot draws each picture. The threshold run takes most of its time,
+1107 CPU-seconds for the 20 seeds, against 292 for the neuron run.
+
+.. figure:: neuron_train.png
+
+   The neuron train at tt: ``vmem`` behind its resistor, with the calibration
+   until about 155 us, the four bursts that fire and the closing burst that
+   does not, and the spikes and strobes below (``neuron`` run).
+
+.. figure:: loop_gain.png
+
+   Gain and phase of the reset loop at tt, from the Tian probe between
+   ``sum`` and ``inn`` (``loop`` bench, ``signoff sim signoff/iguron.toml
+   loop --corner tt``).
+
+.. figure:: threshold_error.png
+
+   Threshold-swing error after calibration for each of the 20 mismatch seeds
+   at tt, against the specification's 2.5 mV and the 1 mV stretch row
+   (``threshold`` run).
+
+.. figure:: opamp_gain.png
+
+   Open-loop gain and phase of the op-amp at tt (``opamp_openloop``
+   testbench of ``make characterize``).

@@ -253,7 +253,11 @@ of the layout-rule script, `make rules` measures LU.b and the wide-metal
 spacing on the core, and `make png` redraws the layout picture. `make
 inhibit`, `step`, `cost`, `power_up`, `ramp_rates`, `opamp_load`,
 `forced_code`, `worst_seed` and `crossings` repeat runs kept outside CI, whose
-results are in `doc/records.rst`. The crossings and worst seeds run on the
+results are in `doc/records.rst`. `make characterize` runs the op-amp's
+characterization testbenches at tt, and `make plots` reruns the neuron, loop,
+threshold and op-amp open-loop runs at tt and redraws the plots of the
+datasheet, `doc/datasheet.rst` (gnuplot, Debian package `gnuplot-nox`, which
+CI does not need). The crossings and worst seeds run on the
 configuration `crossings/iguron.toml`, which adds corners and sampled rows
 to `signoff/iguron.toml` outside `signoff/`, so that CI does not run it.
 
@@ -272,7 +276,8 @@ not yet built stands in `signoff/pending`, which `make check` prints.
 | rtl | controller in SystemVerilog and its d_cosim wrapper |
 | benches | ngspice decks and their Tcl measurement scripts |
 | tcl | measurement procedures and the GDS reader of the layout-rule script |
+| plots | Tcl scripts that turn run folders into the datasheet's plots |
 | tests | tcltest suites, their cases and the planted faults |
 | signoff | configurations, locked limits and the pending list |
 | crossings | configuration of the recorded crossing and mismatch runs |
-| doc | design review, design notes, recorded runs and the layout picture |
+| doc | datasheet, design review, design notes, recorded runs and the pictures |

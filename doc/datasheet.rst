@@ -202,10 +202,10 @@ The runs are named as follows.
      -
      - sim
      - extracted core
-   * - Trim range, code 0 to 31, referred to the op-amp input, range of 20 seeds
+   * - Trim range, move of the reset level from code 1 to code 30, range of 20 seeds
      - 17.4 to 18.3 mV
-     - not measured
-     - not measured
+     - not recorded
+     - not recorded
      - covers the worst seed
      - threshold
      - extracted core
@@ -471,7 +471,8 @@ as schematics and without mismatch.
      - opamp_rout
    * - Output resistance, open loop at 1 kHz
      - 2.86 MOhm
-     - same, with the pad load in parallel
+     - same, above the open-loop pole near 215 Hz, where Cc lowers the
+       output resistance
      - 3.4
      - opamp_rout
    * - Slew rate, rising
@@ -522,8 +523,9 @@ The reference document takes CMRR as the ratio of the differential and the
 common-mode gain, measured through a resistor network around the amplifier.
 The testbench moves both inputs of a follower by the same ac source, so that
 the output carries the common-mode gain over one plus the open-loop gain,
-which is 1/CMRR. The ratio is flat to 1 kHz because both gains pass through
-the same Miller pole.
+which is 1/CMRR. The ratio is the same at 10 Hz and at 1 kHz, since the
+common-mode gain, like the differential gain, passes through the second
+stage and its dominant pole.
 
 The phase margin from the overshoot of the follower (66.4 degrees) lies
 beside that of the column in reset, 70.7 degrees from the loop's .ac and
@@ -543,10 +545,13 @@ Noise
 ngspice has no periodic noise analysis and its devices are silent in
 transient. No transient figure of this datasheet therefore contains noise,
 and the noise of the clocked column is an estimate from .noise of the
-follower, which is the op-amp as the reset loop closes it. The integrated
-output noise of 244 uV rms estimates the noise on the reset level that starts
-each integration. It is not a simulated figure of the clocked column and is
-not part of the threshold error in the tables above.
+follower. While the column integrates, the virtual ground carries the
+op-amp's input noise and the comparator trips against the output that
+follows it, so the follower's integrated output noise (244 uV rms from 1 Hz
+to 10 MHz) estimates the op-amp's share of the random error of each trip.
+The comparator's noise and the noise that the reset switch leaves on Cint
+as it opens are not included. The estimate is not part of the threshold
+error in the tables above.
 
 The kit's rppd resistors make thermal noise. In the same testbench a divider
 of two Rz segments (29.5 kOhm each) gives 1.0002 times the noise density of

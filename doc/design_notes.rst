@@ -528,3 +528,16 @@ phase there, against 647 kHz and -125.9 degrees now. The testbench now drives
 loads ``out`` towards ac ground, as it loads ``out`` towards the virtual
 ground while the column integrates. For the same reason the common-mode and
 output-resistance testbenches keep ``sum`` on ``out``.
+
+Common-mode range of the follower
+---------------------------------
+
+The first ``opamp_cmr`` testbench took the common-mode range as the inputs
+at which the follower's error reached 5 mV, and read 0.068 to 1.141 V. With
+74 dB of gain the error stays small long after the input pair has lost its
+bias, and at the upper end the measure took the last of several crossings,
+where the error swings through zero as the output clips. The range is now
+where the error stays within 1 mV of its value at 0.6 V, taken at the first
+crossing each way, which gives 0.113 to 1.048 V. Even there the tail node
+of the pair sits at about 10 mV at the lower end, so the datasheet gives the
+range as a dc figure.

@@ -352,5 +352,48 @@ The charge to the trip moves with Vo by about 0.7 % per mV between samples
 2 and 4, against the 0.4 % per mV of the packet gain alone, because the
 threshold error of each seed adds to it. Every seed stays within the 2 %
 that the charge budget aims at. The neuron train of four bursts worth 1.2
-thresholds and one worth 0.6 fired four times at every seed. A train with
-balanced excitatory and inhibitory traffic at these seeds has not been run.
+thresholds and one worth 0.6 fired four times at every seed.
+
+The ``balanced`` deck runs the calibrated column at the same four seeds with
+40 pairs of weight-8 events, an excitatory strobe 0.5 us after each falling
+clock edge and an inhibitory one 0.5 us after the next rising edge
+(``signoff sim crossings/iguron.toml balanced --corner tt --samples 4``, part
+of ``make worst_seed``). An idle window of 100 us before the train gives the
+drift, which is taken out of the net change of ``out`` over the 399 us of the
+train. The same deck without mismatch gave -0.21 % a pair with Vo at
+-0.19 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Vo
+     - Weight-8 excitatory packet
+     - Net change over 40 pairs
+     - Net change a pair, against the packet
+   * - 1
+     - +0.45 mV
+     - 19.11 mV
+     - +1.52 mV
+     - +0.20 %
+   * - 2
+     - +1.19 mV
+     - 19.20 mV
+     - +9.04 mV
+     - +1.18 %
+   * - 3
+     - +0.70 mV
+     - 19.11 mV
+     - +3.63 mV
+     - +0.48 %
+   * - 4
+     - -1.58 mV
+     - 18.91 mV
+     - -12.91 mV
+     - -1.71 %
+
+Balanced traffic drifts by about 1.0 % of a packet a pair for each mV of Vo,
+against the 0.8 % a pair per mV of the packet gain alone. The rest comes
+from the mismatch of the two synapses' units, which differs from seed to
+seed. At the worst seed, 40 balanced pairs of weight 8 move ``out`` by
+12.9 mV, about 5 % of the threshold swing.

@@ -545,3 +545,45 @@ difference depends on the step. Its cause was not isolated here. The idle
 window now runs with the 100 ns step of the train, which is the drift that
 the model has to reproduce.
 
+Model's threshold error with the controller's netlist
+-----------------------------------------------------
+
+The controller testbench was also run once by hand with the flow's final
+netlist (``6_final.v`` with the PDK's cell models, zero delay) in place of
+the RTL. Nine of its 262 checks failed, all of them the model's threshold
+error, one trim step away from the expected value. In the offset +7 steps of
+1.2 mV case the model read -0.9 mV where 0.3 mV was expected. The model takes
+``trim`` at the fall of ``cal``, and in the netlist ``cal`` falls one delta
+cycle before the final code reaches ``trim``, so the model reads the last
+trial code. With the RTL both change in the same update and every check
+passes. The reset test passes on the same netlist. The model now takes the
+threshold error afresh at every comparison while ``cal`` is low, so the
+order of the two no longer matters. The netlist run has not been repeated
+since.
+
+Op-amp open-loop gain with Cint on the driven input
+---------------------------------------------------
+
+The first open-loop testbench of the op-amp alone drove ``inn`` from the ac
+source, as the column's ``openloop`` bench does, with ``sum`` joined to
+``inn``. Cint then ran from the driven input to ``out`` and fed the input
+straight into the output node, so that near the unity-gain frequency the
+reading was no longer the op-amp's. It gave 1.37 MHz with -144 degrees of
+phase there, against 647 kHz and -125.9 degrees now. The testbench now drives
+``inp`` and joins ``inn`` and ``sum`` to the servo's capacitor, so that Cint
+loads ``out`` towards ac ground, as it loads ``out`` towards the virtual
+ground while the column integrates. For the same reason the common-mode and
+output-resistance testbenches keep ``sum`` on ``out``.
+
+Common-mode range of the follower
+---------------------------------
+
+The first ``opamp_cmr`` testbench took the common-mode range as the inputs
+at which the follower's error reached 5 mV, and read 0.068 to 1.141 V. With
+74 dB of gain the error stays small long after the input pair has lost its
+bias, and at the upper end the measure took the last of several crossings,
+where the error swings through zero as the output clips. The range is now
+where the error stays within 1 mV of its value at 0.6 V, taken at the first
+crossing each way, which gives 0.113 to 1.048 V. Even there the tail node
+of the pair sits at about 10 mV at the lower end, so the datasheet gives the
+range as a dc figure.

@@ -221,7 +221,9 @@ eased. Cases 14, 19 and 20 concern parts that are not built yet.
      - The model's train is locked to the clock (strobes 5 us apart, each
        0.5 us after a clock edge), the model's comparator delay follows the
        overdrive, and the bench prints packets per spike and fire times.
-     - Not built yet: the ``model`` bench (row ``model_agreement``, open).
+     - ``model`` bench at tt, slow_cold and fast_hot (row
+       ``model_agreement``): 0.00 % at each, with the same events accepted
+       per spike on both and fire times within 0.22 us.
    * - 15
      - The run-time budgets did not close. Twenty spikes need about 2100 net
        weight units, 290 to 420 strobes with weights 6 to 15, which is 39 to
@@ -234,8 +236,9 @@ eased. Cases 14, 19 and 20 concern parts that are not built yet.
        the column with the extracted core. The charge bench counts one window
        and took about 6 minutes a corner in CI. The threshold bench still
        takes about 50 CPU-seconds a seed, above its 40 s budget, and CI took
-       13.4 minutes and about 102 CPU-minutes on 8 cores. The model's train
-       is to be sized from the extracted figure.
+       13.4 minutes and about 102 CPU-minutes on 8 cores, before the model
+       bench was added. The model bench takes about 24 CPU-minutes a corner,
+       with about 295 strobes on the column.
      - ``event_cost`` bench (``make cost``), the CPU figures of each bench
        and the CI wall time.
    * - 16

@@ -237,7 +237,7 @@ eased. Cases 14, 19 and 20 concern parts that are not built yet.
        and took about 6 minutes a corner in CI. The threshold bench still
        takes about 50 CPU-seconds a seed, above its 40 s budget, and CI took
        13.4 minutes and about 102 CPU-minutes on 8 cores, before the model
-       bench was added. The model bench takes about 24 CPU-minutes a corner,
+       bench was added. The model bench takes 23 to 25 CPU-minutes a corner,
        with about 295 strobes on the column.
      - ``event_cost`` bench (``make cost``), the CPU figures of each bench
        and the CI wall time.

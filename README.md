@@ -262,7 +262,7 @@ output. The column stops 100 us after the model's 20th spike.
 | Accepted events per spike, model against transistors | equal at every spike | equal at every spike | equal at every spike | |
 | Largest difference of the fire times, model less transistors | -0.22 us | -0.22 us | -0.19 us | |
 | Calibrated code, column and model | 15, 15 | 15, 15 | 15, 15 | |
-| CPU time of the bench | 24.2 min | 24.8 min | 23.2 min | |
+| CPU time of the bench | 22.9 min | 24.8 min | 23.2 min | |
 
 Spikes are resolved at the falling clock edge, so the interval error reads
 zero whenever every spike of the model falls in the same clock period as on
@@ -365,7 +365,7 @@ truncation-error tolerance at its default in decks with XSPICE devices, from
 a synapse whose bits run their own plate sequence in place of shared delay
 chains, and from a controller boundary of one kit inverter per signal with a
 100 ns output delay of d_cosim. The design notes give the figures.
-The model bench, which that CI run did not include, takes about 24
+The model bench, which that CI run did not include, takes 23 to 25
 CPU-minutes a corner, about 4 of them in the block runs and the rest in the
 column's train of about 295 strobes, which runs until 100 us after the
 model's 20th spike.

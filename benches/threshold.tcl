@@ -68,74 +68,165 @@ proc simulate {name text} {
     return $log
 }
 
-# Decisions. The reset loop steps through the 32 codes in a transient, 5 us a
-# code, with cal high as in the search, and each code is read at the end of
-# its step, where the loop has settled to within a few microvolts and fire has
-# had the settling time of a search step. In the tt run without mismatch this
-# matches a DC sweep of the codes to within 3 uV, but the DC sweep failed to
-# converge at one or two slow_cold seeds of 60 in each of two sign-off runs.
-set dwell 5e-6
-set edge 10e-9
-set staircase [list 0 0]
-for {set code 1} {$code < 32} {incr code} {
-    set start [expr {$code * $dwell}]
-    lappend staircase [format %.9g $start] [expr {$code - 1}] [format %.9g [expr {$start + $edge}]] $code
+# Reads the table that the control loops print: one row per index, in the
+# order of the columns named.
+proc read_printed {path names} {
+    if {![file readable $path]} {
+        error "threshold: no readable file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == [llength $names] + 1 && [string is integer -strict [lindex $fields 0]]} {
+            foreach field [lrange $fields 1 end] {
+                if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                    error "threshold: $path has '$field' in row [lindex $fields 0]"
+                }
+            }
+            lappend rows [lrange $fields 1 end]
+        }
+    }
+    return $rows
 }
-set half [expr {$vdd / 2}]
-set control [list \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "alter @vcode\[pwl\] = \[ $staircase \]" \
-    "tran 10n [format %.9g [expr {32 * $dwell}]] 0 1u" \
-    "let out = v(xdut.out)" \
-    "let decision = v(fire)" \
-    "let code = v(code)" \
-    "wrdata codes.dat out decision code"]
-simulate codes [deck "iguron trim codes in calibration" [join $control \n]]
 
-# each code read 10 ns before the next code starts
-set codes [measure::read_table [file join $run codes.dat]]
-set times [measure::column $codes time]
-set applied_codes [measure::column $codes code]
-set outs [measure::column $codes out]
-set fires [measure::column $codes decision]
+# Reads the name = value lines that print leaves after an operating point.
+proc read_values {path} {
+    if {![file readable $path]} {
+        error "threshold: no readable file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach {all name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $text] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "threshold: $path gives '$value' for $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Operating points at codes 8 and 24 for the nodesets below. Direct Newton
+# iterations from the initial junction voltages do not converge in this
+# loop, so these points are reached by gmin stepping alone.
+set half [expr {$vdd / 2}]
+set bases {8 24}
+set control [list "option noopiter"]
+foreach base $bases {
+    lappend control "alter vcode dc = $base" "op" "print all > base$base.txt"
+}
+simulate base [deck "iguron reset loop at two codes" [join $control \n]]
+
+# Nodesets. From a cold start every code needs gmin stepping (about 450
+# iterations), while Newton converges directly in about 40 from a point up
+# to 8 codes away. The bits and the steering and inverter nodes of the trim
+# DAC are left out, because a wrong guess there sends Newton back into gmin
+# stepping. The comparator's nodes must stay in, for the same reason.
+proc write_nodesets {from to} {
+    set nodesets {}
+    dict for {name value} [read_values $from] {
+        if {[string match *#* $name] || [string match *(* $name] || [string match n.* $name]} {
+            continue
+        }
+        if {[regexp {^(vdd|code|hold_level|held|trim[0-4]|.*_source|xdut\.xint\.xdac_(t|tb|steer)[0-4h])$} $name]} {
+            continue
+        }
+        lappend nodesets ".nodeset v($name)=$value"
+    }
+    if {[llength $nodesets] < 100} {
+        error "threshold: only [llength $nodesets] nodesets from $from"
+    }
+    write_file $to "[join $nodesets \n]\n"
+}
+
+# Decisions and levels. Each code is a DC operating point of the reset loop
+# with cal high, as in the search: codes 0 to 15 from the nodesets of code 8
+# and codes 16 to 31 from those of code 24. A code whose Newton iterations
+# fail falls back to gmin and source stepping, which are DC methods too, but
+# a transient operating point voids the run. The repeat starts every code
+# from gmin stepping alone, and the seed fails if that fails as well.
+proc codes_control {first last options} {
+    return [join [list \
+        {*}$options \
+        "let levels = vector(32)" \
+        "let decisions = vector(32)" \
+        "let applied = vector(32)" \
+        "let index = $first" \
+        "while index <= $last" \
+        "alter vcode dc = \$&index" \
+        "op" \
+        "let levels\[index\] = v(xdut.out)" \
+        "let decisions\[index\] = v(fire)" \
+        "let applied\[index\] = v(code)" \
+        "let index = index + 1" \
+        "end" \
+        "print levels decisions applied > codes$first.txt"] \n]
+}
+
+set rows {}
+foreach base $bases first {0 16} last {15 31} {
+    write_nodesets [file join $run base$base.txt] [file join $run nodesets$base.inc]
+    set starts [list \
+        [list "from the point at code $base" ".include nodesets$base.inc" {"option itl1=100"}] \
+        [list "by gmin stepping" "" {"option noopiter"}]]
+    foreach start $starts {
+        lassign $start how include options
+        set text [string map [list ".control" "$include\n.control"] \
+            [deck "iguron trim codes $first to $last in calibration" [codes_control $first $last $options]]]
+        if {![catch {simulate codes$first $text} failure]} {
+            break
+        }
+        puts "codes $first to $last $how failed: $failure"
+        if {$start eq [lindex $starts end]} {
+            error "threshold: no DC operating point for every code from $first to $last"
+        }
+    }
+    puts "codes $first to $last $how"
+    set printed [read_printed [file join $run codes$first.txt] {levels decisions applied}]
+    if {[llength $printed] != 32} {
+        error "threshold: codes$first.txt holds [llength $printed] rows"
+    }
+    lappend rows {*}[lrange $printed $first $last]
+}
+
 set levels {}
 set decisions {}
 for {set code 0} {$code < 32} {incr code} {
-    set time [expr {($code + 1) * $dwell - $edge}]
-    set applied [measure::value_at $times $applied_codes $time]
+    lassign [lindex $rows $code] level decision applied
     if {abs($applied - $code) > 1e-6} {
-        error "threshold: code $code was not applied at [format %.3g $time] s (read $applied)"
+        error "threshold: code $code was not applied (read $applied)"
     }
-    lappend levels [measure::value_at $times $outs $time]
-    lappend decisions [expr {[measure::value_at $times $fires $time] > $half}]
+    lappend levels $level
+    lappend decisions [expr {$decision > $half}]
 }
 set code [measure::search $decisions]
 
-# Final level and trip. The loop starts from the same operating point as the
-# staircase (code 0, cal high), takes the searched code at 1 us and drops cal
-# at 6 us, as the controller does one clock before rst, and the level is read
-# at 20 us. Then the comparator is switched to vth and vreset swept so that the
-# reset level crosses vth, in 2.5 mV steps and then in 40 uV steps around the
-# crossing. The
-# trip is read against out, so the code of this sweep does not matter. Near
-# the trip the default iteration limit sent one seed to ngspice's transient
-# operating point, which left a point 12 mV off the curve, so the trip sweeps
-# get a higher limit.
-set settle 20e-6
+# Final level and trip. The searched code with cal low, as the controller
+# leaves it one clock before rst falls, gives the reset level as an
+# operating point. Then the comparator is switched to vth and vreset swept
+# so that the reset level crosses vth, in 2.5 mV steps and then in 40 uV
+# steps around the crossing. The trip is read against out, so these sweeps
+# run at mid code for every seed. Near the trip the default iteration limit
+# sent one seed to ngspice's transient operating point, which left a point
+# 12 mV off the curve, so the trip sweeps get a higher limit.
 proc final_control {start margin} {
-    global code vdd settle half
+    global code half
     return [join [list \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "alter @vcode\[pwl\] = \[ 0 0 1u 0 1.01u $code \]" \
-        "alter @vcal\[pwl\] = \[ 0 $vdd 6u $vdd 6.01u 0 \]" \
-        "tran 10n [format %.9g $settle] 0 1u" \
-        "let out = v(xdut.out)" \
-        "let code = v(code)" \
-        "let state = v(cal)" \
-        "wrdata final.dat out code state" \
+        "option noopiter" \
+        "alter vcode dc = $code" \
         "alter vcal dc = 0" \
+        "op" \
+        "let out = v(xdut.out)" \
+        "let applied = v(code)" \
+        "let state = v(cal)" \
+        "print out applied state > final.txt" \
+        "alter vcode dc = 16" \
         "option itl2=500" \
         "dc vvr $start 0.88 2.5m" \
         "meas dc coarse when v(fire)=$half cross=1" \
@@ -163,14 +254,16 @@ foreach attempt $attempts {
 }
 puts "trip sweep from [lindex $attempt 0] V"
 
-set final [measure::read_table [file join $run final.dat]]
-set times [measure::column $final time]
-set end [expr {$settle - $edge}]
-if {abs([measure::value_at $times [measure::column $final code] $end] - $code) > 1e-6
-        || [measure::value_at $times [measure::column $final state] $end] > 0.1 * $vdd} {
+set final [read_values [file join $run final.txt]]
+foreach name {out applied state} {
+    if {![dict exists $final $name]} {
+        error "threshold: final.txt gives no $name"
+    }
+}
+set reset [dict get $final out]
+if {abs([dict get $final applied] - $code) > 1e-6 || [dict get $final state] > 0.1 * $vdd} {
     error "threshold: code $code with cal low was not applied in the final run"
 }
-set reset [measure::value_at $times [measure::column $final out] $end]
 
 set sweep [measure::read_table [file join $run trip.dat]]
 lassign [measure::largest_step [measure::column $sweep out]] jump jump_point

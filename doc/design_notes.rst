@@ -58,22 +58,58 @@ and the trim code at 0. The wrapper of the controller now sends ``rst``,
 bridge, so that the column rests in reset with code 16 until the controller
 drives its outputs.
 
-DC sweep of the trim codes too slow and not robust
---------------------------------------------------
+DC operating points of the trim codes
+-------------------------------------
 
-The ``threshold`` bench first swept the 32 codes as a DC sweep in steps of
-0.2 code, with the bits interpolated between whole codes, and a run took
-100 s against a plan of 20 s. Each code costs about 900 Newton iterations
-(2 ms each) in this high-gain loop. The count does not depend on the sweep
-step or on the iteration limits, and the open-loop amplifier converges in 13
-iterations, so the cost lies in the closed loop itself. Whole-code steps
-failed to converge at code 12 of two slow_cold seeds, where gmin stepping,
-source stepping and the transient operating point all failed, and steps of
-0.2 code failed at code 28.6 of another slow_cold seed. The codes are now
-stepped in a transient, 5 us a code, and each is read at the end of its
-step. In the tt run without mismatch the levels agree with the DC sweep to
-within 3 uV, and a run takes about 40 s. The specification asks for DC
-sweeps of the codes, and this departure is stated in the README.
+The ``threshold`` bench first swept the 32 codes as a DC sweep with the bits
+interpolated between whole codes. Newton iterations did not converge at any
+code, neither from a cold start nor from the previous code of the sweep, so
+every code went through gmin stepping at 450 to 900 iterations of about 3 ms.
+A run took 100 s, and whole-code steps failed to converge at code 12 of two
+slow_cold seeds (gmin stepping, source stepping and the transient operating
+point all failed), while steps of 0.2 code failed at code 28.6 of another.
+The trim DAC causes the trouble. With its devices taken out of a copy of the
+core netlist, the op-amp and bias with a resistor from ``out`` to ``sum``
+converge directly in 96 iterations, and with the DAC in place they need gmin
+stepping even without feedback. The codes were then stepped in a transient
+for a while, 5 us a code.
+
+Each code is now its own operating point (``op``), started from nodesets
+that are taken from a gmin-stepped point at code 8 for codes 0 to 15 and at
+code 24 for codes 16 to 31. The bits and the inverter and steering nodes of
+the DAC get no nodeset. Newton then converges directly, in 24 to 47
+iterations at tt without mismatch, and no code of the 20 seeds at tt,
+slow_cold and fast_hot needed gmin stepping. Nodesets from code 16 alone sent codes 25 to
+31 back into gmin stepping at tt, and so did leaving out the comparator's
+nodes at every code. Each ``op`` spends about 0.35 s of matrix loading
+beyond what its iterations account for, a cause that was not looked into,
+and the 32 codes take about 20 CPU-seconds. A whole seed took 37.0
+CPU-seconds at tt (seed 4) and 32.0 at slow_cold (seed 2), with the two run
+at once, against 54.5 for the transient version at tt without mismatch. A
+transient operating point voids the run, and the codes are then repeated
+with gmin stepping alone before the seed fails.
+
+In the tt run without mismatch the levels of the operating points lie
+between 0.1 uV below and 3.3 uV above those at the end of each 5 us step of the transient, most at
+codes 15 and 16, where the comparator switches. At slow_cold seed 2 the
+level of code 19 sits on the comparator's trip. Its operating point gives
+``fire`` at 0.71 V, above half the supply, while the transient read 0.05 V
+after 5 us, so the search ends at code 18 rather than 19 and the threshold
+error reads 0.46 mV rather than 0.28 mV. Both codes bracket the trip, and
+the controller's own decision there depends on how far the comparator has
+moved when ``fire`` is sampled.
+
+Trip read at the searched code
+------------------------------
+
+With the trip sweeps run at the searched code in place of code 16, the tt
+error without mismatch moved by 13 uV although the reset level and the
+comparator were unchanged. The comparator's output crosses half the supply
+within one or two points of the 40 uV fine sweep, and the linear
+interpolation between two points on that steep curve is good to about
+15 uV, so a shift of the grid against ``out`` moves the trip by that much.
+The trip sweeps run at code 16 for every seed, so that the grid does not
+depend on the search.
 
 Trip sweep point off the curve
 ------------------------------

@@ -163,15 +163,17 @@ locked row that is not met, and every part not built yet, stands in
 signoff/iguron.toml` ends SIGNOFF OPEN, and `signoff run
 signoff/integrator.toml` ends SIGNOFF PASS.
 
-The `threshold` bench holds each of the 32 codes for 5 us in a transient of
-the reset loop with `cal` high, reads the reset level and the comparator's
-decision at the end of each step and applies the search rule. A second run
-sets the searched code, drops `cal` as the controller does one clock before
-`rst`, reads the final reset level and sweeps the comparator's trip at `vth`.
-The specification asks for DC sweeps of the codes, but the DC sweep of this
-loop failed to converge at some slow_cold seeds. In the tt run without
-mismatch the two agree to within 3 uV. The half unit moves the reset level by
-0.29 mV at tt when `cal` falls, about half the nominal step.
+The `threshold` bench takes each of the 32 codes as a DC operating point of
+the reset loop with `cal` high, as in the search, and applies the search rule
+to the comparator's decisions. A second run sets the searched code with `cal`
+low, as the controller leaves it one clock before `rst` falls, takes the reset
+level as an operating point and sweeps the comparator's trip at `vth`. The
+operating points of the codes start from nodesets taken at code 8 or 24,
+because Newton iterations from a cold start do not converge in this loop (see
+the design notes). In the tt run without mismatch the levels agree to within
+3.3 uV with a transient that holds each code for 5 us. The half unit moves
+the reset level by 0.29 mV at tt when `cal` falls, about half the nominal
+step.
 
 The loop and the step give different phase margins because the reset loop is
 not a second-order system. The pad load behind the `vmem` resistor adds a

@@ -79,25 +79,31 @@ that are taken from a gmin-stepped point at code 8 for codes 0 to 15 and at
 code 24 for codes 16 to 31. The bits and the inverter and steering nodes of
 the DAC get no nodeset. Newton then converges directly, in 24 to 47
 iterations at tt without mismatch, and no code of the 20 seeds at tt,
-slow_cold and fast_hot needed gmin stepping. Nodesets from code 16 alone sent codes 25 to
-31 back into gmin stepping at tt, and so did leaving out the comparator's
-nodes at every code. Each ``op`` spends about 0.35 s of matrix loading
-beyond what its iterations account for, a cause that was not looked into,
-and the 32 codes take about 20 CPU-seconds. A whole seed took 37.0
-CPU-seconds at tt (seed 4) and 32.0 at slow_cold (seed 2), with the two run
-at once, against 54.5 for the transient version at tt without mismatch. A
+slow_cold and fast_hot needed gmin stepping. Nodesets from code 16 alone
+sent codes 25 to 31 back into gmin stepping at tt, and so did leaving out
+the comparator's nodes at every code. Each ``op`` spends about 0.35 s of
+matrix loading beyond what its iterations account for, a cause that was not
+looked into, and the 32 codes take about 20 CPU-seconds. A whole seed took
+37.0 CPU-seconds at tt (seed 4) and 32.0 at slow_cold (seed 2), run side by
+side, against 54.5 for the transient version at tt without mismatch. A
 transient operating point voids the run, and the codes are then repeated
 with gmin stepping alone before the seed fails.
 
 In the tt run without mismatch the levels of the operating points lie
-between 0.1 uV below and 3.3 uV above those at the end of each 5 us step of the transient, most at
-codes 15 and 16, where the comparator switches. At slow_cold seed 2 the
-level of code 19 sits on the comparator's trip. Its operating point gives
-``fire`` at 0.71 V, above half the supply, while the transient read 0.05 V
-after 5 us, so the search ends at code 18 rather than 19 and the threshold
-error reads 0.46 mV rather than 0.28 mV. Both codes bracket the trip, and
-the controller's own decision there depends on how far the comparator has
-moved when ``fire`` is sampled.
+between 0.1 uV below and 3.3 uV above those at the end of each 5 us step of
+the transient, most at codes 15 and 16, where the comparator switches. Over
+the 20 seeds at each of tt, slow_cold and fast_hot the code where the
+comparator switches still differs by up to 7 uV, because after 5 us the
+transient has not quite settled there, so the largest trim step moves by up
+to 6.4 uV and the offset before trim by up to 6 uV. The reset level agrees
+to within 1 uV and the threshold error to within 6 uV at every seed but one.
+
+At slow_cold seed 2 the level of code 19 sits on the comparator's trip. Its
+operating point gives ``fire`` at 0.71 V, above half the supply, while the
+transient read 0.05 V after 5 us, so the search ends at code 18 rather than
+19 and the threshold error reads 0.46 mV rather than 0.28 mV. Both codes
+bracket the trip, and the controller's own decision there depends on how
+far the comparator has moved when ``fire`` is sampled.
 
 Trip read at the searched code
 ------------------------------

@@ -600,8 +600,11 @@ cycle before the final code reaches ``trim``, so the model reads the last
 trial code. With the RTL both change in the same update and every check
 passes. The reset test passes on the same netlist. The model now takes the
 threshold error afresh at every comparison while ``cal`` is low, so the
-order of the two no longer matters. The netlist run has not been repeated
-since.
+order of the two no longer matters. The testbench was then run once more by
+hand on the final netlist of ``signoff sim signoff/iguron.toml flow``, with
+cell models that Yosys wrote from the functions of the typical Liberty file
+(``read_liberty -ignore_miss_func``, zero delay): the earlier model failed the
+same 9 of 262 checks, and the present one failed none.
 
 Op-amp open-loop gain with Cint on the driven input
 ---------------------------------------------------

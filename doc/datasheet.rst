@@ -179,10 +179,10 @@ The runs are named as follows.
      - lvs in ``signoff run signoff/integrator.toml``
    * - neuron
      - ``signoff sim signoff/iguron.toml neuron --corner tt``, the run of
-       ``make plots`` for this draft
+       ``make plots``
    * - threshold
      - ``signoff sim signoff/iguron.toml threshold --corner tt -j 2``, the run
-       of ``make plots`` for this draft
+       of ``make plots``
 
 .. list-table::
    :header-rows: 1
@@ -358,20 +358,98 @@ The phase margin from the overshoot is lower than that of the loop because
 the reset loop is not a second-order system. The pad load behind the
 ``vmem`` resistor adds a slow pole-zero pair near 200 kHz.
 
-Model and controller figures
-----------------------------
+Real-number model
+-----------------
 
-The real-number model's mean spike interval over a 20-spike train agrees
-with the transistors to 0.00 % at tt, slow_cold and fast_hot, against the
-specification's 2 % (``model`` bench, extracted core with the other blocks as
-schematics). Every spike takes the same number of events on both, and the
-fire times differ by at most 0.22 us. Spikes are resolved at the falling
-clock edge, so the figure reads zero wherever every spike falls in the same
-clock period on both.
+``rtl/neuron_model.sv`` is a SystemVerilog model of the column for system
+simulation. It has the column's logic pins, returns the integrator output
+as the real ``vmem``, and instantiates the controller's own RTL, so that the
+calibration search, the spike reset and the dead time are those of the
+circuit. Its parameters are read from a file named by the plusarg
+``+parameters=FILE``, one name and value per line, and a missing or unknown
+name stops the simulation. The ``model`` bench writes this file at each
+corner from short runs of the real blocks.
 
-The controller's figures from the kit's stock OpenROAD flow (routing
-violations, and setup and hold slack at the slow and fast corners with a 5 %
-derate) are not in this draft.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Step
+     - Model
+   * - Accepted event of weight w
+     - ``out`` rises by ``exc_w`` or falls by ``inh_w``, ``packet_delay``
+       after the strobe's rise. Weights other than 1, 2, 4, 8 and 15 are the
+       sum of their bits' packets less the per-event offset that the
+       weight-15 packet shows.
+   * - Between events
+     - ``out`` falls at the rate ``leak``.
+   * - Lower limit
+     - ``out`` stays at ``floor``. Further inhibition shares charge between
+       the selected units and the capacitance on ``sum``, which moves
+       ``sum`` towards ``vth``, and later excitation pulls ``sum`` back to
+       ``vreset`` before ``out`` rises again.
+   * - Reset
+     - While ``rst`` is high, ``out`` is the reset level of the trim code,
+       ``reset_cal_N`` with ``cal`` high and ``reset_run_N`` with ``cal``
+       low, and it moves by ``release_step`` when ``rst`` falls.
+   * - Trip
+     - With ``cal`` high the comparator trips at ``trip_cal``. In operation
+       it trips at the reset level plus 0.25 V plus the threshold error,
+       which is ``trip_run`` less the reset level and 0.25 V at the calibrated
+       code.
+   * - Comparator delay
+     - ``fire`` rises after a delay that follows the overdrive, interpolated
+       on log scales between the runs at 0.5, 2.5, 10 and 30 mV, and falls
+       ``fall_delay`` after ``out`` drops below the trip.
+
+The model's mean spike interval over a 20-spike train agrees with the
+transistors to 0.00 % at tt, slow_cold and fast_hot, against the
+specification's 2 % (``model`` bench in the CI run, extracted core with the
+other blocks as schematics). Every spike takes the same number of events on
+both, and the fire times differ by at most 0.22 us. Spikes are resolved at
+the falling clock edge, so the figure reads zero wherever every spike falls
+in the same clock period on both. On the long inhibitory burst of the
+records of runs (1005 units of inhibition, then weight-15 excitation) the
+transistors fire after 450 excitatory units and the model after 435.
+
+Controller
+----------
+
+The controller is the synthesisable ``rtl/controller.sv``. It went through
+the PDK's stock OpenROAD flow (``flow/``) with a 10 us clock whose both
+edges are used, at the Liberty corners slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) with a 5 % derate. Its figures are from the ``flow`` and
+``logic`` benches of the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 25 15
+
+   * - Figure
+     - Value
+     - Specification
+   * - Cells (registers), cell area
+     - 137 (22), 2107 um2
+     -
+   * - Routing DRC, antenna and unrouted nets
+     - 0, 0, 0
+     - none
+   * - Worst setup slack, slow and fast
+     - 1999.03 ns, 1999.59 ns
+     - at least 0
+   * - Worst hold slack, slow and fast
+     - 0.279 ns, 0.118 ns
+     - at least 0
+   * - Failed checks of the controller testbench
+     - 0 of 262
+     - none
+   * - Output bits unknown after reset in Icarus
+     - 0
+     - none
+
+Calibration normally ends 90 to 100 us after ``en`` rises. A search that
+ends at code 0 or 31 is repeated, and calibration then ends 140 to 150 us
+after ``en``.
 
 Op-amp characterization
 -----------------------

@@ -31,8 +31,9 @@ Findings of the first reading
      - serious
      - Only the selected bits' top plates move to ``sum``. The remaining term,
        w Cu Vo, is budgeted as a gain error of 0.4 % per mV.
-     - ``charge`` bench at every corner. The run with the calibrated code forced
-       one code lower has not been made yet (open item ``forced_code_charge``).
+     - ``charge`` bench at every corner, and the recorded run with the
+       calibrated code forced one code lower (``make forced_code``), which
+       moves the charge to the trip by 0.26 % at tt.
    * - 2
      - At fast_hot the step from code 15 to 16 spreads by the square root of 31
        times the unit's spread. Units of 5 to 10 um2 put the worst of 20 seeds
@@ -64,7 +65,8 @@ Findings of the first reading
      - The planted circuit fault is Cc made ten times too small, which moves
        the phase margin by at least 15 degrees at every corner. It is checked
        before it is listed.
-     - Not built yet (open item ``fault_compensation``).
+     - Planted fault ``compensation_small``, which fails ``phase_margin`` on
+       the ``loop`` bench at every corner in ``signoff run``.
    * - 5
      - A seed with 5.5 mV of comparator offset makes excitatory packets 2 %
        small and inhibitory ones 2 % large, so a weight-1 train needs 104 events
@@ -72,9 +74,11 @@ Findings of the first reading
      - moderate
      - Comparator input devices of at least 20 um2 (spread at most 1.5 mV), and
        the Vo term in the charge budget. The model carries Vo.
-     - ``threshold`` bench prints Vo for every seed. The charge and balanced
-       train runs at the worst seeds have not been made yet (open item
-       ``worst_seed_charge``).
+     - ``threshold`` bench prints Vo for every seed. The charge, neuron and
+       balanced-traffic runs at four mismatch seeds at tt (``make
+       worst_seed``) are recorded: Vo from -1.6 to +1.2 mV, charge per spike
+       within 1.1 %, and balanced weight-8 pairs drifting by up to 1.7 % of a
+       packet a pair.
    * - 6
      - A 1 pF pad load on ``vmem`` at fast_hot brings the reset-loop phase
        margin to 53 degrees.
@@ -100,9 +104,9 @@ Findings of the first reading
      - Recorded runs ``power_up_supply`` and ``power_up_bias`` (``make
        power_up``, records of runs). ``en`` rising with ``vdd`` calibrated
        normally at tt, and ``ibias`` 60 us late ended at code 7 with 4.7 mV
-       of error, the failure that the port condition prevents. The
-       logic-bench case with ``fire`` stuck is not built yet (open item
-       ``power_up``).
+       of error, the failure that the port condition prevents. The ``logic``
+       bench holds ``fire`` high and low through a whole calibration and
+       checks the repeated search and the final code.
    * - 9
      - A 0.25 V ramp over 0.2 ms with a comparator time constant of 5.8 us
        trips 1.7 mV late, so the calibration transient reads 3.7 mV against
@@ -165,12 +169,14 @@ Cases of the second reading
        stated in the README. At tt the ``floor`` bench shows full weight-15
        steps down to 0.037 V, and the ``inhibit`` run fired after 420
        excitatory units that followed 1005 units of inhibition, as the case
-       predicted. The model, which must take the same limit from the
-       ``floor`` bench, is not built yet.
+       predicted. The model holds ``out`` at the floor that its own block
+       run measures, and beyond it lets the selected units share charge with
+       the capacitance on ``sum``, so that inhibition drives ``sum`` towards
+       ``vth`` and excitation pulls it back first.
      - ``floor`` bench, row ``vmem_floor`` (at most 0.3 V) at every corner;
-       ``inhibit`` run recorded in the records of runs (``make inhibit``).
-       The comparison of the model with the transistors on this burst is the
-       open item ``inhibit_model``.
+       ``inhibit`` run and its repeat on the model (``make inhibit``, ``make
+       inhibit_model``) in the records of runs. On the present column the
+       transistors fire after 450 excitatory units and the model after 435.
 
 Review of the changes after the first cut
 -----------------------------------------
@@ -181,7 +187,7 @@ core, the model and the run time. One reader who had no part in these
 changes read them against the specification, the whole plan and the first
 cut's files, and worked the cases below by hand and with operating points of
 single transistors. The plan was changed for each of them, and no limit was
-eased. Cases 14, 19 and 20 concern parts that are not built yet.
+eased.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +287,11 @@ eased. Cases 14, 19 and 20 concern parts that are not built yet.
        weight fault rerun 20 to 60 CPU-minutes at three corners.
      - moderate
      - The synapse-weight row gets a short deck of its own.
-     - Not built yet (open items ``model`` and ``fault_model``).
+     - ``packet`` bench, own row ``synapse_weights`` (every weight's packet
+       within 1 % of w times the weight-1 packet) at every corner, and the
+       planted fault ``weight8_seven_units`` (the weight-8 bit from seven
+       units), which reads 12.9 % at tt against that row. The packet bench
+       takes under a minute a corner.
    * - 20
      - The model lacked the DAC's transfer. A trip written from ``vreset``
        rather than from the reset level puts the swing off by Vo, 0.4 % per
@@ -289,7 +299,11 @@ eased. Cases 14, 19 and 20 concern parts that are not built yet.
      - moderate
      - The model's reset level follows the code, and its trip is the reset
        level plus 0.25 V plus the threshold error.
-     - Not built yet (open items ``model`` and ``iguron:spec:logic_bench``).
+     - ``model`` bench (the reset level of every code with ``cal`` high and
+       low, from its own block runs) and the ``logic`` bench, whose
+       calibrations at known offsets, both range ends, the repeated search and
+       ``fire`` held high or low end at the codes that the search rule gives.
+       The planted fault ``search_inverted`` fails that bench.
    * - 21
      - A cross-coupled quad needs four devices a side against the first cut's
        two, and swapping gate and drain together only relabels the devices,

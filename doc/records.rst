@@ -107,8 +107,7 @@ comparator, the search ended at code 7 rather than at a range end, so it was
 not repeated, and the threshold error was 4.7 mV against the specification's
 2.5 mV. This is the failure that the port table's condition prevents
 (``en`` low until ``ibias`` has flowed for 50 us). The case of a ``fire``
-input stuck high or low belongs to the controller's logic bench, which is
-not built yet.
+input stuck high or low is a case of the controller's ``logic`` bench.
 
 Op-amp alone with a direct load (make opamp_load)
 -------------------------------------------------

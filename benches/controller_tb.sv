@@ -140,6 +140,7 @@ module controller_tb;
     int  checked_steps;
     int  cal_errors;
     int  accept_errors;
+    int  spike_errors;
     bit  forced;
     plan_search(first_mode, second_mode);
     done_edge = 0;
@@ -147,6 +148,7 @@ module controller_tb;
     checked_steps = 0;
     cal_errors = 0;
     accept_errors = 0;
+    spike_errors = 0;
 
     @(negedge clk);
     #(PERIOD / 4);
@@ -174,6 +176,8 @@ module controller_tb;
         cal_errors++;
       if (rst_edge == 0 && dut.accept !== 1'b0)
         accept_errors++;
+      if (spike !== 1'b0)
+        spike_errors++;
       if (forced && (done_edge != 0 || (second_mode != first_mode && edge_count == 10))) begin
         release dut.fire;
         forced = 0;
@@ -197,6 +201,7 @@ module controller_tb;
     check(checked_steps == steps, $sformatf("%0d of %0d search steps seen", checked_steps, steps));
     check(cal_errors == 0, $sformatf("cal unlike ~done at %0d edges", cal_errors));
     check(accept_errors == 0, $sformatf("accept high in calibration at %0d edges", accept_errors));
+    check(spike_errors == 0, $sformatf("spike high in calibration at %0d edges", spike_errors));
     if (rst_edge != 0) begin
       check(dut.threshold_error - (TRIP_RUN - level(final_code) - step / 2.0 - SWING) < 1.0e-9
             && (TRIP_RUN - level(final_code) - step / 2.0 - SWING) - dut.threshold_error < 1.0e-9,
@@ -283,8 +288,11 @@ module controller_tb;
     exc_ev = 1'b0;
   endtask
 
-  // a weight-15 train to the trip, then weight 1 through the dead time
-  task automatic spike_and_dead_time;
+  // A weight-15 train to the trip, then weight 1 through the dead time. The
+  // train starts after the given number of clock edges, so that the trip
+  // follows a strobe after a rising edge (one strobe before the sampling
+  // edge) or after a falling edge (strobes between the trip and the edge).
+  task automatic spike_and_dead_time(input int delay_edges);
     real start;
     real dead_end;
     int  needed;
@@ -297,6 +305,7 @@ module controller_tb;
     while (start + needed * EXC_15 <= TRIP_RUN && needed < STROBE_LIMIT - 8)
       needed++;
 
+    repeat (delay_edges) @(clk);
     start_watching();
     for (int index = 0; index < needed + 8; index++)
       strobe(index, index < needed ? 4'd15 : 4'd1);
@@ -377,7 +386,13 @@ module controller_tb;
     case_name = "spike and dead time";
     load_parameters(-2.0 * 0.8e-3, 0.8e-3);
     calibrate(LEVELS, LEVELS);
-    spike_and_dead_time();
+    spike_and_dead_time(0);
+    stop();
+
+    case_name = "spike and dead time, train one clock edge later";
+    load_parameters(-2.0 * 0.8e-3, 0.8e-3);
+    calibrate(LEVELS, LEVELS);
+    spike_and_dead_time(1);
     stop();
 
     // en falling in the search

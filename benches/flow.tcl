@@ -52,6 +52,10 @@ if {[catch {
         set env(IGURON_LIBERTY) $liberty
         set log [file join $work slack_$corner.log]
         run $log sta -no_init -exit [file join $root flow slack.tcl]
+        set findings [measure::sta_setup_findings $log]
+        if {[llength $findings] > 0} {
+            error "flow: check_setup at the $corner corner found: [join $findings {, }]"
+        }
         lassign [measure::sta_slacks $log] corner_setup corner_hold
         dict set figures setup_slack_${corner}_ns $corner_setup
         dict set figures hold_slack_${corner}_ns $corner_hold

@@ -441,7 +441,7 @@ edges are used, at the Liberty corners slow (1.08 V, 125 C) and fast
      - 0.279 ns, 0.118 ns
      - at least 0
    * - Failed checks of the controller testbench
-     - 0 of 262
+     - 0 of 313
      - none
    * - Output bits unknown after reset in Icarus
      - 0

@@ -583,9 +583,13 @@ rising) with a largest time step of 1 us, and -2.45 V/s with 100 ns, the
 largest step of the column benches. The dc current into ``sum`` (``leak``
 bench) corresponds to about -1 V/s. A transient of the column drifts away
 from its dc leakage, as the charge bench shows, and the size of that
-difference depends on the step. Its cause was not isolated here. The idle
-window now runs with the 100 ns step of the train, which is the drift that
-the model has to reproduce.
+difference depends on the step. Its cause was not isolated here. At
+slow_cold the window even gave ``out`` falling by 1.22 V/s, where the dc
+currents give it rising by 0.37 V/s. The model's ``leak`` is therefore no
+longer taken from a transient window: the bench runs the ``leak`` bench's
+deck and script in its own run folder and divides the mean dc current into
+``sum`` by Cint of the netlist. Over a mean spike interval of 69 us the two
+differ by about 0.1 mV at tt, well inside the packets of the train.
 
 Model's threshold error with the controller's netlist
 -----------------------------------------------------

@@ -388,3 +388,126 @@ gradient, and the effect of the truncation tolerance on the packet (at most
 slow_cold and fast_hot, the half unit's settling by simulation, time
 reversal in d_cosim at the other corners, DRC and LVS, and quadratic
 gradients on the trim DAC.
+
+Review of the model, the controller's benches and the flow
+----------------------------------------------------------
+
+The real-number model, the ``model`` bench, the controller's testbench and
+reset test, the flow, the synapse-weight row with its planted faults and the
+threshold bench by dc operating points were read by one reviewer who had no
+part in them, with the specification and the plan. The reviewer worked the
+cases in Icarus (the model on the committed train with parameters set from
+the tt figures, and altered copies of the controller's RTL), with OpenSTA on
+the flow's final netlist, and with one run of the ``packet`` bench at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The interval agreement passes badly wrong models. Only the clock
+       period of the 20th spike counts, in steps of 0.72 %, and every reset
+       lines the train up again. On the committed train a model without
+       inhibition read 1.44 % with 13 of 20 spikes taking other packet
+       counts, excitatory gains 5 % high read 0.72 %, and a trip 12.5 mV low
+       read 0.72 %.
+     - serious
+     - Two own rows on the same run: no spike may take a different number
+       of accepted events on the model (``model.packet_differences``, at
+       most 0), and the fire times may differ by at most 1 us
+       (``model.fire_time_difference_us``). ``interval_error_pct`` stays the
+       specification's row.
+     - ``model`` bench at every corner, rows ``model_packets`` and
+       ``model_fire_time``.
+   * - 26
+     - The model fixed its comparator delay when a crossing was first seen.
+       With the leak raising ``out`` across the trip by 0.1 uV the delay was
+       about 27 us, and a weight-15 packet 7 us later fired 24 us after it,
+       two clock periods late.
+     - moderate
+     - A pending rise is brought forward when the overdrive grows.
+     - ``model`` bench (fire times), and one run of the case in Icarus by
+       hand (``out`` set 1 uV below the trip, a leak of -2 V/s, a weight-15
+       packet 10 us later): ``fire`` rose 0.65 us after that strobe, the
+       packet delay and the 30 mV delay, where the earlier model had not
+       fired 20 us after it.
+   * - 27
+     - The model's ``leak`` was the drift of a transient window, which
+       carries ngspice's rounding of the cap_cmim plate currents: ``out``
+       rose 2.45 V/s at tt and fell 1.22 V/s at slow_cold, where the dc
+       currents of the ``leak`` bench over Cint give a rise of 0.96 and
+       0.37 V/s.
+     - moderate
+     - The bench runs the ``leak`` bench's deck and script in its own run
+       folder and writes the mean dc current over Cint of the netlist as the
+       model's ``leak``. A first run of the train with that leak moved four
+       spikes by one event at slow_cold (fire times up to 13.6 us apart),
+       because the transistors' transient drifts 1.6 V/s away from its dc
+       leakage there and puts ``out`` about 0.1 mV lower over a spike
+       interval. The model of the train therefore takes the drift of a
+       transient window (``parameters_train.txt``), and the model's own
+       parameter file keeps the dc figure.
+     - ``model`` bench, which prints ``leak`` (dc), ``leak_pa`` and
+       ``transient_leak``.
+   * - 28
+     - The model's ``floor`` was the end of the linear steps (0.028 V at tt),
+       about 12 weight units above where ``out`` rests, so the model fired
+       one event early after the long inhibitory burst (435 units against
+       450).
+     - minor
+     - ``floor`` is the level where ``out`` rests after the floor run
+       (0.007 mV at tt). The count after the burst stays at 435, one event
+       early, and is left as it is.
+     - ``make inhibit`` against ``make inhibit_model`` (records of runs).
+   * - 29
+     - The own row ``synapse_weights`` reads 0.886 % at tt and 0.92 % at
+       fast_hot, and 1.139 % at the crossing of ss, 0 C and 1.32 V, because
+       the weight-1 packet carries the per-event charge of the switches.
+     - moderate
+     - Listed, not fixed. The planted fault still reads 12.9 % at tt.
+     - Crossings record, open item ``crossings``.
+   * - 30
+     - The controller testbench accepted spikes during calibration: with
+       ``running`` taken out of the spike register, ``spike`` pulsed 61
+       times with ``cal`` high and no check failed.
+     - moderate
+     - ``spike`` is checked low at every edge of every calibration.
+     - ``logic`` bench; the altered copy now fails 15 checks.
+   * - 31
+     - The testbench could not tell whether ``fire`` stops events, because
+       its only dead-time case had no strobe between the trip and the
+       sampling edge. With ``~fire`` taken out of ``accept`` no check
+       failed.
+     - minor
+     - The dead-time case runs a second time with the train one clock edge
+       later.
+     - ``logic`` bench; the altered copy now fails 1 check.
+   * - 32
+     - The flow bench ran OpenSTA's ``check_setup`` without reading it. With
+       the input delay of ``fire`` removed from the constraints, it warned of
+       a missing input delay and an unconstrained endpoint, and the slacks
+       were printed as before.
+     - minor
+     - The flow bench fails on any line that ``check_setup`` prints.
+     - ``flow`` bench; ``measure::sta_setup_findings`` with cases of a
+       clean and an unconstrained log.
+
+The reviewer found sound: the model's search and dead time (the RTL's
+own), its trip at a fixed level, the per-event offset of composed weights
+(which reproduces the weight-15 packet), the charge sharing below the floor
+(charge on ``sum`` conserved for both ports), the parameter reader, the
+train's timing against the column decks, the controller testbench against
+the inverted search and seven other altered copies, the reset test, both
+clock edges and the derate in the flow's timing, the bound on ``en``
+without a removal check, the steady drift of the packet bench's empty
+windows, the threshold bench's checks of the applied code and ``cal``, and
+the CPU time of the model bench (23 to 25 minutes a corner) and the
+threshold bench (32 to 37 seconds a seed). Not reached: the model bench and
+the threshold bench over seeds, the flow itself, ``signoff run``, the layout
+fault, the model at mismatch seeds, and the circuit's response to a slow
+crossing followed by a packet.

@@ -29,7 +29,7 @@ extracted core with every other block as a schematic, at tt without mismatch.
      - 435
    * - Lowest value of the integrator output
      - -0.058 V, a dip below vss as packets arrive
-     - 0.028 V, the floor parameter
+     - 0.007 mV, the floor parameter
    * - Highest level of ``sum``
      - 0.828 V
      - not printed
@@ -42,7 +42,12 @@ follows the thirtieth, against 100 units from the reset level for a linear
 integrator. The model holds its output at the floor and shares each further
 packet between the selected units and the capacitance on ``sum``, and trips
 one event earlier. Its calibration ended at code 15, as the column's does in
-the ``model`` bench.
+the ``model`` bench. The model's floor was first the end of the linear steps
+(0.028 V) and is now the level where the output rests after the floor run
+(0.007 mV at tt), which leaves the count at 435. The ratio of the unit to the
+capacitance on ``sum`` is taken from the weight-15 packets, that is against
+Cint alone, and the wiring and the switches on ``sum`` are left out of it,
+which would slow the repayment.
 
 The transistor run completes at tt with the deck as it was (6.3 CPU-minutes).
 The run on an earlier synapse, before the longer reference devices of bits 0
@@ -295,6 +300,11 @@ at 0 C and 1.08 V with bcs passives, and fast_slow_passives ff at 70 C and
      - 2.268 fC
      - 2.275 fC
      - 2.751 fC
+   * - Weight error of the packets (own row ``synapse_weights``)
+     - 1.139 %
+     - 0.408 %
+     - 0.490 %
+     - 0.996 %
    * - Net current into ``sum``
      - -0.27 pA
      - -4.93 pA
@@ -315,7 +325,14 @@ Every block works at every crossing, and every locked row is met. One own
 row is missed: at fast_hot_low the input pair draws 7.6 pA out of ``inn``
 against 5.7 pA at fast_hot, while the switches on the node put in less at
 the lower supply, so the net current into ``sum`` is -4.9 pA against the
-2 pA of the row ``sum_leak``. It stays an open item. The loop phase margin
+2 pA of the row ``sum_leak``. It stays an open item. The row
+``synapse_weights`` was added after this set and its packet bench was run
+again at the four crossings (``signoff sim crossings/iguron.toml packet``,
+same circuits). At slow_cold_high the inhibitory weight-15 packet reads
+1.139 % above 15 times the weight-1 packet, against the row's 1 %, because
+the weight-1 packet carries the per-event charge of the switches (about
+-0.04 fC, 1.3 % of a unit) and the larger weights carry it only once. This
+too stays an open item. The loop phase margin
 at slow_fast_passives, 64.4 degrees, is below the 65 degrees that the plan
 aims at on the sign-off corners and above the specification's 55 degrees.
 The first ``calibrate`` runs of this set stopped without a trip at three of

@@ -15,7 +15,10 @@ read_spef $env(IGURON_SPEF)
 read_sdc $env(IGURON_SDC)
 set_propagated_clock [all_clocks]
 
+# the flow bench fails on anything that check_setup prints between the marks
+puts "check_setup begin"
 check_setup -verbose
+puts "check_setup end"
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_checks -path_delay max -group_path_count 3 -digits 3

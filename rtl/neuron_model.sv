@@ -318,15 +318,21 @@ module neuron_model (
     return reset_run[trim] + SWING + threshold_error;
   endfunction
 
+  // A pending rise is brought forward when the overdrive grows, as after a
+  // slow crossing by the leak followed by a packet.
   task automatic compare();
     logic above;
+    real  due;
     above = out > trip();
+    due = $realtime + 1.0e9 * (above ? rise_delay(out - trip()) : fall_delay);
     if (above == fire) begin
       pending = 1'b0;
     end else if (!pending || fire_next != above) begin
       pending = 1'b1;
       fire_next = above;
-      fire_due = $realtime + 1.0e9 * (above ? rise_delay(out - trip()) : fall_delay);
+      fire_due = due;
+    end else if (above && due < fire_due) begin
+      fire_due = due;
     end
   endtask
 

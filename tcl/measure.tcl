@@ -954,6 +954,23 @@ proc ::measure::sta_slacks {path} {
     return $slacks
 }
 
+# Lines that OpenSTA's check_setup printed between the marks "check_setup
+# begin" and "check_setup end" (missing delays, unconstrained endpoints,
+# unclocked registers and the like); an empty list where it found nothing.
+proc ::measure::sta_setup_findings {path} {
+    set text [read_text $path sta_setup_findings]
+    if {![regexp {(?w)^check_setup begin\s*$(.*?)^check_setup end\s*$} $text -> body]} {
+        error "sta_setup_findings: $path has no check_setup section between its marks"
+    }
+    set findings {}
+    foreach line [split $body \n] {
+        if {[string trim $line] ne ""} {
+            lappend findings [string trim $line]
+        }
+    }
+    return $findings
+}
+
 proc ::measure::least {values} {
     numbers $values least 1
     return [tcl::mathfunc::min {*}$values]

@@ -676,6 +676,23 @@ test flow_count-6 {text that is no object fails} -body {
     measure::flow_count [file join $cases drc.rpt] detailedroute__route__net
 } -returnCodes error -match glob -result {*holds no JSON object}
 
+test sta_setup_findings-1 {a clean check_setup gives no finding} -body {
+    measure::sta_setup_findings [file join $cases sta_setup_clean.log]
+} -result {}
+
+test sta_setup_findings-2 {missing input delay and unconstrained endpoint} -body {
+    set findings [measure::sta_setup_findings [file join $cases sta_setup_unconstrained.log]]
+    list [llength $findings] [lindex $findings 0] [lindex $findings 3]
+} -result {4 {Warning: There is 1 input port missing set_input_delay.} {decision$_DFF_NN0_/D}}
+
+test sta_setup_findings-3 {a log without the marks fails} -body {
+    measure::sta_setup_findings [file join $cases sta_slack.log]
+} -returnCodes error -match glob -result {*has no check_setup section between its marks}
+
+test sta_setup_findings-4 {missing log fails} -body {
+    measure::sta_setup_findings [file join $cases absent.log]
+} -returnCodes error -match glob -result {sta_setup_findings: no readable file*}
+
 test sta_slacks-1 {setup then hold} -body {
     measure::sta_slacks [file join $cases sta_slack.log]
 } -result {1999.0299 0.2791}

@@ -240,8 +240,9 @@ over from another run.
 | Block run | Parameters |
 |---|---|
 | Single events of weight 1, 2, 4, 8 and 15 on each port, 10 us apart, less the drift of empty windows | `exc_W`, `inh_W`, `packet_delay`, `release_step` |
-| 300 us without events after the release, 100 ns steps | `leak` |
-| 24 inhibitory events of weight 15 | `floor` |
+| The `leak` bench's deck and script, out held at 0.6, 0.725 and 0.85 V, mean of the net dc currents into `sum` over Cint of the netlist | `leak` |
+| 300 us without events after the release, 100 ns steps, drift of `out` | `leak` of the train's model only |
+| 24 inhibitory events of weight 15, the level where `out` rests | `floor` |
 | Reset loop stepped through the 32 codes, with `cal` high and low | `reset_cal_N`, `reset_run_N`, `trip_cal` (midway between the two codes where `fire` changes) |
 | DC sweep of `vreset` through `vth` with `cal` low | `trip_run` |
 | Steps of `out` from 10 mV below the trip to 0.5, 2.5, 10 and 30 mV above, and a fall to 0.6 V | `overdrive_N`, `delay_N`, `fall_delay` |
@@ -266,9 +267,19 @@ output. The column stops 100 us after the model's 20th spike.
 | Calibrated code, column and model | 15, 15 | 15, 15 | 15, 15 | |
 | CPU time of the bench | 22.9 min | 24.8 min | 23.2 min | |
 
+The transient of the column drifts 1 to 3 pA away from its dc leakage,
+because ngspice rounds the currents in the plate resistors of cap_cmim (see
+the design notes). The model that runs the train therefore takes the drift
+of the idle window as its leak (`parameters_train.txt`), while the
+parameter file of the model (`parameters.txt`) carries the dc figure, which
+is the one to use for records at low event rates. With the dc figure in the
+train, four spikes at slow_cold took one event more or less.
+
 Spikes are resolved at the falling clock edge, so the interval error reads
 zero whenever every spike of the model falls in the same clock period as on
-the transistors. The fire times show the remaining margin. The figures come
+the transistors. Two own rows of the same run hold the rest: no spike may
+take a different number of accepted events on the model (`model_packets`),
+and the fire times may differ by at most 1 us (`model_fire_time`). The figures come
 from `signoff sim signoff/iguron.toml model` at each corner, on the
 extracted core with every other block as a schematic. Some of the
 parameters:
@@ -325,8 +336,10 @@ falls are not accepted (10 to 20 us of dead time).
 
 The testbench `benches/controller_tb.sv` runs the real-number model with the
 controller through calibrations at known offsets, both range ends with the
-repeated search, `fire` forced high or low, spikes with the dead time, and
-`en` falling in the search and in a spike reset. Its expected values come
+repeated search, `fire` forced high or low, spikes with the dead time (with
+the trip after a strobe that follows a rising edge and after one that
+follows a falling edge), and `en` falling in the search and in a spike
+reset. `spike` is checked low through every calibration. Its expected values come
 from the search rule written out in the testbench. The reset test
 `benches/controller_reset.sv` starts the controller with every input unknown
 and counts the output bits that are unknown or away from their reset value
@@ -339,14 +352,15 @@ is 10 us, `fire` and the outputs are budgeted 2 us of the period, and `en`
 is bounded to 2 us without a removal check. Both corners carry a 5 % derate.
 The `flow` bench counts violations from the flow's reports and times the
 final netlist with OpenSTA at each corner alone, with the parasitics that
-the flow extracted. The worst setup slack is that of the bound on `en`. The
+the flow extracted, and fails on anything that OpenSTA's `check_setup`
+reports (a missing delay, an unconstrained endpoint, an unclocked register). The worst setup slack is that of the bound on `en`. The
 figures below are from `signoff sim signoff/iguron.toml flow` and `signoff
 sim signoff/iguron.toml logic` on this revision, and `make flow` repeats the
 first.
 
 | Figure | Value | Specification |
 |---|---|---|
-| Failed checks of the controller testbench | 0 of 262 | at most 0 |
+| Failed checks of the controller testbench | 0 of 313 | at most 0 |
 | Output bits unknown or wrong after reset | 0 of 20 (10 in each phase) | at most 0 |
 | Cells | 137 (22 registers), 2107 um2 | |
 | Die | 17,620 um2 (core 9,208 um2, 23 % used) | |

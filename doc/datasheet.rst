@@ -170,8 +170,9 @@ The runs are named as follows.
      - Command
    * - CI
      - the CI run of ``signoff run signoff/iguron.toml`` (``.ci/run`` on a
-       fresh clone) of this revision's circuits and benches, which gives the
-       rows of the specification and the project's own rows
+       fresh clone) of this revision, which gives the rows of the
+       specification, the project's own rows and the other figures that
+       those benches print
    * - sim
      - ``signoff sim signoff/iguron.toml BENCH --corner tt,slow_cold,fast_hot``
        on the same circuits
@@ -180,9 +181,6 @@ The runs are named as follows.
    * - neuron
      - ``signoff sim signoff/iguron.toml neuron --corner tt``, the run of
        ``make plots``
-   * - threshold
-     - ``signoff sim signoff/iguron.toml threshold --corner tt -j 2``, the run
-       of ``make plots``
 
 .. list-table::
    :header-rows: 1
@@ -197,17 +195,17 @@ The runs are named as follows.
      - Netlist
    * - Threshold error before trim, the offset at code 16, range of 20 seeds
      - -2.2 to 3.9 mV
-     - -2.6 to 3.9 mV
+     - -2.4 to 3.9 mV
      - -2.2 to 3.4 mV
      -
-     - sim
+     - CI
      - extracted core
    * - Trim range, move of the reset level from code 1 to code 30, range of 20 seeds
      - 17.4 to 18.3 mV
-     - not recorded
-     - not recorded
+     - 20.2 to 21.5 mV
+     - 17.7 to 18.5 mV
      - covers the worst seed
-     - threshold
+     - CI
      - extracted core
    * - Codes from the calibrated code to the nearer end of the range, fewest of 20 seeds
      - 9
@@ -242,7 +240,7 @@ The runs are named as follows.
      - -1.9 to 2.1 mV
      - -2.4 to 1.7 mV
      -
-     - sim
+     - CI
      - extracted core
    * - Calibration time from enable
      - 95.1 us
@@ -265,26 +263,33 @@ The runs are named as follows.
      - within 3 %
      - CI
      - extracted core
+   * - Packets of weight 2 to 15 against w times the weight-1 packet, worst of both ports
+     - 0.89 %
+     - 0.65 %
+     - 0.93 %
+     - at most 1 % (own row)
+     - CI
+     - extracted core
    * - Weight-1 events per spike
      - 105
      - 105
      - 105
      -
-     - sim
+     - CI
      - extracted core
    * - Dead time, from the trip to the end of the reset, range over 4 spikes
      - 11.3 to 19.4 us
-     - not measured
-     - not measured
+     - 11.4 to 19.5 us
+     - 11.3 to 19.5 us
      -
-     - neuron
+     - CI
      - extracted core
    * - Strobes lost in the dead time, neuron train
      - 4
      - 4
      - 4
      -
-     - sim
+     - CI
      - extracted core
    * - Idle current, supply and bias input
      - 0.98 uA
@@ -333,7 +338,7 @@ The runs are named as follows.
      - 724 kHz
      - 1.02 MHz
      -
-     - sim
+     - CI
      - extracted core
    * - PSRR at the output in reset, 1 kHz
      - 60.3 dB
@@ -406,9 +411,14 @@ The model's mean spike interval over a 20-spike train agrees with the
 transistors to 0.00 % at tt, slow_cold and fast_hot, against the
 specification's 2 % (``model`` bench in the CI run, extracted core with the
 other blocks as schematics). Every spike takes the same number of events on
-both, and the fire times differ by at most 0.22 us. Spikes are resolved at
+both, and the fire times differ by at most 0.22 us (own rows
+``model_packets`` and ``model_fire_time``). Spikes are resolved at
 the falling clock edge, so the figure reads zero wherever every spike falls
-in the same clock period on both. On the long inhibitory burst of the
+in the same clock period on both. For this comparison the model's leak is
+the drift of a transient window of the column (out rising 2.45 V/s at tt),
+because ngspice's transient of the column drifts 1 to 3 pA away from the dc
+leakage that the parameter file carries (0.97 V/s at tt). On the long
+inhibitory burst of the
 records of runs (1005 units of inhibition, then weight-15 excitation) the
 transistors fire after 450 excitatory units and the model after 435.
 
@@ -643,60 +653,12 @@ The kit's rppd resistors make thermal noise. In the same testbench a divider
 of two Rz segments (29.5 kOhm each) gives 1.0002 times the noise density of
 a divider of plain resistors of the same value at 100 kHz.
 
-CPU time
-~~~~~~~~
-
-The testbenches are short. The CPU times below (user and system) were
-measured with ``/usr/bin/time`` on single runs of ``signoff sim`` at tt,
-while other simulations shared the machine. The second column is ngspice
-alone on the same deck, and the rest is the tool's own preparation,
-including the extraction of the core. ``make characterize`` took 61
-CPU-seconds and 36 s of wall time with two runs at a time.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Testbench
-     - signoff sim
-     - ngspice
-   * - opamp_offset
-     - 2.8 s
-     - 0.8 s
-   * - opamp_cmr
-     - 3.5 s
-     - 1.6 s
-   * - opamp_swing
-     - 2.8 s
-     - 1.5 s
-   * - opamp_openloop
-     - 2.9 s
-     - 1.3 s
-   * - opamp_cmrr
-     - 2.8 s
-     - 1.3 s
-   * - opamp_psrr
-     - 2.6 s
-     - 1.2 s
-   * - opamp_rout
-     - 3.3 s
-     - 1.8 s
-   * - opamp_slew
-     - 25.2 s
-     - 25.7 s
-   * - opamp_step
-     - 15.7 s
-     - 14.6 s
-   * - opamp_noise
-     - 4.7 s
-     - 2.8 s
-
 Plots
 -----
 
 ``make plots`` reruns the runs that the plots need at tt and redraws them.
 The scripts in ``plots/`` read the run folders and write the gnuplot input,
-and gnuplot draws each picture. The threshold run takes most of its time,
-1107 CPU-seconds for the 20 seeds, against 292 for the neuron run.
+and gnuplot draws each picture.
 
 .. figure:: neuron_train.png
 
@@ -713,8 +675,9 @@ and gnuplot draws each picture. The threshold run takes most of its time,
 .. figure:: threshold_error.png
 
    Threshold-swing error after calibration for each of the 20 mismatch seeds
-   at tt, against the specification's 2.5 mV and the 1 mV stretch row
-   (``threshold`` run).
+   at tt, against the specification's 2.5 mV and the 1 mV stretch row (the
+   tt seeds of the CI run, drawn by ``plots/threshold.tcl`` from its table
+   of values).
 
 .. figure:: opamp_gain.png
 

@@ -240,11 +240,11 @@ eased.
        cost of a simulated event): 9.8 CPU-s on the ``event_cost`` bench at
        tt before, 3.2 to 3.7 CPU-s on the schematic after, and 3.9 CPU-s on
        the column with the extracted core. The charge bench counts one window
-       and took about 6 minutes a corner in CI. The threshold bench still
-       takes about 50 CPU-seconds a seed, above its 40 s budget, and CI took
-       13.4 minutes and about 102 CPU-minutes on 8 cores, before the model
-       bench was added. The model bench takes 23 to 25 CPU-minutes a corner,
-       with about 295 strobes on the column.
+       and took about 6 minutes a corner in CI. The threshold bench takes
+       the codes as dc operating points started from nodesets, about 38
+       seconds a seed in CI against 50 before. The model bench runs about
+       295 strobes on the column and took 21 to 24 minutes a corner. The
+       whole CI run took 33 minutes and about 161 CPU-minutes on 8 cores.
      - ``event_cost`` bench (``make cost``), the CPU figures of each bench
        and the CI wall time.
    * - 16

@@ -3,13 +3,15 @@ source [file join [file dirname [info script]] gnuplot.tcl]
 lassign [plot::arguments "plots/threshold.tcl VALUES_CSV PICTURE SCRIPT" 3] values png script
 set seeds {}
 set errors {}
+# a sign-off run's table holds every corner, and only the tt seeds are drawn
 foreach pair [measure::row_values $values threshold_error] {
     lassign $pair where error
-    if {![regexp {^tt sample (\d+)$} $where -> seed]} {
-        error "threshold: $values has a threshold_error at '$where', not at a tt sample"
+    if {[regexp {^tt sample (\d+)$} $where -> seed]} {
+        lappend seeds $seed
+        lappend errors $error
+    } elseif {![regexp {^(slow_cold|fast_hot) sample \d+$} $where]} {
+        error "threshold: $values has a threshold_error at '$where', not at a sample of a corner"
     }
-    lappend seeds $seed
-    lappend errors $error
 }
 if {[llength $seeds] != 20} {
     error "threshold: $values holds [llength $seeds] seeds at tt, not 20"

@@ -141,7 +141,7 @@ same circuits. The threshold rows are the worst of 20 mismatch seeds.
 | Threshold-swing error after trim | 0.32 mV | 0.48 mV | 0.30 mV | at most 2.5 mV (stretch 1 mV) |
 | Largest trim step, input-referred | 0.69 mV | 0.81 mV | 0.69 mV | at most 1.5 mV |
 | Codes to the nearer end of the range, fewest | 9 | 10 | 10 | at least 1 |
-| Offset before trim (code 16), range of 20 seeds | -2.2 to 3.9 mV | -2.6 to 3.9 mV | -2.2 to 3.4 mV | |
+| Offset before trim (code 16), range of 20 seeds | -2.2 to 3.9 mV | -2.4 to 3.9 mV | -2.2 to 3.4 mV | |
 | Vo left on the virtual ground, range of 20 seeds | -2.3 to 1.7 mV | -1.9 to 2.1 mV | -2.4 to 1.7 mV | |
 | Calibration time from enable | 95.1 us | 95.1 us | 95.1 us | at most 150 us |
 | Threshold error after the calibration transient | 0.013 mV | 0.129 mV | 0.067 mV | at most 2.5 mV |
@@ -155,13 +155,18 @@ same circuits. The threshold rows are the worst of 20 mismatch seeds.
 | Strobes lost in the spikes' dead time, same train | 4 | 4 | 4 | |
 | Packet error at the closest strobe spacing | 0.65 % | 0.45 % | 0.15 % | at most 1 % (own row) |
 | Lowest vmem reached by full weight-15 steps | 0.028 V | 0.025 V | 0.103 V | at most 0.3 V (own row) |
+| Packets of weight 2 to 15 against w times the weight-1 packet, worst | 0.89 % | 0.65 % | 0.93 % | at most 1 % (own row) |
+| Mean spike interval, model against transistors, 20-spike train | 0.00 % | 0.00 % | 0.00 % | at most 2 % |
+| Spikes of that train with other accepted events on the model | 0 | 0 | 0 | none (own row) |
+| Largest difference of the fire times, model against transistors | 0.22 us | 0.22 us | 0.19 us | at most 1 us (own row) |
 
 At slow_cold the operating point of the `loop_strobe` bench leaves the
-synapse latches at rest, so that row runs at tt and fast_hot only. Every
-locked row that is not met, and every part not built yet, stands in
-`signoff/pending`. Items of the model and of the crossings are still open
-there, so `signoff run signoff/iguron.toml` ends SIGNOFF OPEN, and
-`signoff run signoff/integrator.toml` ends SIGNOFF PASS.
+synapse latches at rest, so that row runs at tt and fast_hot only. In the
+CI run of this revision `signoff run signoff/iguron.toml` and `signoff run
+signoff/integrator.toml` both end SIGNOFF PASS, with all four planted faults
+caught. The open items of `signoff/pending` (the crossings, the loop with
+every top plate on `sum` at slow_cold, and a latch numerics case) are the
+project's own and fail no check of either configuration.
 
 The `threshold` bench takes each of the 32 codes as a DC operating point of
 the reset loop with `cal` high, as in the search, and applies the search rule
@@ -263,9 +268,9 @@ output. The column stops 100 us after the model's 20th spike.
 | Mean spike interval, model against transistors | 0.00 % | 0.00 % | 0.00 % | at most 2 % |
 | Mean spike interval | 69.25 us | 69.25 us | 69.25 us | |
 | Accepted events per spike, model against transistors | equal at every spike | equal at every spike | equal at every spike | |
-| Largest difference of the fire times, model less transistors | -0.22 us | -0.22 us | -0.19 us | |
+| Largest difference of the fire times, model less transistors | -0.22 us | -0.22 us | -0.19 us | at most 1 us, magnitude (own row) |
 | Calibrated code, column and model | 15, 15 | 15, 15 | 15, 15 | |
-| CPU time of the bench | 22.9 min | 24.8 min | 23.2 min | |
+| Run time of the bench in CI | 22.7 min | 23.7 min | 21.4 min | |
 
 The transient of the column drifts 1 to 3 pA away from its dc leakage,
 because ngspice rounds the currents in the plate resistors of cap_cmim (see
@@ -279,8 +284,8 @@ Spikes are resolved at the falling clock edge, so the interval error reads
 zero whenever every spike of the model falls in the same clock period as on
 the transistors. Two own rows of the same run hold the rest: no spike may
 take a different number of accepted events on the model (`model_packets`),
-and the fire times may differ by at most 1 us (`model_fire_time`). The figures come
-from `signoff sim signoff/iguron.toml model` at each corner, on the
+and the fire times may differ by at most 1 us (`model_fire_time`). The
+figures come from the `model` bench in the CI run of this revision, on the
 extracted core with every other block as a schematic. Some of the
 parameters:
 
@@ -288,8 +293,9 @@ parameters:
 |---|---|---|---|
 | `exc_1`, `exc_15` | 2.400, 35.95 mV | 2.403, 36.10 mV | 2.390, 35.69 mV |
 | `inh_1`, `inh_15` | 2.368, 35.83 mV | 2.384, 35.98 mV | 2.352, 35.58 mV |
-| `leak` (negative where `out` rises) | -2.45 V/s | 1.22 V/s | -2.87 V/s |
-| `floor` | 0.028 V | 0.025 V | 0.103 V |
+| `leak` from the dc currents (negative where `out` rises) | -0.97 V/s | -0.37 V/s | -0.45 V/s |
+| `leak` of the train's model, drift of the idle window | -2.45 V/s | 1.22 V/s | -2.87 V/s |
+| `floor`, where `out` rests | 0.007 mV | 0.007 mV | 0.033 mV |
 | `trip_cal`, `trip_run` | 0.59983, 0.84987 V | 0.59984, 0.84992 V | 0.59977, 0.84982 V |
 | `delay_1` to `delay_4` (0.5 to 30 mV) | 1.73, 1.02, 0.58, 0.36 us | 1.38, 0.80, 0.44, 0.27 us | 1.48, 0.86, 0.48, 0.29 us |
 | `fall_delay` | 0.37 us | 0.40 us | 0.24 us |
@@ -373,18 +379,21 @@ first.
 
 An event on the whole column costs about 3.9 CPU-seconds on the extracted
 core at tt (`event_cost` bench, `make cost`), against 9.8 CPU-seconds for the
-first cut on the same bench. In the CI run of this revision `make check` took
-13.4 minutes on 8 cores and about 102 CPU-minutes. The charge bench took
-about 6 minutes a corner, and the threshold bench about 50 CPU-seconds a seed
-with the machine fully loaded, above the 40 seconds that the plan allows. Most of the gain comes from keeping ngspice's
+first cut on the same bench. In the CI run of this revision (`.ci/run` on a
+fresh clone with 8 cores) the whole run took 33 minutes and about 161
+CPU-minutes, and `signoff run signoff/iguron.toml` 32 minutes of it. The
+slowest bench is the model bench, 21 to 24 minutes a corner and 68 in all,
+then the threshold bench at about 38 seconds a seed (39 minutes over its 60
+seeds), the charge bench at about 6 minutes a corner and the neuron bench at
+about 5. These are the run times of each run folder under the full load of
+CI. Most of the gain comes from keeping ngspice's
 truncation-error tolerance at its default in decks with XSPICE devices, from
 a synapse whose bits run their own plate sequence in place of shared delay
 chains, and from a controller boundary of one kit inverter per signal with a
-100 ns output delay of d_cosim. The design notes give the figures.
-The model bench, which that CI run did not include, takes 23 to 25
-CPU-minutes a corner, about 4 of them in the block runs and the rest in the
-column's train of about 295 strobes, which runs until 100 us after the
-model's 20th spike.
+100 ns output delay of d_cosim. The design notes give the figures. The
+model bench spends about 4 minutes of each corner in the block runs and the
+rest in the column's train of about 295 strobes, which runs until 100 us
+after the model's 20th spike.
 
 ## Use
 

@@ -244,7 +244,8 @@ eased.
        the codes as dc operating points started from nodesets, about 38
        seconds a seed in CI against 50 before. The model bench runs about
        295 strobes on the column and took 21 to 24 minutes a corner. The
-       whole CI run took 33 minutes and about 161 CPU-minutes on 8 cores.
+       whole CI run took 33 to 37 minutes and about 161 to 174 CPU-minutes on
+       8 cores.
      - ``event_cost`` bench (``make cost``), the CPU figures of each bench
        and the CI wall time.
    * - 16

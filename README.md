@@ -379,9 +379,10 @@ first.
 
 An event on the whole column costs about 3.9 CPU-seconds on the extracted
 core at tt (`event_cost` bench, `make cost`), against 9.8 CPU-seconds for the
-first cut on the same bench. In the CI run of this revision (`.ci/run` on a
-fresh clone with 8 cores) the whole run took 33 minutes and about 161
-CPU-minutes, and `signoff run signoff/iguron.toml` 32 minutes of it. The
+first cut on the same bench. Two CI runs of this revision's circuits and
+benches (`.ci/run` on a fresh clone with 8 cores) took 33 and 37 minutes and
+about 161 and 174 CPU-minutes, of which `signoff run signoff/iguron.toml`
+took 32 and 35 minutes. The
 slowest bench is the model bench, 21 to 24 minutes a corner and 68 in all,
 then the threshold bench at about 38 seconds a seed (39 minutes over its 60
 seeds), the charge bench at about 6 minutes a corner and the neuron bench at

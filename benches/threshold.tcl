@@ -71,14 +71,8 @@ proc simulate {name text} {
 # Reads the table that the control loops print: one row per index, in the
 # order of the columns named.
 proc read_printed {path names} {
-    if {![file readable $path]} {
-        error "threshold: no readable file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set rows {}
-    foreach line [split $text \n] {
+    foreach line [split [measure::read_text $path threshold] \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] == [llength $names] + 1 && [string is integer -strict [lindex $fields 0]]} {
             foreach field [lrange $fields 1 end] {
@@ -94,14 +88,8 @@ proc read_printed {path names} {
 
 # Reads the name = value lines that print leaves after an operating point.
 proc read_values {path} {
-    if {![file readable $path]} {
-        error "threshold: no readable file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set values {}
-    foreach {all name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $text] {
+    foreach {all name value} [regexp -all -inline -line {^(\S+) = (\S+)$} [measure::read_text $path threshold]] {
         if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             error "threshold: $path gives '$value' for $name"
         }

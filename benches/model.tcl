@@ -229,7 +229,7 @@ dict set parameters release_step [expr {[lindex $levels 0] - $held - 1.56 * $dri
 # currents of the devices on sum with out held at 0.6, 0.725 and 0.85 V,
 # averaged and taken over Cint of the netlist. A transient window of the
 # column drifts 1 to 3 pA away from this, because ngspice rounds the currents
-# in the plate resistors of cap_cmim, so its drift is not used.
+# in the plate resistors of cap_cmim, so that drift is not the model's leak.
 set folder [file join $run leak]
 file mkdir $folder
 set lines [split [read_file [file join $root benches leak.cir]] \n]
@@ -272,8 +272,9 @@ foreach level {600 725 850} {
 set netlist [measure::read_netlist [list $env(SIGNOFF_NETLIST)]]
 set corner [measure::cap_corner $env(SIGNOFF_HEADER) $env(SIGNOFF_TEMP)]
 set cint [dict get [measure::capacitance_between $netlist integrator sum out $corner] total]
-dict set parameters leak [expr {1e-12 * [tcl::mathop::+ {*}$currents] / [llength $currents] / $cint}]
-puts [format "leak_pa = %.3f" [expr {[tcl::mathop::+ {*}$currents] / [llength $currents]}]]
+set current [expr {[tcl::mathop::+ {*}$currents] / [llength $currents]}]
+dict set parameters leak [expr {1e-12 * $current / $cint}]
+puts [format "leak_pa = %.3f" $current]
 puts [format "cint_ff = %.2f" [expr {1e15 * $cint}]]
 
 # The drift of out in a transient window without events, from 25 to 325 us
@@ -314,8 +315,7 @@ for {set index 0} {$index <= 24} {incr index} {
 }
 # The model holds out at the level where it rests under the burst, and
 # carries the charge beyond it on sum. The end of the linear steps (about
-# 0.03 V at tt) lies some 12 weight units above it, and a floor taken there
-# fired one event early after the long burst of the inhibit run.
+# 0.03 V at tt) lies some 12 weight units above that level.
 set floor [lindex $levels end]
 if {$floor > [lindex $levels end-1] + 1e-3 || $floor > 0.3} {
     fail "floor: out has not come to rest after 24 inhibitory events (levels [lrange $levels end-2 end])"

@@ -636,3 +636,14 @@ where the error stays within 1 mV of its value at 0.6 V, taken at the first
 crossing each way, which gives 0.113 to 1.048 V. Even there the tail node
 of the pair sits at about 10 mV at the lower end, so the datasheet gives the
 range as a dc figure.
+
+Model's comparator delay after a slow crossing
+----------------------------------------------
+
+The model first fixed the delay of a rise of ``fire`` when it saw the
+crossing. With the leak raising ``out`` across the trip by about 0.1 uV the
+delay came to about 27 us, and a weight-15 packet 7 us later fired only 24 us
+after it, two clock periods late, where the circuit decides in 0.36 us at
+30 mV of overdrive. A pending rise is now brought forward whenever the
+overdrive grows. In a run of the case by hand the model fired 0.65 us after
+the packet, its packet delay and its 30 mV delay.

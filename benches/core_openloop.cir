@@ -5,7 +5,7 @@ iguron integrator core open-loop gain, bias block and comparator input as loads
 vsup vdd 0 {vdd}
 iib vdd ibias dc 100n
 rib vdd ibias 1g
-xbias ibias nb vdd 0 bias
+xbias ibias nb vreset vdd 0 bias
 
 vvr vreset_source 0 0.6
 rvr vreset_source vreset 1k

@@ -2,7 +2,7 @@
 * half unit steers into lb as in operation
 iib vdd ibias dc 100n
 rib vdd ibias 1g
-xbias ibias nb vdd 0 bias
+xbias ibias nb vreset vdd 0 bias
 rcal cal 0 1k
 rt4 vdd trim4 1k
 rt3 trim3 0 1k

@@ -4,7 +4,7 @@ iguron op-amp alone as a follower with a direct load on out, Tian probe
 vsup vdd 0 {vdd}
 iib vdd ibias dc 100n
 rib vdd ibias 1g
-xbias ibias nb vdd 0 bias
+xbias ibias nb vreset vdd 0 bias
 vvr vreset_source 0 0.6
 rvr vreset_source vreset 1k
 vcal cal_source 0 {vdd}

@@ -7,18 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -40 60 40 {}
+B 4 -60 -40 60 60 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=ibias dir=in}
 B 5 77.5 -22.5 82.5 -17.5 {name=nb dir=out}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vreset dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=vdd dir=inout}
 B 5 77.5 17.5 82.5 22.5 {name=vss dir=inout}
 L 4 -80 -20 -60 -20 {}
 T {ibias} -55 -26 0 0 0.2 0.2 {}
 L 4 60 -20 80 -20 {}
 T {nb} 55 -26 0 1 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+T {vreset} -55 -6 0 0 0.2 0.2 {}
 L 4 60 0 80 0 {}
 T {vdd} 55 -6 0 1 0.2 0.2 {}
 L 4 60 20 80 20 {}
 T {vss} 55 14 0 1 0.2 0.2 {}
 T {@symname} -30 -60 0 0 0.25 0.25 {}
-T {@name} -30 45 0 0 0.2 0.2 {}
+T {@name} -30 65 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@
 
 .subckt neuron_open vdd vss ibias vreset vth inn sum rst cal trim4 trim3 trim2 trim1 trim0 accept leak
 + exc_ev exc_w3 exc_w2 exc_w1 exc_w0 inh_ev inh_w3 inh_w2 inh_w1 inh_w0 fire vmem
-xbias ibias nb vdd vss bias
+xbias ibias nb vreset vdd vss bias
 xint vreset inn sum out trim4 trim3 trim2 trim1 trim0 cal nb vdd vss integrator
 xrst rst out sum vdd vss reset_switch
 xcmp out vth vreset cal fire nb vdd vss comparator

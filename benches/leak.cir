@@ -63,7 +63,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set devices = ( xrst.xmnsw.nsg13_lv_nmos xrst.xmpsw.nsg13_lv_pmos )
-set devices = ( $devices xleak.xmntopsum.nsg13_lv_nmos xleak.xmptopsum.nsg13_lv_pmos )
+set devices = ( $devices xleak.xmntopsum.nsg13_lv_nmos )
 foreach port xexc xinh
   foreach bit 0 1 2 3
     set devices = ( $devices {$port}.xmntop{$bit}sum.nsg13_lv_nmos {$port}.xmptop{$bit}sum.nsg13_lv_pmos )
@@ -76,6 +76,9 @@ foreach device $devices
   end
 end
 save $vectors
+* The current tolerance is 1 fA, because at the default of 1 pA one sweep
+* point just after rst fell settled with sum 60 pA out of balance.
+option abstol=1e-15
 dc vopen 0 1 50m vlevel 0.6 0.85 125m
 wrdata leak.dat $vectors
 .endc

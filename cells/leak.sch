@@ -135,31 +135,20 @@ C {lab_pin.sym} 1060 270 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 240 0 0 {name=l79 sig_type=std_logic lab=outoff}
 C {lab_pin.sym} 1060 240 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {plate switches, minimum size} 1520 -1260 0 0 0.2 0.2 {}
-T {S3 NMOS longer, so that the charge it leaves on the top plate takes back what S1 leaves on sum} 1520 -1290 0 0 0.2 0.2 {}
+T {S1 and S3 are single NMOS devices, which conduct near 0.6 V at every corner, because a PMOS would add the leakage of its well junction to sum} 1520 -1320 0 0 0.2 0.2 {}
+T {S3 equals S1, so that the charge it leaves on the top plate as it opens takes back what S1 leaves on sum} 1520 -1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -1200 0 0 {name=MNtopsum l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1480 -1230 0 0 {name=l81 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1480 -1170 0 0 {name=l82 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1440 -1200 0 0 {name=l83 sig_type=std_logic lab=sumon}
 C {lab_pin.sym} 1480 -1200 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -1040 0 0 {name=MPtopsum l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.068p ad=0.068p ps=1.08u pd=1.08u}
-C {lab_pin.sym} 1480 -1070 0 0 {name=l85 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1480 -1010 0 0 {name=l86 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1440 -1040 0 0 {name=l87 sig_type=std_logic lab=sumoff}
-C {lab_pin.sym} 1480 -1040 0 0 {name=l88 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -880 0 0 {name=MNtopref l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -880 0 0 {name=MNtopref l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1480 -910 0 0 {name=l89 sig_type=std_logic lab=vreset}
 C {lab_pin.sym} 1480 -850 0 0 {name=l90 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1440 -880 0 0 {name=l91 sig_type=std_logic lab=rest}
 C {lab_pin.sym} 1480 -880 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -720 0 0 {name=MPtopref l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.068p ad=0.068p ps=1.08u pd=1.08u}
-C {lab_pin.sym} 1480 -750 0 0 {name=l93 sig_type=std_logic lab=vreset}
-C {lab_pin.sym} 1480 -690 0 0 {name=l94 sig_type=std_logic lab=top}
-C {lab_pin.sym} 1440 -720 0 0 {name=l95 sig_type=std_logic lab=restb}
-C {lab_pin.sym} 1480 -720 0 0 {name=l96 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -560 0 0 {name=MNbotout l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 1480 -590 0 0 {name=l97 sig_type=std_logic lab=out}

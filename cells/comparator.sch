@@ -109,19 +109,6 @@ C {lab_pin.sym} 640 -210 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 -240 0 0 {name=l59 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 640 -240 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {second-stage sink, 1:2 with the nb diode} 680 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 -80 0 0 {name=MPout l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 640 -110 0 0 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 640 -50 0 0 {name=l62 sig_type=std_logic lab=fire}
-C {lab_pin.sym} 600 -80 0 0 {name=l63 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 640 -80 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {output inverter, long L limits crowbar current} 680 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -1200 0 0 {name=MNout l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1060 -1230 0 0 {name=l65 sig_type=std_logic lab=fire}
-C {lab_pin.sym} 1060 -1170 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 -1200 0 0 {name=l67 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 1060 -1200 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1040 -1040 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1040 -1070 0 0 {name=l69 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1040 -1010 0 0 {name=l70 sig_type=std_logic lab=vss}
@@ -135,3 +122,47 @@ C {lab_pin.sym} 1040 -690 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1040 -560 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1040 -590 0 0 {name=l75 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 1040 -530 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {Schmitt output stage, long L limits crowbar current} 1520 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -1200 0 0 {name=MPs1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1480 -1230 0 0 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 -1170 0 0 {name=l78 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 1440 -1200 0 0 {name=l79 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1480 -1200 0 0 {name=l80 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -1040 0 0 {name=MPs2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1480 -1070 0 0 {name=l81 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 1480 -1010 0 0 {name=l82 sig_type=std_logic lab=fire}
+C {lab_pin.sym} 1440 -1040 0 0 {name=l83 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1480 -1040 0 0 {name=l84 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -880 0 0 {name=MPfb l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1480 -910 0 0 {name=l85 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 1480 -850 0 0 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 -880 0 0 {name=l87 sig_type=std_logic lab=fire}
+C {lab_pin.sym} 1480 -880 0 0 {name=l88 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -720 0 0 {name=MNs1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1480 -750 0 0 {name=l89 sig_type=std_logic lab=fire}
+C {lab_pin.sym} 1480 -690 0 0 {name=l90 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 1440 -720 0 0 {name=l91 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1480 -720 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -560 0 0 {name=MNs2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1480 -590 0 0 {name=l93 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 1480 -530 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 -560 0 0 {name=l95 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 1480 -560 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -400 0 0 {name=MNfb l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1480 -430 0 0 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 -370 0 0 {name=l98 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 1440 -400 0 0 {name=l99 sig_type=std_logic lab=fire}
+C {lab_pin.sym} 1480 -400 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {feedback devices long and narrow, for about 0.1 mV of hysteresis at the input} 1520 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 -400 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1040 -430 0 0 {name=l101 sig_type=std_logic lab=ps}
+C {lab_pin.sym} 1040 -370 0 0 {name=l102 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 -240 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1040 -270 0 0 {name=l103 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 1040 -210 0 0 {name=l104 sig_type=std_logic lab=vss}

@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1;
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout png rules sim test check train inhibit inhibit_model step crossings power_up ramp_rates opamp_load forced_code worst_seed cost flow logic characterize plots
+.PHONY: all netlists layout png rules sim test check train inhibit inhibit_model step crossings power_up ramp_rates opamp_load forced_code worst_seed cost flow logic characterize plots mirror
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -99,6 +99,10 @@ opamp_load: all
 
 cost: all
 	signoff sim signoff/iguron.toml event_cost --corner tt
+
+# the benches that the bias mirror bears on, at the three corners
+mirror: all
+	signoff sim signoff/iguron.toml tail bias_start openloop loop loop_strobe psrr step leak --corner tt,slow_cold,fast_hot -j 2
 
 forced_code: all
 	signoff sim signoff/iguron.toml charge_code --corner tt --at code=15,14 -j 2

@@ -647,3 +647,95 @@ after it, two clock periods late, where the circuit decides in 0.36 us at
 30 mV of overdrive. A pending rise is now brought forward whenever the
 overdrive grows. In a run of the case by hand the model fired 0.65 us after
 the packet, its packet delay and its 30 mV delay.
+
+Leak cell
+---------
+
+The leak leaf holds one unit Cl equal to a unit of Cint and four switches.
+At rest S3 and S4 hold both plates on ``vreset``. A high pulse on ``leak``
+opens S3 and S4, closes S1 (top plate to ``sum``) and then S2 (bottom plate to
+``out``), so that Cl shares the charge of Cint and ``out - sum`` is
+multiplied by a = Cint / (Cint + Cl). When ``leak`` falls, S1 opens while the
+bottom plate still sits on ``out``, then S2 opens and S3 and S4 close again.
+Each phase is gated by the one before it, so the order holds whatever the
+gate delays. S1 sees ``sum`` on both sides when it opens, and the charge it
+injects therefore does not depend on ``out``.
+
+S1 and S3 were first transmission gates with a longer NMOS in S3, as in the
+synapse. The PMOS of S1 put 0.48 pA into ``sum`` at fast_hot from its well
+junction. Both are now single NMOS devices of equal size, which conduct near
+0.6 V at every corner. The charge that S3 leaves on the top plate as it opens
+takes back what S1 leaves on ``sum``, so an operation with ``out`` at the
+reset level leaves 0.00 to 0.005 fC on ``sum`` (about 0.5 mV of ``out`` at
+most). The leak cell itself draws 0.015 pA from ``sum`` at tt and 0.10 pA at
+fast_hot.
+
+The charge of an operation was first read by integrating the current of the
+source on ``sum`` over the points of the transient. The switching spikes fall
+between those points, and the figure came out 3.8 % low. The ``leak_op``
+bench now integrates the current in the simulator on a 1 pF meter capacitor
+and holds the charge tolerance to 1 aC. At the default of 10 fC the
+operations at one level differed by up to 0.4 %.
+
+The ``leak`` bench's sweep settled at one point, with ``rst`` just open and
+``out`` at 0.6 V, 0.65 mV away from the level of the servo, so that ``sum``
+was 60 pA out of balance and the input pair read 4.1 pA in place of 1.1 pA.
+An operating point at the same values found the right solution. The sweep now
+runs with a current tolerance of 1 fA in place of the default 1 pA, and reads
+the same current at all three levels.
+
+Bias mirror held at the tail's level
+------------------------------------
+
+The bias diode of the first cut (10u/2u at 100 nA) sat at 38 to 174 mV
+while its copies in the tails sat at 0.34 to 0.54 V. At L of 2 um the drain
+voltage moves the current of these devices by 7 to 9 % per 100 mV, and at
+fast_hot the diode was also out of saturation, so the op-amp's tail carried
+262, 237 and 387 nA at tt, slow_cold and fast_hot against 200 nA. The
+diode's drain is now held by a cascode of the op-amp's input device (four of
+2u/8u at the same current density) with its gate on ``vreset``, so that it
+sits at the level of the op-amp's tail at every corner. ``ibias`` enters at
+the cascode's drain, and an NMOS follower and a PMOS with its gate on vss
+shift that node down to ``nb``. The PMOS drops more where its source is low,
+at fast_hot, which keeps the cascode in saturation there without raising the
+``ibias`` pin further at slow_cold. The follower's sink is a diode of 1.4
+units on ``nb`` (about 140 nA).
+
+The loop runs from the ``ibias`` pin through the follower to ``nb`` and back
+through the diode. The capacitance on ``nb`` (the DAC's gates, about 5 pF)
+gives its second pole, so a 1.4 pF cap_cmim on the pin gives the dominant
+one. Loop gain from a voltage injected at the follower's gate, on a copy of
+the column with the op-amp as a schematic, gave 65, 69 and 75 degrees of
+phase margin at tt, slow_cold and fast_hot, and the ``bias_start`` bench reads
+64.5 to 70.6 degrees from the overshoot of ``nb`` after a 10 % step of
+``ibias``. The pin sits at 0.84 V at tt, 0.99 V at slow_cold and 0.56 V at
+fast_hot, so the source of ``ibias`` needs about 0.1 V of headroom at
+slow_cold.
+
+A first ``bias_start`` deck ramped ``vdd`` with ``vreset`` already at 0.6 V,
+and at slow_cold stopped with "timestep too small" on the pin at 3.8 us, with
+``vreset`` above ``vdd``. The deck now starts with ``vdd`` up and brings
+``ibias`` in at 20 us.
+
+With the tails at their ratio the op-amp runs at less current than before,
+above all at fast_hot, where its second stage falls from 540 to 278 nA. Its
+gain rises by about 1 dB, and the phase margin of the reset loop at fast_hot
+falls from 68.8 to 59.3 degrees, and with every top plate on ``sum`` from
+60.3 to 53.4 degrees, below the own row of 55 degrees. The input pair's gate
+current at fast_hot falls from 5.7 to 2.2 pA with the tail current, and no
+longer balances the 5.3 pA that the switches on ``sum`` put in, so the net
+current there reads 3.05 pA against the 2 pA of the own row. Both are left
+open (see the recorded runs).
+
+Comparator hysteresis
+---------------------
+
+The comparator's output inverter is now a Schmitt stage. Its feedback
+devices are 0.15u/4u, which sets about 0.1 mV of hysteresis at the input,
+well below the trim step, so the search does not see it. The ``slow_crossing``
+bench ramps the input through ``vth`` at 5 mV/ms and back. The first cut's
+comparator and bias read one rising edge of ``fire`` at every corner, and a
+hysteresis of 0.016, 0.017 and 0.012 mV at tt, slow_cold and fast_hot, which
+is the comparator's delay at that rate. With the Schmitt stage the bench
+reads one edge and 0.119, 0.150 and 0.093 mV. At 1 mV/ms the same stage gave
+0.104, 0.143 and 0.076 mV.

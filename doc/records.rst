@@ -431,3 +431,134 @@ against the 0.8 % a pair per mV of the packet gain alone. The rest comes
 from the mismatch of the two synapses' units, which differs from seed to
 seed. At the worst seed, 40 balanced pairs of weight 8 move ``out`` by
 12.9 mV, about 5 % of the threshold swing.
+
+Bias mirror at its ratio (make mirror)
+--------------------------------------
+
+The bias diode's drain is held at the level of the op-amp's tail (see the
+design notes). The runs below are ``signoff sim signoff/iguron.toml`` on the
+extracted core with every other block as a schematic, at each corner without
+mismatch. "Before" is the first cut's bias and comparator with the leak cell
+in the column, "after" the present bias, leak cell and comparator with its
+Schmitt stage. The column benches at tt (``calibrate``, ``charge``,
+``neuron``, ``idle``) ran on a copy whose column level holds ``leak`` low.
+Their "before" figures and those of ``threshold`` are from the CI run of the
+first cut that the README reports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before, tt / slow_cold / fast_hot
+     - After, tt / slow_cold / fast_hot
+   * - Op-amp tail
+     - 262.5 / 237.4 / 387.1 nA
+     - 200.7 / 199.3 / 203.0 nA
+   * - Comparator tail
+     - 137.8 / 124.1 / 204.1 nA
+     - 105.3 / 104.1 / 106.7 nA
+   * - ``tail.ratio_error_pct``
+     - 36.3 / 23.0 / 101.5 %
+     - 4.9 / 4.0 / 5.8 %
+   * - Voltage at ``ibias``
+     - 0.108 / 0.174 / 0.038 V
+     - 0.845 / 0.993 / 0.560 V
+   * - Open-loop DC gain
+     - 73.98 / 72.98 / 73.29 dB
+     - 74.78 / 73.54 / 75.07 dB
+   * - Loop phase margin
+     - 70.7 / 75.3 / 68.8 deg
+     - 65.6 / 71.3 / 59.3 deg
+   * - Loop unity-gain frequency
+     - 740 / 724 / 1016 kHz
+     - 539 / 583 / 487 kHz
+   * - Phase margin with every top plate on ``sum``
+     - 62.1 / not measured / 60.3 deg
+     - 58.3 / not measured / 53.4 deg
+   * - PSRR at 1 kHz
+     - 60.3 / 59.5 / 62.8 dB
+     - 58.3 / 58.2 / 58.1 dB
+   * - Overshoot of the 10 mV step, phase margin from it
+     - 4.11 / 3.26 / 3.85 %, 65.8 / 67.0 / 66.2 deg
+     - 7.37 / 5.15 / 10.90 %, 61.7 / 64.4 / 57.6 deg
+   * - Net current into ``sum``, worst level
+     - -0.99 / -0.42 / -0.05 pA
+     - -0.69 / -0.35 / +3.05 pA
+   * - Bias loop, settling after ``ibias`` arrives
+     -
+     - 23.8 / 13.3 / 31.4 us
+   * - Bias loop, phase margin from the step of ``ibias``
+     -
+     - 64.5 / 68.4 / 70.6 deg
+   * - Idle current at tt
+     - 0.980 uA
+     - 0.910 uA
+   * - Threshold error at tt, worst of 20 seeds
+     - 0.32 mV
+     - 0.42 mV
+   * - Largest trim step at tt, fewest codes to a range end
+     - 0.69 mV, 9 codes
+     - 0.70 mV, 11 codes
+   * - Calibration at tt, time and threshold error
+     - 95.1 us, 0.013 mV
+     - 95.1 us, 0.056 mV
+   * - Charge per spike at tt, weight-1 events per spike
+     - 0.11 %, 105
+     - 0.105 %, 105
+   * - Spikes of the neuron train at tt
+     - 4
+     - 4
+
+The threshold bench took 1436 CPU-seconds for its 20 seeds at tt, 72 s a
+seed, where the first cut took 55 and 63 s for two seeds on the same loaded
+machine. The trip sweep runs slower through the Schmitt stage, and at one
+seed the operating point with ``cal`` low fell back from gmin stepping to
+source stepping (54 s).
+
+Phase margin with every top plate on sum at fast_hot
+----------------------------------------------------
+
+The own row ``phase_margin_strobe`` reads 53.4 degrees at fast_hot against
+55 degrees once the op-amp runs at its mirror ratio. The core's sizes are
+fixed with its layout, so three changes outside the core were tried by hand
+on copies of the fast_hot run folders of ``loop`` and ``loop_strobe`` (before
+the Schmitt stage, when the row read 52.8 degrees):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figure
+   * - Comparator input devices 4 of 2.5u/2u a side in place of 4u/2u
+     - 52.9 deg with every top plate on ``sum``, 58.9 deg for the loop
+   * - The first cut's 0.94 pF back on ``nb``
+     - 59.2 deg for the loop (58.7 deg without)
+   * - ``vmem`` resistor 100, 160 and 200 um long in place of 120 um
+     - 51.6, 53.4 and 52.8 deg with every top plate on ``sum``
+
+None of them reaches 55 degrees with margin. The loop phase margin of the
+specification's row stays met (59.3 degrees at fast_hot). The op-amp's second
+stage carries 278 nA at fast_hot, where the first cut's mirror error gave it
+540 nA, and its transconductance falls from 10.1 to 6.0 uS.
+
+Net current into sum at fast_hot
+--------------------------------
+
+With the op-amp's tail at its ratio, the input pair's gate current at
+fast_hot falls from 5.74 to 2.17 pA, while the reset switch puts in 2.27 pA,
+each synapse's top-plate switches 1.52 pA and the leak cell's switch (a
+transmission gate at first) 0.38 pA, so the net current reads 3.53 pA. With
+the leak cell's S1 and S3 as single NMOS devices the leak cell draws 0.10 pA
+instead, and the net current reads 3.05 pA, against the 2 pA of the own row
+``sum_leak``. The rest comes from the PMOS of the reset switch and of the
+synapses' top-plate switches, which lie outside this change.
+
+Slow crossing before the Schmitt stage
+--------------------------------------
+
+The ``slow_crossing`` bench run on the first cut's comparator and bias read
+one rising edge of ``fire`` at every corner, with 0.016, 0.017 and 0.012 mV
+between the trip points up and down at tt, slow_cold and fast_hot. On the
+first cut's comparator with the present bias it read one edge and 0.021,
+0.020 and 0.022 mV. With the Schmitt stage it reads one edge and 0.119, 0.150
+and 0.093 mV.

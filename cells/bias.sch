@@ -58,3 +58,5 @@ C {lab_pin.sym} 1000 230 2 0 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1200 170 2 0 {name=l31 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1200 230 2 0 {name=l32 sig_type=std_logic lab=vss}
+C {code_shown.sym} 0 400 0 0 {name=s1 only_toplevel=false value=".nodeset v(nb)=0.15"}
+T {start guess for nb, without which the column's operating point at ss, 0 C and 1.32 V failed in gmin and source stepping} 0 460 0 0 0.2 0.2 {}

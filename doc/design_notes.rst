@@ -707,15 +707,28 @@ gives its second pole, so a 1.4 pF cap_cmim on the pin gives the dominant
 one. Loop gain from a voltage injected at the follower's gate, on a copy of
 the column with the op-amp as a schematic, gave 65, 69 and 75 degrees of
 phase margin at tt, slow_cold and fast_hot, and the ``bias_start`` bench reads
-64.5 to 70.6 degrees from the overshoot of ``nb`` after a 10 % step of
+64.4 to 70.6 degrees from the overshoot of ``nb`` after a 10 % step of
 ``ibias``. The pin sits at 0.84 V at tt, 0.99 V at slow_cold and 0.56 V at
 fast_hot, so the source of ``ibias`` needs about 0.1 V of headroom at
 slow_cold.
 
-A first ``bias_start`` deck ramped ``vdd`` with ``vreset`` already at 0.6 V,
-and at slow_cold stopped with "timestep too small" on the pin at 3.8 us, with
-``vreset`` above ``vdd``. The deck now starts with ``vdd`` up and brings
-``ibias`` in at 20 us.
+The operating point of the whole column starts from every node at 0 V, and
+with the loop of the bias in it the column at ss, 0 C and 1.32 V failed in
+gmin and in source stepping (in the ``leak`` and ``bias_start`` decks), while
+at one mismatch seed of the ``threshold`` bench at tt the point with ``cal``
+low took 54 s in source stepping. The bias leaf now carries a nodeset of
+0.15 V on ``nb``, a start guess only, and all of these converge in gmin
+stepping in a few seconds. A drawn bias leaf loses the nodeset with its
+extraction, so the decks must then set it.
+
+A first ``bias_start`` deck on the whole column ramped ``vdd`` with
+``vreset`` and ``vth`` already at their levels, and at slow_cold stopped with
+"timestep too small" on the pin. A second started with ``vdd`` up and no bias
+current, and its operating point failed at slow_cold once the leaf had its
+nodeset. The deck now holds the bias with its loads on ``nb`` alone (the
+integrator core as a follower and the comparator), raises ``vdd``,
+``vreset`` and ``vth`` together from 0 V in 10 us and lets ``ibias`` in at
+20 us. It reads the same phase margins as the deck on the whole column.
 
 With the tails at their ratio the op-amp runs at less current than before,
 above all at fast_hot, where its second stage falls from 540 to 278 nA. Its

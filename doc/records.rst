@@ -486,10 +486,10 @@ first cut that the README reports.
      - -0.69 / -0.35 / +3.05 pA
    * - Bias loop, settling after ``ibias`` arrives
      -
-     - 23.8 / 13.3 / 31.4 us
+     - 22.4 / 21.8 / 31.3 us
    * - Bias loop, phase margin from the step of ``ibias``
      -
-     - 64.5 / 68.4 / 70.6 deg
+     - 64.4 / 68.3 / 70.6 deg
    * - Idle current at tt
      - 0.980 uA
      - 0.910 uA
@@ -510,10 +510,12 @@ first cut that the README reports.
      - 4
 
 The threshold bench took 1436 CPU-seconds for its 20 seeds at tt, 72 s a
-seed, where the first cut took 55 and 63 s for two seeds on the same loaded
-machine. The trip sweep runs slower through the Schmitt stage, and at one
-seed the operating point with ``cal`` low fell back from gmin stepping to
-source stepping (54 s).
+seed, and 1634 CPU-seconds in a second run with the bias leaf's nodeset on
+``nb`` (same figures), while the first cut took 55 and 63 s for two seeds on
+the same loaded machine. The trip sweep runs slower through the Schmitt
+stage. In the first run the operating point with ``cal`` low fell back from
+gmin stepping to source stepping at one seed (54 s), which the nodeset
+avoids.
 
 Phase margin with every top plate on sum at fast_hot
 ----------------------------------------------------

@@ -750,5 +750,5 @@ bench ramps the input through ``vth`` at 5 mV/ms and back. The first cut's
 comparator and bias read one rising edge of ``fire`` at every corner, and a
 hysteresis of 0.016, 0.017 and 0.012 mV at tt, slow_cold and fast_hot, which
 is the comparator's delay at that rate. With the Schmitt stage the bench
-reads one edge and 0.119, 0.150 and 0.093 mV. At 1 mV/ms the same stage gave
+reads one edge and 0.119, 0.150 and 0.102 mV. At 1 mV/ms the same stage gave
 0.104, 0.143 and 0.076 mV.

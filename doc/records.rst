@@ -563,4 +563,4 @@ one rising edge of ``fire`` at every corner, with 0.016, 0.017 and 0.012 mV
 between the trip points up and down at tt, slow_cold and fast_hot. On the
 first cut's comparator with the present bias it read one edge and 0.021,
 0.020 and 0.022 mV. With the Schmitt stage it reads one edge and 0.119, 0.150
-and 0.093 mV.
+and 0.102 mV.

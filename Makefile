@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := bias opamp trim_dac reset_switch comparator synapse
+CELLS := bias opamp trim_dac reset_switch comparator synapse_bit synapse
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -20,6 +20,9 @@ build/xschem/%.spice: cells/%.sch cells/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# the synapse netlist carries its bit slice
+build/xschem/synapse.spice: cells/synapse_bit.sch cells/synapse_bit.sym
 
 layout: build/layout/integrator.gds
 

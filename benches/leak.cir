@@ -64,7 +64,7 @@ set wr_vecnames
 set devices = ( xrst.xmnsw.nsg13_lv_nmos xrst.xmpsw.nsg13_lv_pmos )
 foreach port xexc xinh
   foreach bit 0 1 2 3
-    set devices = ( $devices {$port}.xmntop{$bit}sum.nsg13_lv_nmos {$port}.xmptop{$bit}sum.nsg13_lv_pmos )
+    set devices = ( $devices {$port}.xbit{$bit}.xmntopsum.nsg13_lv_nmos {$port}.xbit{$bit}.xmptopsum.nsg13_lv_pmos )
   end
 end
 set vectors = ( xdut.out level open vjoin#branch )

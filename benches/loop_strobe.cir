@@ -5,10 +5,10 @@ vhold hold_level 0 1
 
 * An accepted strobe may still be high when rst rises, and its top plates
 * then load sum in reset. The latches are started in the accepted state.
-.nodeset v(xdut.xexc.latch0)={vdd} v(xdut.xexc.latch1)={vdd} v(xdut.xexc.latch2)={vdd} v(xdut.xexc.latch3)={vdd}
-.nodeset v(xdut.xinh.latch0)={vdd} v(xdut.xinh.latch1)={vdd} v(xdut.xinh.latch2)={vdd} v(xdut.xinh.latch3)={vdd}
-.nodeset v(xdut.xexc.sel0)={vdd} v(xdut.xexc.selb0)=0 v(xdut.xexc.sel1)={vdd} v(xdut.xexc.selb1)=0 v(xdut.xexc.sel2)={vdd} v(xdut.xexc.selb2)=0 v(xdut.xexc.sel3)={vdd} v(xdut.xexc.selb3)=0
-.nodeset v(xdut.xinh.sel0)={vdd} v(xdut.xinh.selb0)=0 v(xdut.xinh.sel1)={vdd} v(xdut.xinh.selb1)=0 v(xdut.xinh.sel2)={vdd} v(xdut.xinh.selb2)=0 v(xdut.xinh.sel3)={vdd} v(xdut.xinh.selb3)=0
+.nodeset v(xdut.xexc.xbit0.latch)={vdd} v(xdut.xexc.xbit1.latch)={vdd} v(xdut.xexc.xbit2.latch)={vdd} v(xdut.xexc.xbit3.latch)={vdd}
+.nodeset v(xdut.xinh.xbit0.latch)={vdd} v(xdut.xinh.xbit1.latch)={vdd} v(xdut.xinh.xbit2.latch)={vdd} v(xdut.xinh.xbit3.latch)={vdd}
+.nodeset v(xdut.xexc.xbit0.sel)={vdd} v(xdut.xexc.xbit0.selb)=0 v(xdut.xexc.xbit1.sel)={vdd} v(xdut.xexc.xbit1.selb)=0 v(xdut.xexc.xbit2.sel)={vdd} v(xdut.xexc.xbit2.selb)=0 v(xdut.xexc.xbit3.sel)={vdd} v(xdut.xexc.xbit3.selb)=0
+.nodeset v(xdut.xinh.xbit0.sel)={vdd} v(xdut.xinh.xbit0.selb)=0 v(xdut.xinh.xbit1.sel)={vdd} v(xdut.xinh.xbit1.selb)=0 v(xdut.xinh.xbit2.sel)={vdd} v(xdut.xinh.xbit2.selb)=0 v(xdut.xinh.xbit3.sel)={vdd} v(xdut.xinh.xbit3.selb)=0
 
 vsup vdd 0 {vdd}
 vvr vreset_source 0 0.6
@@ -22,7 +22,7 @@ iinj 0 sum dc 0 ac {iac}
 .control
 set num_threads=1
 op
-let held = v(xdut.xexc.sumon3) * v(xdut.xinh.sumon0) / v(vdd) / v(vdd)
+let held = v(xdut.xexc.xbit3.sumon) * v(xdut.xinh.xbit0.sumon) / v(vdd) / v(vdd)
 echo "held = $&held"
 ac dec 20 1 100meg
 let v_sum = v(sum)

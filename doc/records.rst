@@ -431,3 +431,63 @@ against the 0.8 % a pair per mV of the packet gain alone. The rest comes
 from the mismatch of the two synapses' units, which differs from seed to
 seed. At the worst seed, 40 balanced pairs of weight 8 move ``out`` by
 12.9 mV, about 5 % of the threshold swing.
+
+Synapse drawn with one bit slice (comparison at tt)
+---------------------------------------------------
+
+The synapse schematic is drawn by hand with the weight latch, the plate
+sequence and the plate switches of one bit drawn once, as the leaf
+``synapse_bit``, and placed four times. The length of the slice's reference
+NMOS is its parameter ``lref`` (0.26, 0.2, 0.13 and 0.13 um for bits 0 to
+3). Before, the same circuit was written by a script. The flattened netlists
+of the two schematics hold the same 266 elements (206 MOS, 15 cap_cmim and
+45 cparasitic) with equal nets, sizes, junction areas and wire loads. The
+``packet`` and ``charge`` benches were run at tt on both netlists
+(``signoff sim signoff/iguron.toml packet charge --corner tt``), with the
+extracted core and every other block as a schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Written by the script
+     - Drawn with the slice
+   * - Excitatory charge of weights 1, 2, 4, 8, 15
+     - 2.5197, 5.0170, 10.0240, 20.0750, 37.7285 fC
+     - 2.5190, 5.0167, 10.0240, 20.0751, 37.7293 fC
+   * - Inhibitory charge of weights 1, 2, 4, 8, 15
+     - 2.4847, 4.9915, 10.0024, 20.0181, 37.6002 fC
+     - 2.4851, 4.9915, 10.0017, 20.0184, 37.6012 fC
+   * - Weight error, excitatory and inhibitory (``synapse_weights``)
+     - -0.542 %, 0.886 %
+     - -0.515 %, 0.871 %
+   * - Weight-1 events per spike, charge per spike
+     - 105, 0.105 %
+     - 105, 0.105 %
+   * - Charge to the nominal trip
+     - 104.103 packets, -0.750 %
+     - 104.102 packets, -0.750 %
+   * - Last step before the trip, Vo
+     - 2.3929 mV, -0.186 mV
+     - 2.3934 mV, -0.186 mV
+
+The charge figures agree to the last digit of the trip count and of the last
+step. The packets differ by at most 0.0009 fC, 0.04 % of a weight-1 packet,
+and the weight errors, which divide by the weight-1 packet, by up to 0.027
+points. The hierarchy changes the order in which ngspice numbers the nodes,
+so the matrix is factored in another order and its round-off differs. On
+``sum`` that round-off is set by the 18 S of each Cint unit's plate resistor
+(design notes, Leakage read from a transient) and does not shrink with the
+tolerances. With a relative tolerance of 1e-5 and ``trtol`` of 1, in copies
+of the same decks run directly in ngspice, the weight errors read -0.430 % and 0.848 % on the
+script's netlist and -0.470 % and 0.838 % on the drawn one, and the three
+empty windows spread by 0.001 fC in either run, as they do at the common
+tolerances.
+
+The planted fault ``weight8_seven_units`` builds the weight-8 bit of the
+drawn schematic from seven units. Both ports share the cell, so both lose
+one unit in eight. In the faults group of ``signoff run signoff/iguron.toml
+--only faults`` the ``packet`` bench read a weight error of 12.866 % at tt,
+12.481 % at slow_cold and 13.054 % at fast_hot against the row's 1 %. The
+group's run on the clean copy, which runs every row, did not finish, so that
+run gave no verdict.

@@ -7,7 +7,7 @@ E {}
 C {ipin.sym} -300 -1200 0 0 {name=p1 lab=w}
 C {ipin.sym} -300 -1160 0 0 {name=p2 lab=acceptb}
 C {ipin.sym} -300 -1120 0 0 {name=p3 lab=hold}
-C {ipin.sym} -300 -1080 0 0 {name=p4 lab=holdb}
+C {ipin.sym} -300 -1080 0 0 {name=p4 lab=load}
 C {ipin.sym} -300 -1040 0 0 {name=p5 lab=lock}
 C {iopin.sym} -300 -1000 0 0 {name=p6 lab=sum}
 C {iopin.sym} -300 -960 0 0 {name=p7 lab=vref}
@@ -55,12 +55,13 @@ C {lab_pin.sym} 220 -370 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 -400 0 0 {name=l23 sig_type=std_logic lab=acceptb}
 C {lab_pin.sym} 220 -400 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {weight latch} 680 -1260 0 0 0.2 0.2 {}
-T {the latch opens one and two gate delays after hold ends active, so that data that changed during the strobe cannot restart it} 680 -1300 0 0 0.2 0.2 {}
+T {transparent while load is high and lock low} 680 -1300 0 0 0.2 0.2 {}
+T {weak keeper, always on, so that the stored weight never depends on the latch clocks; the input gate overrides it} 680 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -1200 0 0 {name=MNin l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 640 -1230 0 0 {name=l25 sig_type=std_logic lab=data}
 C {lab_pin.sym} 640 -1170 0 0 {name=l26 sig_type=std_logic lab=latch}
-C {lab_pin.sym} 600 -1200 0 0 {name=l27 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 600 -1200 0 0 {name=l27 sig_type=std_logic lab=load}
 C {lab_pin.sym} 640 -1200 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -1040 0 0 {name=MPin l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -92,17 +93,17 @@ C {lab_pin.sym} 640 -430 0 0 {name=l45 sig_type=std_logic lab=sel}
 C {lab_pin.sym} 640 -370 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 -400 0 0 {name=l47 sig_type=std_logic lab=selb}
 C {lab_pin.sym} 640 -400 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -240 0 0 {name=MNfb l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -240 0 0 {name=MNfb l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 640 -270 0 0 {name=l49 sig_type=std_logic lab=sel}
 C {lab_pin.sym} 640 -210 0 0 {name=l50 sig_type=std_logic lab=latch}
-C {lab_pin.sym} 600 -240 0 0 {name=l51 sig_type=std_logic lab=lock}
+C {lab_pin.sym} 600 -240 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 -240 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 -80 0 0 {name=MPfb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -80 0 0 {name=MPfb l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 640 -110 0 0 {name=l53 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 640 -50 0 0 {name=l54 sig_type=std_logic lab=sel}
-C {lab_pin.sym} 600 -80 0 0 {name=l55 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 600 -80 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 -80 0 0 {name=l56 sig_type=std_logic lab=vdd}
 T {enable, hold passed to the sequence} 1100 -1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -1200 0 0 {name=MNactive l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X

@@ -20,9 +20,9 @@ T {acceptb} -55 14 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=hold dir=in}
 L 4 -80 40 -60 40 {}
 T {hold} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=holdb dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=load dir=in}
 L 4 -80 60 -60 60 {}
-T {holdb} -55 54 0 0 0.2 0.2 {}
+T {load} -55 54 0 0 0.2 0.2 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=lock dir=in}
 L 4 -80 80 -60 80 {}
 T {lock} -55 74 0 0 0.2 0.2 {}

@@ -647,3 +647,62 @@ after it, two clock periods late, where the circuit decides in 0.36 us at
 30 mV of overdrive. A pending rise is now brought forward whenever the
 overdrive grows. In a run of the case by hand the model fired 0.65 us after
 the packet, its packet delay and its 30 mV delay.
+
+Charge of an event read from the holding source
+-----------------------------------------------
+
+The ``latch_race`` bench first integrated the current of the source that
+holds ``sum`` by the trapezoid rule over the written time points. Full packets
+then read up to 0.7 % apart from one event to the next at trtol 1 and 2.2 %
+at trtol 7, depending on how many time points an edge of ``accept`` added
+near the packet, while the internal waveforms of the events were equal.
+ngspice integrates the charge of each capacitor with its own method and
+steps, which a trapezoid over the currents does not repeat. The bench now
+feeds the source current into a capacitor of its own, bled by a resistor,
+and takes each event's charge from that capacitor's voltage
+(``measure::meter_charges``). Full packets then agree within 0.005 % at
+trtol 1 and 0.21 % at trtol 7.
+
+Synapse latch at the strobe's edges
+-----------------------------------
+
+The latch that samples the weights and ``accept`` was closed by ``holdb``
+and ``lock``, one and two gates after ``hold`` had enabled the plate
+sequences, and opened again one and two gates after ``hold`` had ended them.
+On the old latch the ``latch_race`` bench gives no partial packet at trtol 1,
+but at trtol 7 it gives spurious packets: 13.3 % of a weight-15 packet at tt
+when ``accept`` or the weights rise just after the strobe falls, and 77.6 %
+at fast_hot when ``accept`` rises during the strobe or the weights rise as
+it falls.
+
+The strobe gates now make the latch non-overlapping. A half-width inverter
+gives a delayed copy of ``ev``. The latch is transparent only while ``ev``
+and the copy are both low (``load``, a NOR of the two, with ``lock`` its
+inverse), and ``hold`` is ``ev`` AND the copy. In the schematic at trtol 1,
+``lock`` rises 410 ps (slow_cold) and 440 ps (fast_hot) before ``hold``, and
+``load`` rises 570 and 450 ps after ``hold`` has fallen.
+
+With that change alone the latch still changed state within one time step
+at fast_hot and trtol 7, early in the strobe's fall, whenever ``accept`` had
+risen during the strobe. The step was accepted while ``load`` and ``lock``
+held the latch closed, and no run at trtol 1, with a relative tolerance of
+1e-5 or with ``chgtol`` of 1e-16 showed it, so it is numerical. It stopped
+once the latch's feedback became an always-on weak keeper (W 0.15 um, L
+0.5 um) that the input gate overrides, so that the stored weight no longer
+depends on the clock lines. The old latch gives the same flip in this deck.
+
+The delayed copy first came from one inverter of L 1 um. Every version with
+that stage stopped in some run with "timestep too small", a few nanoseconds
+into a 5 ns input edge: ``packet`` at tt with the keeper, ``latch_race`` at
+slow_cold with the clocked feedback (with and without a keeper), and one
+``latch_race`` deck at fast_hot that completed when only the order of the
+two subcircuits in its netlist was changed. The stage is now a half-width
+inverter of minimum length, and that version completes every run listed in
+the records. Edges of 2 ns in place of 5 ns removed the flips from the
+bench, but they also hid the old latch's fault, so the bench keeps the 5 ns
+edges of the column benches.
+
+The extra gates cost time points in every column bench. The ``event_cost``
+run at tt gives 232.6 time points and 1394 iterations an event, against
+209.2 and 1163 with the old latch, and 80.1 points after a strobe edge
+against 69.4.

@@ -491,3 +491,123 @@ one unit in eight. In the faults group of ``signoff run signoff/iguron.toml
 12.481 % at slow_cold and 13.054 % at fast_hot against the row's 1 %. The
 group's run on the clean copy, which runs every row, did not finish, so that
 run gave no verdict.
+
+Latch race on the synapse alone (latch_race)
+--------------------------------------------
+
+The ``latch_race`` bench holds ``sum`` at 0.6 V through 100 Ohm and drives
+the excitatory synapse's inputs through 1 kOhm with 5 ns edges, with the
+inhibitory port's input inverter on ``accept`` as in the column. Single
+events at trtol 1 first find, by bisection to within 10 ps, the last offset
+at which a rising and a falling ``accept`` still reach the latch before the
+strobe's rise. A run of 38 events at trtol 1 and again at trtol 7 then
+sweeps ``accept`` from 100 ps before to 100 ps after each of these points
+(steps down to 2.25 ps), through the strobe and across its fall, and the
+weights across the fall, at the strobe timing of the port table. Its figure
+is the largest distance of an event's charge from no packet or from the full
+weight-15 packet, in percent of that packet. The old latch was run in a copy
+of the previous revision with the same bench (``signoff sim
+signoff/iguron.toml latch_race --corner tt,slow_cold,fast_hot``), schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch
+     - Corner
+     - Capture point, rising and falling accept
+     - trtol 1
+     - trtol 7
+     - Worst event
+   * - old
+     - tt
+     - -240.2 ps, -93.8 ps
+     - 0.008 %
+     - 13.299 %
+     - accept rises 100 ps after the fall
+   * - old
+     - slow_cold
+     - -377.0 ps, -269.5 ps
+     - 0.003 %
+     - 0.015 %
+     - accept falls near its capture point
+   * - old
+     - fast_hot
+     - -142.6 ps, +23.4 ps
+     - 0.037 %
+     - 77.580 %
+     - weights rise as the strobe falls
+   * - non-overlapping
+     - tt
+     - -728.5 ps, -718.8 ps
+     - 0.002 %
+     - 0.002 %
+     - accept falls 100 ps after the fall
+   * - non-overlapping
+     - slow_cold
+     - -1265.6 ps, -1177.7 ps
+     - 0.002 %
+     - 0.005 %
+     - accept falls 100 ps after its capture point
+   * - non-overlapping
+     - fast_hot
+     - -582.0 ps, -562.5 ps
+     - 0.004 %
+     - 0.204 %
+     - accept falls near its capture point
+
+On the old latch every event at trtol 1 delivers none or all of its packet,
+and at trtol 7 spurious packets appear: bit 1 (13.3 %) at tt, and bits 2
+and 3 (77.6 %) at fast_hot whenever ``accept`` rises during the strobe or
+the weights rise as it falls. The non-overlapping latch with its keeper
+(design notes, Synapse latch at the strobe's edges) stays within 0.21 % at
+both tolerances and every corner. Offsets are taken between the starts of
+the 5 ns edges. The new latch closes earlier in the strobe's edge, so
+``accept`` must now change about 0.6 to 1.3 ns before the edge starts to
+count for that strobe. The bench took 142 CPU-s at tt (user and system
+time, 23 single events and two runs of 38 events).
+
+The packet, charge and leak benches ran at the three corners with the
+non-overlapping latch (``signoff sim signoff/iguron.toml packet charge
+leak --corner tt,slow_cold,fast_hot``, extracted core, other blocks as
+schematics). The previous latch's packet figures are from the runs above at
+tt and from the script-written schematic at slow_cold and fast_hot, and its
+charge figures from the CI run in Iguron (Results).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Weight error (``synapse_weights``), previous latch
+     - 0.871 %
+     - 0.645 %
+     - 0.925 %
+   * - Weight error, non-overlapping latch
+     - 0.961 %
+     - 0.603 %
+     - 0.885 %
+   * - Charge per spike, previous latch
+     - 0.11 %
+     - 0.52 %
+     - 0.39 %
+   * - Charge per spike, non-overlapping latch (105 events a spike)
+     - 0.105 %
+     - 0.515 %
+     - -0.387 %
+   * - Charge to the nominal trip, non-overlapping latch
+     - 104.089 packets, -0.763 %
+     - 104.600 packets, +0.134 %
+     - 104.350 packets, -1.005 %
+   * - Net current into ``sum``, both latches
+     - -1.013 pA
+     - -0.420 pA
+     - -0.432 pA
+
+The weight error at tt rose by 0.09 points, to 0.961 % against the row's
+1 %. It is set by the charge that each event leaves on ``sum``, which
+depends on the timing of the plate sequence (design notes, Charge left on
+sum by each event), and the sequence now starts from a later ``hold``.
+The other corners moved down. The devices on ``sum`` are unchanged, so the
+net current is too.

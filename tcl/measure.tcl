@@ -975,3 +975,115 @@ proc ::measure::least {values} {
     numbers $values least 1
     return [tcl::mathfunc::min {*}$values]
 }
+
+# charge of events
+
+# Charge that a current record carries over each window {start end}, by the
+# trapezoid rule with both ends interpolated.
+proc ::measure::window_charges {times currents windows} {
+    numbers $times window_charges 2
+    numbers $currents window_charges 2
+    if {[llength $times] != [llength $currents]} {
+        error "window_charges: [llength $times] times against [llength $currents] currents"
+    }
+    set cumulative [list 0.0]
+    set total 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] i0 [lrange $currents 0 end-1] i1 [lrange $currents 1 end] {
+        if {$t1 < $t0} {
+            error "window_charges: time runs backwards at $t1"
+        }
+        set total [expr {$total + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
+        lappend cumulative $total
+    }
+    set charges {}
+    foreach window $windows {
+        if {[llength $window] != 2} {
+            error "window_charges: a window needs a start and an end, got '$window'"
+        }
+        lassign [numbers $window window_charges 2] start end
+        if {$end <= $start} {
+            error "window_charges: window $start to $end ends before it starts"
+        }
+        if {$start < [lindex $times 0] || $end > [lindex $times end]} {
+            error "window_charges: window $start to $end leaves the record"
+        }
+        set ends {}
+        foreach time [list $start $end] {
+            set low 0
+            set high [expr {[llength $times] - 1}]
+            while {$high - $low > 1} {
+                set middle [expr {($low + $high) / 2}]
+                if {[lindex $times $middle] <= $time} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            set t0 [lindex $times $low]
+            set t1 [lindex $times $high]
+            set i0 [lindex $currents $low]
+            set i1 [lindex $currents $high]
+            set current [expr {$t1 > $t0 ? $i0 + ($i1 - $i0) * ($time - $t0) / ($t1 - $t0) : $i0}]
+            lappend ends [expr {[lindex $cumulative $low] + 0.5 * ($i0 + $current) * ($time - $t0)}]
+        }
+        lappend charges [expr {[lindex $ends 1] - [lindex $ends 0]}]
+    }
+    return $charges
+}
+
+# Distance of an event's charge from no packet or from the full packet, in
+# percent of the packet: from the nearer of the two, or from the one named
+# by outcome (none or full).
+proc ::measure::partial_pct {charge none full {outcome nearer}} {
+    foreach value [list $charge $none $full] {
+        number $value partial_pct
+    }
+    set packet [expr {double($full) - $none}]
+    if {$packet == 0} {
+        error "partial_pct: the full packet equals no packet"
+    }
+    set from_none [expr {100.0 * abs(($charge - $none) / $packet)}]
+    set from_full [expr {100.0 * abs(($charge - $full) / $packet)}]
+    switch -- $outcome {
+        nearer {return [expr {min($from_none, $from_full)}]}
+        none {return $from_none}
+        full {return $from_full}
+        default {error "partial_pct: outcome must be nearer, none or full, got '$outcome'"}
+    }
+}
+
+# Largest of a list and its index, the first where several are equal.
+proc ::measure::largest_at {values} {
+    numbers $values largest_at 1
+    set index 0
+    set at 0
+    set largest [lindex $values 0]
+    foreach value $values {
+        if {$value > $largest} {
+            set largest $value
+            set at $index
+        }
+        incr index
+    }
+    return [list $largest $at]
+}
+
+# Charge that a capacitor with a resistor across it took in over each
+# window, from its voltage: the change of its own charge and what the
+# resistor carried away.
+proc ::measure::meter_charges {times levels windows capacitance resistance} {
+    foreach value [list $capacitance $resistance] {
+        number $value meter_charges
+        if {$value <= 0} {
+            error "meter_charges: capacitance and resistance must be positive, got $value"
+        }
+    }
+    set drained [window_charges $times $levels $windows]
+    set charges {}
+    foreach window $windows carried $drained {
+        lassign $window start end
+        set change [expr {[value_at $times $levels $end] - [value_at $times $levels $start]}]
+        lappend charges [expr {$capacitance * $change + $carried / $resistance}]
+    }
+    return $charges
+}

@@ -729,4 +729,89 @@ test least-3 {garbled value fails} -body {
     measure::least {0.2 nan}
 } -returnCodes error -match glob -result {least: not a number: 'nan'}
 
+# charge of events
+
+test window_charges-1 {constant current and a triangle, ends interpolated} -body {
+    set constant [measure::window_charges {0 10} {2 2} {{1 3} {2.5 7.5}}]
+    set triangle [measure::window_charges {0 1 2 3 4} {0 0 2 0 0} {{0.5 3.5} {1.5 2}}]
+    list [all_near $constant {4 10} 1e-12] [all_near $triangle {2 0.75} 1e-12]
+} -result {1 1}
+
+test window_charges-2 {current out of the node gives a negative charge} -body {
+    near [measure::window_charges {0 1 2} {0 -3e-6 0} {{0 2}}] -3e-6 1e-18
+} -result 1
+
+test window_charges-3 {window beyond the record fails} -body {
+    measure::window_charges {0 1 2} {0 1 0} {{1 3}}
+} -returnCodes error -match glob -result {*leaves the record}
+
+test window_charges-4 {window that ends before it starts fails} -body {
+    measure::window_charges {0 1 2} {0 1 0} {{1.5 0.5}}
+} -returnCodes error -match glob -result {*ends before it starts}
+
+test window_charges-5 {garbled current fails} -body {
+    measure::window_charges {0 1 2} {0 nan 0} {{0 2}}
+} -returnCodes error -match glob -result {window_charges: not a number: 'nan'}
+
+test window_charges-6 {time running backwards fails} -body {
+    measure::window_charges {0 2 1} {0 1 0} {{0 1}}
+} -returnCodes error -match glob -result {*time runs backwards at 1}
+
+test window_charges-7 {record of unequal lengths fails} -body {
+    measure::window_charges {0 1 2} {0 1} {{0 1}}
+} -returnCodes error -match glob -result {*3 times against 2 currents}
+
+test meter_charges-1 {a step that decays through the resistor, and a steady level} -body {
+    set times {}
+    set levels {}
+    for {set step 0} {$step <= 4000} {incr step} {
+        set time [expr {$step * 1e-3}]
+        lappend times $time
+        lappend levels [expr {$time < 1 ? 0.0 : 3.0 * exp(-($time - 1) / 2.0)}]
+    }
+    set decay [measure::meter_charges $times $levels {{0.5 3.5} {2 3}} 2 1]
+    set steady [measure::meter_charges {0 10} {2 2} {{1 4}} 1e-12 4]
+    list [all_near $decay {6 0} 0.01] [all_near $steady 1.5 1e-12]
+} -result {1 1}
+
+test meter_charges-2 {resistance of zero fails} -body {
+    measure::meter_charges {0 1 2} {0 1 1} {{0 2}} 1e-12 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+test meter_charges-3 {garbled level fails} -body {
+    measure::meter_charges {0 1 2} {0 x 1} {{0 2}} 1e-12 1e7
+} -returnCodes error -match glob -result {*not a number: 'x'}
+
+test partial_pct-1 {nearer of none and full} -body {
+    list [measure::partial_pct 0.3 0 1] [measure::partial_pct 0.7 0 1] [measure::partial_pct 1.02 0 1] [measure::partial_pct -0.01 0 1]
+} -match glob -result {30.0* 30.0* 2.0* 1.0*}
+
+test partial_pct-2 {outcome named, and a negative packet} -body {
+    list [measure::partial_pct 0.3 0 1 full] [measure::partial_pct 0.3 0 1 none] [measure::partial_pct -0.25 0.05 -1.95]
+} -match glob -result {70.0* 30.0* 15.0*}
+
+test partial_pct-3 {no packet equal to the full packet fails} -body {
+    measure::partial_pct 0.3 1 1
+} -returnCodes error -match glob -result {*equals no packet}
+
+test partial_pct-4 {unknown outcome fails} -body {
+    measure::partial_pct 0.3 0 1 half
+} -returnCodes error -match glob -result {*outcome must be nearer, none or full*}
+
+test partial_pct-5 {garbled charge fails} -body {
+    measure::partial_pct abc 0 1
+} -returnCodes error -match glob -result {partial_pct: not a number: 'abc'}
+
+test largest_at-1 {largest and its index in both orders} -body {
+    list [measure::largest_at {0.2 3.5 1}] [measure::largest_at {3.5 0.2 1}] [measure::largest_at {0 -1 -0.5}]
+} -result {{3.5 1} {3.5 0} {0 0}}
+
+test largest_at-2 {empty list fails} -body {
+    measure::largest_at {}
+} -returnCodes error -match glob -result {*at least 1 values*}
+
+test largest_at-3 {garbled value fails} -body {
+    measure::largest_at {0.2 inf}
+} -returnCodes error -match glob -result {largest_at: not a number: 'inf'}
+
 cleanupTests

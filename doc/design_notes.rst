@@ -706,3 +706,18 @@ The extra gates cost time points in every column bench. The ``event_cost``
 run at tt gives 232.6 time points and 1394 iterations an event, against
 209.2 and 1163 with the old latch, and 80.1 points after a strobe edge
 against 69.4.
+
+Latches of the loop bench with every plate on sum
+-------------------------------------------------
+
+The ``loop_strobe`` bench holds every strobe, weight and ``accept`` high, so
+that both ports' top plates sit on ``sum`` in reset. Nodesets started the
+closed latches in the accepted state, but the operating point at slow_cold
+fell back on gmin stepping and left them at rest, and with the keeper of the
+non-overlapping latch the nodesets held at no corner. The bench now ties
+each latch to vdd through a resistor of its own. Resistors of 1 GOhm, 1 MOhm
+and 100 kOhm set no state, because the keeper holds a latch low against
+about 10 uA (0.15 V on the node with 100 kOhm at tt). With 10 kOhm only the
+accepted state is left, and the resistor carries no current once the latch
+is high. The phase margin at tt and fast_hot is that of the nodeset version
+(62.1 and 60.3 degrees).

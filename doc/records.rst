@@ -611,3 +611,33 @@ depends on the timing of the plate sequence (design notes, Charge left on
 sum by each event), and the sequence now starts from a later ``hold``.
 The other corners moved down. The devices on ``sum`` are unchanged, so the
 net current is too.
+
+Loop with every top plate on sum (loop_strobe)
+----------------------------------------------
+
+Phase margin of the reset loop with accepted weight-15 strobes of both ports
+still high, from ``signoff sim signoff/iguron.toml loop_strobe --corner
+tt,slow_cold,fast_hot`` with the latches set by the bench's resistors,
+extracted core, other blocks as schematics. The tt and fast_hot figures
+before were 62.1 and 60.3 degrees, with nodesets, and slow_cold printed
+none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Phase margin (``phase_margin_strobe``)
+     - 62.115 deg
+     - 64.700 deg
+     - 60.295 deg
+   * - Unity-gain frequency
+     - 696 kHz
+     - 652 kHz
+     - 953 kHz
+   * - Loop gain at 10 Hz
+     - 73.97 dB
+     - 72.98 dB
+     - 73.28 dB

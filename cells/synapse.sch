@@ -130,7 +130,7 @@ C {lab_pin.sym} 640 -50 0 0 {name=l156 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 -80 0 0 {name=l157 sig_type=std_logic lab=load}
 C {lab_pin.sym} 640 -80 0 0 {name=l158 sig_type=std_logic lab=vss}
 T {bit slices} 1160 -1260 0 0 0.2 0.2 {}
-C {synapse_bit.sym} 1200 -1200 0 0 {name=xbit0 lref=0.26u}
+C {synapse_bit.sym} 1200 -1200 0 0 {name=xbit0 lref=0.2u}
 C {lab_pin.sym} 1120 -1200 0 0 {name=l41 sig_type=std_logic lab=w0}
 C {lab_pin.sym} 1120 -1180 0 0 {name=l42 sig_type=std_logic lab=acceptb}
 C {lab_pin.sym} 1120 -1160 0 0 {name=l43 sig_type=std_logic lab=hold}

@@ -721,3 +721,20 @@ about 10 uA (0.15 V on the node with 100 kOhm at tt). With 10 kOhm only the
 accepted state is left, and the resistor carries no current once the latch
 is high. The phase margin at tt and fast_hot is that of the nodeset version
 (62.1 and 60.3 degrees).
+
+Reference switch of bit 0 after the latch change
+------------------------------------------------
+
+The non-overlapping latch starts the plate sequences from a later ``hold``,
+and the charge that each event leaves on ``sum`` moved with it (design
+notes, Charge left on sum by each event). With the reference NMOS of bit 0
+at L 0.26 um the weight error of the ``packet`` bench rose to 0.961 % at tt
+and read 1.118 % at ss, 0 C and 1.32 V. At that crossing the weight-1 packet
+came out 0.36 % above the slope of the larger weights in the excitatory
+port and 1.17 % below it in the inhibitory port. A charge that every event
+leaves on ``sum`` adds to one port's packets and takes from the other's,
+and a longer or shorter reference switch shifts it alike for both ports, so
+it trades one port against the other. L 0.2 um balances them best of the
+lengths tried (0.20, 0.22, 0.26 and 0.30 um): the worst weight error over
+the three corners and the four crossings is 0.635 %. Bits 0 and 1 now have
+the same reference NMOS.

@@ -563,8 +563,9 @@ the weights rise as it falls. The non-overlapping latch with its keeper
 both tolerances and every corner. Offsets are taken between the starts of
 the 5 ns edges. The new latch closes earlier in the strobe's edge, so
 ``accept`` must now change about 0.6 to 1.3 ns before the edge starts to
-count for that strobe. The bench took 142 CPU-s at tt (user and system
-time, 23 single events and two runs of 38 events).
+count for that strobe. The bench took 143 CPU-s at tt (user and system
+time, 23 single events and two runs of 38 events), and 167 CPU-s in a later
+run while the machine was more loaded.
 
 The packet, charge and leak benches ran at the three corners with the
 non-overlapping latch (``signoff sim signoff/iguron.toml packet charge
@@ -726,8 +727,8 @@ With 0.2 um the charge, leak and latch benches at the three corners
      - -0.420 pA
      - -0.433 pA
    * - ``latch_race``
-     - not run
-     - not run
+     - 0.006 %
+     - 0.005 %
      - 0.205 %
 
 The weight-1 packet moved towards its nominal value at every corner: the

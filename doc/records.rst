@@ -472,17 +472,17 @@ extracted core and every other block as a schematic.
      - 2.3934 mV, -0.186 mV
 
 The charge figures agree to the last digit of the trip count and of the last
-step. The packets differ by at most 0.0009 fC, 0.04 % of a weight-1 packet,
+step. The packets differ by at most 0.001 fC, 0.04 % of a weight-1 packet,
 and the weight errors, which divide by the weight-1 packet, by up to 0.027
 points. The hierarchy changes the order in which ngspice numbers the nodes,
 so the matrix is factored in another order and its round-off differs. On
 ``sum`` that round-off is set by the 18 S of each Cint unit's plate resistor
 (design notes, Leakage read from a transient) and does not shrink with the
 tolerances. With a relative tolerance of 1e-5 and ``trtol`` of 1, in copies
-of the same decks run directly in ngspice, the weight errors read -0.430 % and 0.848 % on the
-script's netlist and -0.470 % and 0.838 % on the drawn one, and the three
-empty windows spread by 0.001 fC in either run, as they do at the common
-tolerances.
+of the same decks run directly in ngspice, the weight errors read -0.430 %
+and 0.848 % on the script's netlist and -0.470 % and 0.838 % on the drawn
+one, and the three empty windows spread by 0.001 fC in either run, as they
+do at the common tolerances.
 
 The planted fault ``weight8_seven_units`` builds the weight-8 bit of the
 drawn schematic from seven units. Both ports share the cell, so both lose
@@ -505,7 +505,9 @@ sweeps ``accept`` from 100 ps before to 100 ps after each of these points
 (steps down to 2.25 ps), through the strobe and across its fall, and the
 weights across the fall, at the strobe timing of the port table. Its figure
 is the largest distance of an event's charge from no packet or from the full
-weight-15 packet, in percent of that packet. The old latch was run in a copy
+weight-15 packet, in percent of that packet: from the nearer of the two where
+``accept`` races the rise, and from the one that the port table defines for
+every other event. The old latch was run in a copy
 of the previous revision with the same bench (``signoff sim
 signoff/iguron.toml latch_race --corner tt,slow_cold,fast_hot``), schematic.
 

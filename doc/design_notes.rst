@@ -752,3 +752,94 @@ hysteresis of 0.016, 0.017 and 0.012 mV at tt, slow_cold and fast_hot, which
 is the comparator's delay at that rate. With the Schmitt stage the bench
 reads one edge and 0.119, 0.150 and 0.102 mV. At 1 mV/ms the same stage gave
 0.104, 0.143 and 0.076 mV.
+
+Charge of an event read from the holding source
+-----------------------------------------------
+
+The ``latch_race`` bench first integrated the current of the source that
+holds ``sum`` by the trapezoid rule over the written time points. Full packets
+then read up to 0.7 % apart from one event to the next at trtol 1 and 2.2 %
+at trtol 7, depending on how many time points an edge of ``accept`` added
+near the packet, while the internal waveforms of the events were equal.
+ngspice integrates the charge of each capacitor with its own method and
+steps, which a trapezoid over the currents does not repeat. The bench now
+feeds the source current into a capacitor of its own, bled by a resistor,
+and takes each event's charge from that capacitor's voltage
+(``measure::meter_charges``). Full packets then agree within 0.005 % at
+trtol 1 and 0.21 % at trtol 7.
+
+Synapse latch at the strobe's edges
+-----------------------------------
+
+The latch that samples the weights and ``accept`` was closed by ``holdb``
+and ``lock``, one and two gates after ``hold`` had enabled the plate
+sequences, and opened again one and two gates after ``hold`` had ended them.
+On the old latch the ``latch_race`` bench gives no partial packet at trtol 1,
+but at trtol 7 it gives spurious packets: 13.3 % of a weight-15 packet at tt
+when ``accept`` or the weights rise just after the strobe falls, and 77.6 %
+at fast_hot when ``accept`` rises during the strobe or the weights rise as
+it falls.
+
+The strobe gates now make the latch non-overlapping. A half-width inverter
+gives a delayed copy of ``ev``. The latch is transparent only while ``ev``
+and the copy are both low (``load``, a NOR of the two, with ``lock`` its
+inverse), and ``hold`` is ``ev`` AND the copy. In the schematic at trtol 1,
+``lock`` rises 410 ps (slow_cold) and 440 ps (fast_hot) before ``hold``, and
+``load`` rises 570 and 450 ps after ``hold`` has fallen.
+
+With that change alone the latch still changed state within one time step
+at fast_hot and trtol 7, early in the strobe's fall, whenever ``accept`` had
+risen during the strobe. The step was accepted while ``load`` and ``lock``
+held the latch closed, and no run at trtol 1, with a relative tolerance of
+1e-5 or with ``chgtol`` of 1e-16 showed it, so it is numerical. It stopped
+once the latch's feedback became an always-on weak keeper (W 0.15 um, L
+0.5 um) that the input gate overrides, so that the stored weight no longer
+depends on the clock lines. The old latch gives the same flip in this deck.
+
+The delayed copy first came from one inverter of L 1 um. Every version with
+that stage stopped in some run with "timestep too small", a few nanoseconds
+into a 5 ns input edge: ``packet`` at tt with the keeper, ``latch_race`` at
+slow_cold with the clocked feedback (with and without a keeper), and one
+``latch_race`` deck at fast_hot that completed when only the order of the
+two subcircuits in its netlist was changed. The stage is now a half-width
+inverter of minimum length, and that version completes every run listed in
+the records. Edges of 2 ns in place of 5 ns removed the flips from the
+bench, but they also hid the old latch's fault, so the bench keeps the 5 ns
+edges of the column benches.
+
+The extra gates cost time points in every column bench. The ``event_cost``
+run at tt gives 232.6 time points and 1394 iterations an event, against
+209.2 and 1163 with the old latch, and 80.1 points after a strobe edge
+against 69.4.
+
+Latches of the loop bench with every plate on sum
+-------------------------------------------------
+
+The ``loop_strobe`` bench holds every strobe, weight and ``accept`` high, so
+that both ports' top plates sit on ``sum`` in reset. Nodesets started the
+closed latches in the accepted state, but the operating point at slow_cold
+fell back on gmin stepping and left them at rest, and with the keeper of the
+non-overlapping latch the nodesets held at no corner. The bench now ties
+each latch to vdd through a resistor of its own. Resistors of 1 GOhm, 1 MOhm
+and 100 kOhm set no state, because the keeper holds a latch low against
+about 10 uA (0.15 V on the node with 100 kOhm at tt). With 10 kOhm only the
+accepted state is left, and the resistor carries no current once the latch
+is high. The phase margin at tt and fast_hot is that of the nodeset version
+(62.1 and 60.3 degrees).
+
+Reference switch of bit 0 after the latch change
+------------------------------------------------
+
+The non-overlapping latch starts the plate sequences from a later ``hold``,
+and the charge that each event leaves on ``sum`` moved with it (design
+notes, Charge left on sum by each event). With the reference NMOS of bit 0
+at L 0.26 um the weight error of the ``packet`` bench rose to 0.961 % at tt
+and read 1.118 % at ss, 0 C and 1.32 V. At that crossing the weight-1 packet
+came out 0.36 % above the slope of the larger weights in the excitatory
+port and 1.17 % below it in the inhibitory port. A charge that every event
+leaves on ``sum`` adds to one port's packets and takes from the other's,
+and a longer or shorter reference switch shifts it alike for both ports, so
+it trades one port against the other. L 0.2 um balances them best of the
+lengths tried (0.20, 0.22, 0.26 and 0.30 um): the worst weight error over
+the three corners and the four crossings is 0.635 %. Bits 0 and 1 now have
+the same reference NMOS.

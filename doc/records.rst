@@ -564,3 +564,314 @@ between the trip points up and down at tt, slow_cold and fast_hot. On the
 first cut's comparator with the present bias it read one edge and 0.021,
 0.020 and 0.022 mV. With the Schmitt stage it reads one edge and 0.119, 0.150
 and 0.102 mV.
+
+Synapse drawn with one bit slice (comparison at tt)
+---------------------------------------------------
+
+The synapse schematic is drawn by hand with the weight latch, the plate
+sequence and the plate switches of one bit drawn once, as the leaf
+``synapse_bit``, and placed four times. The length of the slice's reference
+NMOS is its parameter ``lref`` (0.26, 0.2, 0.13 and 0.13 um for bits 0 to
+3). Before, the same circuit was written by a script. The flattened netlists
+of the two schematics hold the same 266 elements (206 MOS, 15 cap_cmim and
+45 cparasitic) with equal nets, sizes, junction areas and wire loads. The
+``packet`` and ``charge`` benches were run at tt on both netlists
+(``signoff sim signoff/iguron.toml packet charge --corner tt``), with the
+extracted core and every other block as a schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Written by the script
+     - Drawn with the slice
+   * - Excitatory charge of weights 1, 2, 4, 8, 15
+     - 2.5197, 5.0170, 10.0240, 20.0750, 37.7285 fC
+     - 2.5190, 5.0167, 10.0240, 20.0751, 37.7293 fC
+   * - Inhibitory charge of weights 1, 2, 4, 8, 15
+     - 2.4847, 4.9915, 10.0024, 20.0181, 37.6002 fC
+     - 2.4851, 4.9915, 10.0017, 20.0184, 37.6012 fC
+   * - Weight error, excitatory and inhibitory (``synapse_weights``)
+     - -0.542 %, 0.886 %
+     - -0.515 %, 0.871 %
+   * - Weight-1 events per spike, charge per spike
+     - 105, 0.105 %
+     - 105, 0.105 %
+   * - Charge to the nominal trip
+     - 104.103 packets, -0.750 %
+     - 104.102 packets, -0.750 %
+   * - Last step before the trip, Vo
+     - 2.3929 mV, -0.186 mV
+     - 2.3934 mV, -0.186 mV
+
+The charge figures agree to the last digit of the trip count and of the last
+step. The packets differ by at most 0.001 fC, 0.04 % of a weight-1 packet,
+and the weight errors, which divide by the weight-1 packet, by up to 0.027
+points. The hierarchy changes the order in which ngspice numbers the nodes,
+so the matrix is factored in another order and its round-off differs. On
+``sum`` that round-off is set by the 18 S of each Cint unit's plate resistor
+(design notes, Leakage read from a transient) and does not shrink with the
+tolerances. With a relative tolerance of 1e-5 and ``trtol`` of 1, in copies
+of the same decks run directly in ngspice, the weight errors read -0.430 %
+and 0.848 % on the script's netlist and -0.470 % and 0.838 % on the drawn
+one, and the three empty windows spread by 0.001 fC in either run, as they
+do at the common tolerances.
+
+The planted fault ``weight8_seven_units`` builds the weight-8 bit of the
+drawn schematic from seven units. Both ports share the cell, so both lose
+one unit in eight. In the faults group of ``signoff run signoff/iguron.toml
+--only faults`` the ``packet`` bench read a weight error of 12.866 % at tt,
+12.481 % at slow_cold and 13.054 % at fast_hot against the row's 1 %. The
+group's run on the clean copy, which runs every row, did not finish, so that
+run gave no verdict.
+
+Latch race on the synapse alone (latch_race)
+--------------------------------------------
+
+The ``latch_race`` bench holds ``sum`` at 0.6 V through 100 Ohm and drives
+the excitatory synapse's inputs through 1 kOhm with 5 ns edges, with the
+inhibitory port's input inverter on ``accept`` as in the column. Single
+events at trtol 1 first find, by bisection to within 10 ps, the last offset
+at which a rising and a falling ``accept`` still reach the latch before the
+strobe's rise. A run of 38 events at trtol 1 and again at trtol 7 then
+sweeps ``accept`` from 100 ps before to 100 ps after each of these points
+(steps down to 2.25 ps), through the strobe and across its fall, and the
+weights across the fall, at the strobe timing of the port table. Its figure
+is the largest distance of an event's charge from no packet or from the full
+weight-15 packet, in percent of that packet: from the nearer of the two where
+``accept`` races the rise, and from the one that the port table defines for
+every other event. The old latch was run in a copy
+of the previous revision with the same bench (``signoff sim
+signoff/iguron.toml latch_race --corner tt,slow_cold,fast_hot``), schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch
+     - Corner
+     - Capture point, rising and falling accept
+     - trtol 1
+     - trtol 7
+     - Worst event
+   * - old
+     - tt
+     - -240.2 ps, -93.8 ps
+     - 0.008 %
+     - 13.299 %
+     - accept rises 100 ps after the fall
+   * - old
+     - slow_cold
+     - -377.0 ps, -269.5 ps
+     - 0.003 %
+     - 0.015 %
+     - accept falls near its capture point
+   * - old
+     - fast_hot
+     - -142.6 ps, +23.4 ps
+     - 0.037 %
+     - 77.580 %
+     - weights rise as the strobe falls
+   * - non-overlapping
+     - tt
+     - -728.5 ps, -718.8 ps
+     - 0.002 %
+     - 0.002 %
+     - accept falls 100 ps after the fall
+   * - non-overlapping
+     - slow_cold
+     - -1265.6 ps, -1177.7 ps
+     - 0.002 %
+     - 0.005 %
+     - accept falls 100 ps after its capture point
+   * - non-overlapping
+     - fast_hot
+     - -582.0 ps, -562.5 ps
+     - 0.004 %
+     - 0.204 %
+     - accept falls near its capture point
+
+On the old latch every event at trtol 1 delivers none or all of its packet,
+and at trtol 7 spurious packets appear: bit 1 (13.3 %) at tt, and bits 2
+and 3 (77.6 %) at fast_hot whenever ``accept`` rises during the strobe or
+the weights rise as it falls. The non-overlapping latch with its keeper
+(design notes, Synapse latch at the strobe's edges) stays within 0.21 % at
+both tolerances and every corner. Offsets are taken between the starts of
+the 5 ns edges. The new latch closes earlier in the strobe's edge, so
+``accept`` must now change about 0.6 to 1.3 ns before the edge starts to
+count for that strobe. The bench took 143 CPU-s at tt (user and system
+time, 23 single events and two runs of 38 events), and 167 CPU-s in a later
+run while the machine was more loaded.
+
+The packet, charge and leak benches ran at the three corners with the
+non-overlapping latch (``signoff sim signoff/iguron.toml packet charge
+leak --corner tt,slow_cold,fast_hot``, extracted core, other blocks as
+schematics). The previous latch's packet figures are from the runs above at
+tt and from the script-written schematic at slow_cold and fast_hot, and its
+charge figures from the CI run in Iguron (Results).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Weight error (``synapse_weights``), previous latch
+     - 0.871 %
+     - 0.645 %
+     - 0.925 %
+   * - Weight error, non-overlapping latch
+     - 0.961 %
+     - 0.603 %
+     - 0.885 %
+   * - Charge per spike, previous latch
+     - 0.11 %
+     - 0.52 %
+     - 0.39 %
+   * - Charge per spike, non-overlapping latch (105 events a spike)
+     - 0.105 %
+     - 0.515 %
+     - -0.387 %
+   * - Charge to the nominal trip, non-overlapping latch
+     - 104.089 packets, -0.763 %
+     - 104.600 packets, +0.134 %
+     - 104.350 packets, -1.005 %
+   * - Net current into ``sum``, both latches
+     - -1.013 pA
+     - -0.420 pA
+     - -0.432 pA
+
+The weight error at tt rose by 0.09 points, to 0.961 % against the row's
+1 %. It is set by the charge that each event leaves on ``sum``, which
+depends on the timing of the plate sequence (design notes, Charge left on
+sum by each event), and the sequence now starts from a later ``hold``.
+The other corners moved down. The devices on ``sum`` are unchanged, so the
+net current is too.
+
+Loop with every top plate on sum (loop_strobe)
+----------------------------------------------
+
+Phase margin of the reset loop with accepted weight-15 strobes of both ports
+still high, from ``signoff sim signoff/iguron.toml loop_strobe --corner
+tt,slow_cold,fast_hot`` with the latches set by the bench's resistors,
+extracted core, other blocks as schematics. The tt and fast_hot figures
+before were 62.1 and 60.3 degrees, with nodesets, and slow_cold printed
+none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Phase margin (``phase_margin_strobe``)
+     - 62.115 deg
+     - 64.700 deg
+     - 60.295 deg
+   * - Unity-gain frequency
+     - 696 kHz
+     - 652 kHz
+     - 953 kHz
+   * - Loop gain at 10 Hz
+     - 73.97 dB
+     - 72.98 dB
+     - 73.28 dB
+
+Weight linearity at the slow, cold, high-supply crossing
+--------------------------------------------------------
+
+At ss, 0 C and 1.32 V (``slow_cold_high``) the row ``synapse_weights`` read
+1.139 % with the previous latch and 1.118 % with the non-overlapping latch,
+from the charge that each event leaves on ``sum`` (design notes, Reference
+switch of bit 0 after the latch change). One design attempt balances that
+charge between the ports by the length of bit 0's reference NMOS. Weight
+errors from ``signoff sim signoff/iguron.toml packet --corner
+tt,slow_cold,fast_hot`` and ``signoff sim crossings/iguron.toml packet
+--corner slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
+--samples 0``, extracted core, other blocks as schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - L of bit 0
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_cold_high
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - 0.30 um
+     - not run
+     - not run
+     - not run
+     - 1.476 %
+     - not run
+     - not run
+     - not run
+   * - 0.26 um (before)
+     - 0.961 %
+     - 0.603 %
+     - 0.885 %
+     - 1.118 %
+     - not run
+     - not run
+     - not run
+   * - 0.22 um
+     - 0.581 %
+     - 0.569 %
+     - 0.150 %
+     - 0.768 %
+     - 0.203 %
+     - 0.425 %
+     - 0.434 %
+   * - 0.20 um (kept)
+     - 0.441 %
+     - 0.565 %
+     - 0.504 %
+     - 0.635 %
+     - 0.253 %
+     - 0.427 %
+     - 0.218 %
+
+With 0.2 um the charge, leak and latch benches at the three corners
+(``signoff sim signoff/iguron.toml charge leak latch_race``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Weight-1 events per spike
+     - 105
+     - 105
+     - 106
+   * - Charge per spike against Cint times 0.25 V
+     - 0.105 %
+     - 0.515 %
+     - 0.562 %
+   * - Charge to the nominal trip
+     - 104.63 packets, -0.251 %
+     - 104.67 packets, +0.203 %
+     - 105.47 packets, +0.056 %
+   * - Net current into ``sum``
+     - -1.013 pA
+     - -0.420 pA
+     - -0.433 pA
+   * - ``latch_race``
+     - 0.006 %
+     - 0.005 %
+     - 0.205 %
+
+The weight-1 packet moved towards its nominal value at every corner: the
+charge to the nominal trip came from -0.763, +0.134 and -1.005 % to -0.251,
++0.203 and +0.056 %. At fast_hot the trip now follows the 106th event
+instead of the 105th, so the charge per spike, which counts whole events,
+reads 0.562 % against 0.387 % before, within the specification's 3 %. The
+devices on ``sum`` are unchanged, and the net current moves only in its last
+digit. The change is kept and the crossing is met. The planted fault
+``weight8_seven_units`` on this schematic reads 12.444, 12.415 and 12.742 %
+at tt, slow_cold and fast_hot in the ``packet`` bench of a patched copy.

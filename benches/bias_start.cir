@@ -12,7 +12,7 @@ vvr vreset_source 0 pwl(0 0 10u 0.6)
 rvr vreset_source vreset 1k
 vvt vth_source 0 pwl(0 0 10u 0.85)
 rvt vth_source vth 1k
-iib vdd ibias pwl(0 0 20u 0 21u 100n 150u 100n 150.1u 110n)
+iib vdd ibias pwl(0 0 20u 0 21u 150n 150u 150n 150.1u 165n)
 rib vdd ibias 1g
 xbias ibias nb vreset vdd 0 bias
 

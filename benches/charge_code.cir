@@ -5,7 +5,7 @@ iguron charge per spike at a trim code set by the bench, weight-1 events every 4
 * released at 20 us; every event is accepted and the count stops at the trip
 .param code=15
 vsup vdd 0 {vdd}
-iib vdd ibias dc 100n
+iib vdd ibias dc 150n
 rib vdd ibias 1g
 vvt vth_source 0 0.85
 rvt vth_source vth 1k

@@ -1,5 +1,5 @@
 * whole column from power-up: bias current from 0, enable 60 us later
-iib vdd ibias dc 100n
+iib vdd ibias dc 150n
 rib vdd ibias 1g
 vvt vth_source 0 0.85
 rvt vth_source vth 1k

@@ -3,7 +3,7 @@ iguron integrator core open-loop gain, bias block and comparator input as loads
 .include build/xschem/comparator.spice
 
 vsup vdd 0 {vdd}
-iib vdd ibias dc 100n
+iib vdd ibias dc 150n
 rib vdd ibias 1g
 xbias ibias nb vreset vdd 0 bias
 

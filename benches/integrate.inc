@@ -1,6 +1,6 @@
 * column released from reset at 5 us and left integrating, code 10000,
 * every event accepted; the deck drives the strobes and weights
-iib vdd ibias dc 100n
+iib vdd ibias dc 150n
 rib vdd ibias 1g
 vvt vth_source 0 0.85
 rvt vth_source vth 1k

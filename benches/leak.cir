@@ -2,7 +2,7 @@ iguron net current into sum, integrating with no events
 .include spice/neuron.spice
 
 vsup vdd 0 {vdd}
-iib vdd ibias dc 100n
+iib vdd ibias dc 150n
 rib vdd ibias 1g
 vvt vth_source 0 0.85
 rvt vth_source vth 1k

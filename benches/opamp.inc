@@ -1,6 +1,6 @@
 * integrator core as a plain op-amp: code 10000 with cal low, so that the
 * half unit steers into lb as in operation
-iib vdd ibias dc 100n
+iib vdd ibias dc 150n
 rib vdd ibias 1g
 xbias ibias nb vreset vdd 0 bias
 rcal cal 0 1k

@@ -2,7 +2,7 @@ iguron op-amp alone as a follower with a direct load on out, Tian probe
 .include spice/integrator.spice
 
 vsup vdd 0 {vdd}
-iib vdd ibias dc 100n
+iib vdd ibias dc 150n
 rib vdd ibias 1g
 xbias ibias nb vreset vdd 0 bias
 vvr vreset_source 0 0.6

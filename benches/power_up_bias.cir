@@ -5,7 +5,7 @@ iguron calibration with the bias current 60 us after en
 * en rises at 20 us and ibias at 80 us, so the first search runs on 1 % of
 * the bias current. With none at all the operating point does not converge.
 vsup vdd 0 {vdd}
-iib vdd ibias pwl(0 1n 80u 1n 81u 100n)
+iib vdd ibias pwl(0 1n 80u 1n 81u 150n)
 rib vdd ibias 1g
 ven en_source 0 pwl(0 0 20u 0 20.005u {vdd})
 ren en_source en 1k

@@ -4,7 +4,7 @@ iguron calibration with en rising together with vdd
 
 * vdd ramps over 20 us, and en and the bias source follow it from the start
 vsup vdd 0 pwl(0 0 20u {vdd})
-iib vdd ibias dc 100n
+iib vdd ibias dc 150n
 rib vdd ibias 1g
 ren vdd en 1k
 vvt vth_source 0 0.85

@@ -1,5 +1,5 @@
 * column held in reset at mid code, with the loads it sees in operation
-iib vdd ibias dc 100n
+iib vdd ibias dc 150n
 rib vdd ibias 1g
 vvt vth_source 0 0.85
 rvt vth_source vth 1k

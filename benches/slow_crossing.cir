@@ -3,7 +3,7 @@ iguron comparator alone on a slow crossing of vth
 .include build/xschem/comparator.spice
 
 vsup vdd 0 {vdd}
-iib vdd ibias dc 100n
+iib vdd ibias dc 150n
 rib vdd ibias 1g
 xbias ibias nb vreset vdd 0 bias
 vvr vreset_source 0 0.6

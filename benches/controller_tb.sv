@@ -8,6 +8,9 @@ module controller_tb;
   localparam real EXC_15       = 35.6e-3;
   localparam real TRIP_RUN     = 0.8503;
   localparam real RELEASE_STEP = 0.3e-3;
+  localparam real LEAK_A       = 1.0 / 1.01;
+  localparam real LEAK_REST    = 1.0e-3;
+  localparam int  FIRST_TRIAL  = 3;
   localparam int  CLOCK_LIMIT  = 40;
   localparam int  STROBE_LIMIT = 40;
 
@@ -21,19 +24,29 @@ module controller_tb;
   logic [3:0] exc_w = 4'd0;
   logic       inh_ev = 1'b0;
   logic [3:0] inh_w = 4'd0;
+  logic [1:0] leak_rate = 2'd0;
+  logic [1:0] refractory = 2'd0;
+  logic       trim_load = 1'b0;
+  logic [4:0] trim_in = 5'd0;
   logic       spike, done;
+  logic [4:0] trim_code;
   real        vmem;
 
   neuron_model dut (
-    .clk    (clk),
-    .en     (en),
-    .exc_ev (exc_ev),
-    .exc_w  (exc_w),
-    .inh_ev (inh_ev),
-    .inh_w  (inh_w),
-    .spike  (spike),
-    .done   (done),
-    .vmem   (vmem)
+    .clk        (clk),
+    .en         (en),
+    .exc_ev     (exc_ev),
+    .exc_w      (exc_w),
+    .inh_ev     (inh_ev),
+    .inh_w      (inh_w),
+    .leak_rate  (leak_rate),
+    .refractory (refractory),
+    .trim_load  (trim_load),
+    .trim_in    (trim_in),
+    .spike      (spike),
+    .done       (done),
+    .trim_code  (trim_code),
+    .vmem       (vmem)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -95,7 +108,18 @@ module controller_tb;
     dut.set_parameter("fall_delay", 0.5e-6);
     dut.set_parameter("packet_delay", 0.3e-6);
     dut.set_parameter("release_step", RELEASE_STEP);
+    dut.set_parameter("leak_a", LEAK_A);
+    dut.set_parameter("leak_rest", LEAK_REST);
     dut.check_parameters();
+    dut.check_leak_parameters();
+  endtask
+
+  task automatic configure(input logic [1:0] rate, input logic [1:0] periods, input logic load,
+                           input logic [4:0] code);
+    leak_rate = rate;
+    refractory = periods;
+    trim_load = load;
+    trim_in = code;
   endtask
 
   // Search rule: each step sets the next bit from the top, and a comparator
@@ -117,6 +141,10 @@ module controller_tb;
     int trial;
     steps = 0;
     code = 0;
+    if (trim_load) begin
+      final_code = trim_in;
+      return;
+    end
     for (int search = 0; search < 2; search++) begin
       code = 0;
       for (int position = 4; position >= 0; position--) begin
@@ -132,15 +160,64 @@ module controller_tb;
     final_code = code;
   endtask
 
-  // en rises 2.5 us after a falling edge, so edge 1 is the first rising
-  // edge 2.5 us later
-  task automatic calibrate(input int first_mode, input int second_mode);
+  // Every leak pulse must run from a falling edge to the next rising edge
+  // with rst and cal low.
+  int  leak_pulses = 0;
+  real clock_fall = -1.0;
+  real clock_rise = -1.0;
+  real leak_rise = -1.0;
+  real leak_spacing = 0.0;
+  real leak_last = -1.0;
+
+  always @(negedge clk)
+    clock_fall = $realtime;
+
+  always @(posedge clk)
+    clock_rise = $realtime;
+
+  always @(posedge dut.leak_pulse) begin
+    leak_pulses++;
+    leak_rise = $realtime;
+    check(same_time(leak_rise, clock_fall) && clk === 1'b0,
+          $sformatf("leak rose at %.3f us, not at a falling clock edge", leak_rise / 1000.0));
+    check(dut.rst === 1'b0 && dut.cal === 1'b0,
+          $sformatf("leak rose at %.3f us with rst %b and cal %b", leak_rise / 1000.0, dut.rst, dut.cal));
+    if (leak_spacing > 0.0) begin
+      if (leak_last >= 0.0)
+        check(same_time(leak_rise - leak_last, leak_spacing),
+              $sformatf("leak pulses at %.3f and %.3f us, expected %.0f us apart", leak_last / 1000.0,
+                        leak_rise / 1000.0, leak_spacing / 1000.0));
+      leak_last = leak_rise;
+    end
+  end
+
+  always @(negedge dut.leak_pulse)
+    if (en === 1'b1) begin
+      check(same_time($realtime, clock_rise) && same_time($realtime - leak_rise, PERIOD / 2),
+            $sformatf("leak pulse from %.3f to %.3f us, not the low half of one period",
+                      leak_rise / 1000.0, $realtime / 1000.0));
+      check(dut.rst === 1'b0 && dut.cal === 1'b0,
+            $sformatf("leak fell at %.3f us with rst %b and cal %b", $realtime / 1000.0, dut.rst, dut.cal));
+    end
+
+  real enable_time;
+  real done_time;
+
+  always @(posedge done)
+    done_time = $realtime;
+
+  // En rises 2.5 us after a falling edge, so edge 1 is the first rising
+  // edge 2.5 us later. A late enable rises 1 ns after a rising edge, which
+  // is the longest wait for edge 1.
+  task automatic calibrate(input int first_mode, input int second_mode, input bit late_enable = 0);
     int  done_edge;
     int  rst_edge;
     int  checked_steps;
     int  cal_errors;
     int  accept_errors;
     int  spike_errors;
+    int  code_errors;
+    int  leak_before;
     bit  forced;
     plan_search(first_mode, second_mode);
     done_edge = 0;
@@ -149,25 +226,38 @@ module controller_tb;
     cal_errors = 0;
     accept_errors = 0;
     spike_errors = 0;
+    code_errors = 0;
+    leak_before = leak_pulses;
 
-    @(negedge clk);
-    #(PERIOD / 4);
+    if (late_enable) begin
+      @(posedge clk);
+      #1;
+    end else begin
+      @(negedge clk);
+      #(PERIOD / 4);
+    end
     forced = first_mode != LEVELS;
     if (first_mode == STUCK_HIGH)
       force dut.fire = 1'b1;
     else if (first_mode == STUCK_LOW)
       force dut.fire = 1'b0;
     en = 1'b1;
+    enable_time = $realtime;
+    done_time = -1.0;
 
     for (int edge_count = 1; edge_count <= CLOCK_LIMIT && rst_edge == 0; edge_count++) begin
       @(posedge clk);
       #1;
-      if (done_edge == 0 && edge_count >= 5 && edge_count < 5 + steps) begin
-        check(dut.trim === 5'(presented[edge_count - 5]),
-              $sformatf("search step %0d at edge %0d: trim %b, expected %b", edge_count - 4,
-                        edge_count, dut.trim, 5'(presented[edge_count - 5])));
+      if (done_edge == 0 && edge_count >= FIRST_TRIAL && edge_count < FIRST_TRIAL + steps) begin
+        check(dut.trim === 5'(presented[edge_count - FIRST_TRIAL]),
+              $sformatf("search step %0d at edge %0d: trim %b, expected %b", edge_count - FIRST_TRIAL + 1,
+                        edge_count, dut.trim, 5'(presented[edge_count - FIRST_TRIAL])));
         checked_steps++;
       end
+      if (done === 1'b0 && trim_load && dut.trim !== 5'b10000)
+        code_errors++;
+      if (trim_code !== dut.trim)
+        code_errors++;
       if (done_edge == 0 && done === 1'b1)
         done_edge = edge_count;
       else if (done_edge != 0 && dut.rst === 1'b0)
@@ -178,7 +268,7 @@ module controller_tb;
         accept_errors++;
       if (spike !== 1'b0)
         spike_errors++;
-      if (forced && (done_edge != 0 || (second_mode != first_mode && edge_count == 10))) begin
+      if (forced && (done_edge != 0 || (second_mode != first_mode && edge_count == FIRST_TRIAL + 5))) begin
         release dut.fire;
         forced = 0;
       end
@@ -190,15 +280,20 @@ module controller_tb;
       check(0, $sformatf("calibration did not end within %0d clocks", CLOCK_LIMIT));
       check(0, "final code not reached");
       check(0, "rst did not fall");
+      check(0, "trim_code not checked at the end");
     end else begin
-      $display("%s: code %0d, done at rising edge %0d after en (%.1f us)", case_name, dut.trim,
-               done_edge, (done_edge - 0.75) * PERIOD / 1000.0);
-      check(done_edge == 5 + steps, $sformatf("done at edge %0d, expected %0d", done_edge, 5 + steps));
+      $display("%s: code %0d, done at rising edge %0d after en (%.3f us)", case_name, dut.trim,
+               done_edge, (done_time - enable_time) / 1000.0);
+      check(done_edge == FIRST_TRIAL + steps,
+            $sformatf("done at edge %0d, expected %0d", done_edge, FIRST_TRIAL + steps));
       check(dut.trim === 5'(final_code), $sformatf("final code %0d, expected %0d", dut.trim, final_code));
       check(rst_edge == done_edge + 1,
             $sformatf("rst fell at edge %0d, one clock after done at %0d expected", rst_edge, done_edge));
+      check(trim_code === 5'(final_code), $sformatf("trim_code %0d, expected %0d", trim_code, final_code));
     end
     check(checked_steps == steps, $sformatf("%0d of %0d search steps seen", checked_steps, steps));
+    check(code_errors == 0, $sformatf("trim or trim_code unexpected at %0d edges", code_errors));
+    check(leak_pulses == leak_before, $sformatf("%0d leak pulses in calibration", leak_pulses - leak_before));
     check(cal_errors == 0, $sformatf("cal unlike ~done at %0d edges", cal_errors));
     check(accept_errors == 0, $sformatf("accept high in calibration at %0d edges", accept_errors));
     check(spike_errors == 0, $sformatf("spike high in calibration at %0d edges", spike_errors));
@@ -223,6 +318,8 @@ module controller_tb;
     check(dut.accept === 1'b0, $sformatf("%s: accept %b", when, dut.accept));
     check(spike === 1'b0, $sformatf("%s: spike %b", when, spike));
     check(done === 1'b0, $sformatf("%s: done %b", when, done));
+    check(trim_code === 5'b10000, $sformatf("%s: trim_code %b", when, trim_code));
+    check(dut.leak_pulse === 1'b0, $sformatf("%s: leak %b", when, dut.leak_pulse));
   endtask
 
   // records of the spike and its reset
@@ -292,28 +389,31 @@ module controller_tb;
   // train starts after the given number of clock edges, so that the trip
   // follows a strobe after a rising edge (one strobe before the sampling
   // edge) or after a falling edge (strobes between the trip and the edge).
-  task automatic spike_and_dead_time(input int delay_edges);
+  task automatic spike_and_dead_time(input int delay_edges, input int periods);
     real start;
+    real sample_edge;
     real dead_end;
     int  needed;
+    int  after;
     int  before_trip;
     int  lost;
     bit  expected;
 
+    after = 6 + 2 * periods;
     start = level(final_code) + step / 2.0 + RELEASE_STEP;
     needed = 0;
-    while (start + needed * EXC_15 <= TRIP_RUN && needed < STROBE_LIMIT - 8)
+    while (start + needed * EXC_15 <= TRIP_RUN && needed < STROBE_LIMIT - after)
       needed++;
 
     repeat (delay_edges) @(clk);
     start_watching();
-    for (int index = 0; index < needed + 8; index++)
+    for (int index = 0; index < needed + after; index++)
       strobe(index, index < needed ? 4'd15 : 4'd1);
     #(2 * PERIOD);
     watching = 0;
 
     if (fire_rise < 0.0) begin
-      check(0, $sformatf("no trip in %0d strobes", needed + 8));
+      check(0, $sformatf("no trip in %0d strobes", needed + after));
       check(0, "spike not timed");
       check(0, "spike length not measured");
       check(0, "rst rise not timed");
@@ -323,16 +423,17 @@ module controller_tb;
     end
 
     before_trip = 0;
-    for (int index = 0; index < needed + 8; index++)
+    for (int index = 0; index < needed + after; index++)
       if (strobe_rise[index] < fire_rise && strobe_taken[index])
         before_trip++;
     check(before_trip == needed, $sformatf("trip after %0d accepted weight-15 strobes, expected %0d",
                                            before_trip, needed));
 
-    dead_end = ($floor(fire_rise / PERIOD) + 2.0) * PERIOD;
-    check(same_time(spike_rise, dead_end - PERIOD),
+    sample_edge = ($floor(fire_rise / PERIOD) + 1.0) * PERIOD;
+    dead_end = sample_edge + periods * PERIOD;
+    check(same_time(spike_rise, sample_edge),
           $sformatf("spike rose at %.3f us, trip at %.3f us, expected the next falling edge at %.3f us",
-                    spike_rise / 1000.0, fire_rise / 1000.0, (dead_end - PERIOD) / 1000.0));
+                    spike_rise / 1000.0, fire_rise / 1000.0, sample_edge / 1000.0));
     check(spike_fall >= 0.0 && same_time(spike_fall - spike_rise, PERIOD),
           $sformatf("spike high for %.3f us", (spike_fall - spike_rise) / 1000.0));
     check(same_time(rst_rise, spike_rise), $sformatf("rst rose at %.3f us", rst_rise / 1000.0));
@@ -341,7 +442,7 @@ module controller_tb;
     check(spikes == 1, $sformatf("%0d spikes, expected 1", spikes));
 
     lost = 0;
-    for (int index = 0; index < needed + 8; index++) begin
+    for (int index = 0; index < needed + after; index++) begin
       expected = strobe_rise[index] < fire_rise || strobe_rise[index] > dead_end;
       if (!strobe_taken[index])
         lost++;
@@ -350,7 +451,123 @@ module controller_tb;
                       index, strobe_rise[index] / 1000.0, fire_rise / 1000.0, dead_end / 1000.0,
                       strobe_taken[index], expected));
     end
-    $display("%s: trip after %0d strobes, %0d strobes lost in the dead time", case_name, before_trip, lost);
+    $display("%s: trip after %0d strobes, %0d strobes lost in %0d periods of reset", case_name, before_trip, lost,
+             periods);
+  endtask
+
+  // leak pulses in the given number of periods from a rising edge, each
+  // the given number of periods after the one before
+  task automatic count_leak(input int periods, input int expected, input string when, input int every = 1);
+    int earlier;
+    @(posedge clk);
+    #1;
+    earlier = leak_pulses;
+    leak_last = -1.0;
+    leak_spacing = every * PERIOD;
+    repeat (periods) @(posedge clk);
+    #1;
+    leak_spacing = 0.0;
+    check(leak_pulses - earlier == expected,
+          $sformatf("%s: %0d leak pulses in %0d periods, expected %0d", when, leak_pulses - earlier, periods,
+                    expected));
+  endtask
+
+  function automatic bit near(input real value, input real expected, input real tolerance);
+    return value - expected <= tolerance && expected - value <= tolerance;
+  endfunction
+
+  // One operation with out above its resting level, then one weight-15
+  // packet inside an operation and one outside
+  task automatic leak_operation_check;
+    real start_level;
+    real end_level;
+    real expected;
+    bit  found;
+
+    exc_w = 4'd15;
+    @(posedge clk);
+    #500;
+    exc_ev = 1'b1;
+    #1500;
+    exc_ev = 1'b0;
+    found = 0;
+    for (int period = 0; period < 4 && !found; period++) begin
+      @(posedge clk);
+      #(PERIOD / 2 - 1);
+      start_level = vmem;
+      expected = dut.reset_run[dut.trim] + LEAK_REST
+               + LEAK_A * (start_level - dut.reset_run[dut.trim] - LEAK_REST);
+      @(negedge clk);
+      #1;
+      found = dut.leak_pulse === 1'b1;
+    end
+    end_level = vmem;
+    check(found, "no leak operation within 4 periods");
+    check(near(end_level, expected, 1.0e-6),
+          $sformatf("leak operation took out from %.6f to %.6f V, expected %.6f V", start_level, end_level,
+                    expected));
+
+    #(500 - 1);
+    start_level = vmem;
+    exc_ev = 1'b1;
+    #1000;
+    end_level = vmem;
+    check(dut.leak_pulse === 1'b1 && near(end_level - start_level, LEAK_A * EXC_15, 5.0e-6),
+          $sformatf("packet in a leak operation %.6f V, expected %.6f V", end_level - start_level,
+                    LEAK_A * EXC_15));
+    #500;
+    exc_ev = 1'b0;
+
+    @(posedge clk);
+    #500;
+    start_level = vmem;
+    exc_ev = 1'b1;
+    #1000;
+    end_level = vmem;
+    check(dut.leak_pulse === 1'b0 && near(end_level - start_level, EXC_15, 5.0e-6),
+          $sformatf("packet outside a leak operation %.6f V, expected %.6f V", end_level - start_level, EXC_15));
+    #500;
+    exc_ev = 1'b0;
+  endtask
+
+  // weight-15 strobes to a spike, then the lengths of spike and rst
+  task automatic spike_by_train(input int periods);
+    start_watching();
+    begin : train
+      for (int index = 0; index < STROBE_LIMIT; index++) begin
+        strobe(index, 4'd15);
+        if (spike === 1'b1)
+          disable train;
+      end
+    end
+    repeat (periods + 2) @(negedge clk);
+    #1;
+    watching = 0;
+    if (spike_rise < 0.0) begin
+      check(0, $sformatf("no spike within %0d strobes", STROBE_LIMIT));
+      check(0, "spike length not measured");
+      check(0, "reset length not measured");
+      return;
+    end
+    check(spike_fall >= 0.0 && same_time(spike_fall - spike_rise, PERIOD),
+          $sformatf("spike high for %.3f us", (spike_fall - spike_rise) / 1000.0));
+    check(rst_fall >= 0.0 && same_time(rst_fall - spike_rise, periods * PERIOD),
+          $sformatf("rst high for %.3f us after the spike, expected %0d periods", (rst_fall - spike_rise) / 1000.0,
+                    periods));
+  endtask
+
+  task automatic leak_case(input int code);
+    int every;
+    every = 1 << (code - 1);
+    case_name = $sformatf("leak code %0d, refractory code %0d", code, code);
+    configure(2'(code), 2'(code), 0, 0);
+    load_parameters(-2.0 * 0.8e-3, 0.8e-3);
+    calibrate(LEVELS, LEVELS);
+    count_leak(16, 16 / every, "after calibration", every);
+    leak_operation_check();
+    spike_by_train(1 << code);
+    count_leak(8, 8 / every, "after the spike", every);
+    stop();
   endtask
 
   task automatic calibration_case(input string name, input real case_offset, input real case_step,
@@ -382,17 +599,75 @@ module controller_tb;
     calibration_case("fire stuck low", 0.0, 1.0e-3, STUCK_LOW, STUCK_LOW);
     calibration_case("fire stuck high in the first search only", 4.0 * 0.65e-3, 0.65e-3, STUCK_HIGH, LEVELS);
 
+    // leak off, then every leak code with a refractory period
+    case_name = "leak code 0";
+    configure(0, 0, 0, 0);
+    load_parameters(-2.0 * 0.8e-3, 0.8e-3);
+    calibrate(LEVELS, LEVELS);
+    count_leak(16, 0, "leak off");
+    stop();
+
+    for (int code = 1; code <= 3; code++)
+      leak_case(code);
+    configure(0, 0, 0, 0);
+
+    // loaded trim, also with the comparator stuck
+    for (int index = 0; index < 4; index++) begin
+      configure(0, 0, 1, 5'(index == 0 ? 0 : index == 1 ? 9 : index == 2 ? 22 : 31));
+      calibration_case($sformatf("loaded trim %0d", trim_in), 0.0, 1.0e-3, LEVELS, LEVELS);
+    end
+    configure(0, 0, 1, 5'd12);
+    calibration_case("loaded trim 12 with fire stuck high", 0.0, 1.0e-3, STUCK_HIGH, STUCK_HIGH);
+    configure(0, 0, 0, 0);
+
+    // longest calibration: en just after a rising edge and a repeated search
+    case_name = "fire held low from a late enable";
+    load_parameters(0.0, 1.0e-3);
+    calibrate(STUCK_LOW, STUCK_LOW, 1);
+    $display("cal_time_repeat_us = %.3f", (done_time - enable_time) / 1000.0);
+    stop();
+
+    // every refractory count
+    for (int code = 0; code <= 3; code++) begin
+      case_name = $sformatf("refractory code %0d", code);
+      configure(0, 2'(code), 0, 0);
+      load_parameters(-2.0 * 0.8e-3, 0.8e-3);
+      calibrate(LEVELS, LEVELS);
+      spike_and_dead_time(0, 1 << code);
+      stop();
+    end
+    configure(0, 0, 0, 0);
+
+    // configuration changed while en is high, taken at the next enable
+    case_name = "configuration changed while en is high";
+    load_parameters(-2.0 * 0.8e-3, 0.8e-3);
+    calibrate(LEVELS, LEVELS);
+    configure(1, 3, 1, 5'd3);
+    spike_and_dead_time(0, 1);
+    count_leak(16, 0, "leak code 1 set while en is high");
+    check(dut.trim === 5'(final_code) && trim_code === 5'(final_code),
+          $sformatf("trim %0d and trim_code %0d after trim_load was raised, expected %0d", dut.trim, trim_code,
+                    final_code));
+    stop();
+    case_name = "configuration taken at the next enable";
+    load_parameters(-2.0 * 0.8e-3, 0.8e-3);
+    calibrate(LEVELS, LEVELS);
+    count_leak(16, 16, "leak code 1");
+    spike_by_train(8);
+    stop();
+    configure(0, 0, 0, 0);
+
     // spike reset and dead time
     case_name = "spike and dead time";
     load_parameters(-2.0 * 0.8e-3, 0.8e-3);
     calibrate(LEVELS, LEVELS);
-    spike_and_dead_time(0);
+    spike_and_dead_time(0, 1);
     stop();
 
     case_name = "spike and dead time, train one clock edge later";
     load_parameters(-2.0 * 0.8e-3, 0.8e-3);
     calibrate(LEVELS, LEVELS);
-    spike_and_dead_time(1);
+    spike_and_dead_time(1, 1);
     stop();
 
     // en falling in the search
@@ -445,8 +720,8 @@ module controller_tb;
   end
 
   initial begin
-    #(2000.0 * PERIOD);
-    $fatal(1, "controller_tb: time-out after 2000 clocks");
+    #(4000.0 * PERIOD);
+    $fatal(1, "controller_tb: time-out after 4000 clocks");
   end
 
 endmodule

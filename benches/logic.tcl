@@ -25,8 +25,8 @@ proc simulate {name top sources limit} {
     return $text
 }
 
-proc figure {text name bench} {
-    set found [regexp -all -inline -line "^$name = (\\d+)\$" $text]
+proc figure {text name bench {pattern {\d+}}} {
+    set found [regexp -all -inline -line "^$name = ($pattern)\$" $text]
     if {[llength $found] != 2} {
         error "logic: $bench printed [expr {[llength $found] / 2}] lines of $name, expected one"
     }
@@ -42,6 +42,7 @@ if {[catch {
         [list [file join $root benches controller_tb.sv] [file join $rtl neuron_model.sv] [file join $rtl controller.sv]] 300]
     set checks [figure $bench checks controller_tb]
     set failures [figure $bench failures controller_tb]
+    set repeat_time [figure $bench cal_time_repeat_us controller_tb {\d+\.\d+}]
     set printed [llength [regexp -all -inline -line {^FAIL } $bench]]
     if {$checks == 0 || $printed != $failures} {
         error "logic: controller_tb counted $failures failures of $checks checks and printed $printed"
@@ -57,3 +58,4 @@ foreach line [regexp -all -inline -line {^FAIL .*$|^phase \d.*$} "$reset\n$bench
 puts "checks = $checks"
 puts "failures = $failures"
 puts "unknown_outputs = $unknown"
+puts "cal_time_repeat_us = $repeat_time"

@@ -8,7 +8,12 @@ module model_train;
   logic [3:0] exc_w = 4'd0;
   logic       inh_ev = 1'b0;
   logic [3:0] inh_w = 4'd0;
+  logic [1:0] leak_rate = 2'd0;
+  logic [1:0] refractory = 2'd0;
+  logic       trim_load = 1'b0;
+  logic [4:0] trim_in = 5'd0;
   logic       spike, done;
+  logic [4:0] trim_code;
   real        vmem;
 
   neuron_model dut (.*);

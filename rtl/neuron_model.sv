@@ -7,8 +7,13 @@ module neuron_model (
   input  logic [3:0] exc_w,
   input  logic       inh_ev,
   input  logic [3:0] inh_w,
+  input  logic [1:0] leak_rate,
+  input  logic [1:0] refractory,
+  input  logic       trim_load,
+  input  logic [4:0] trim_in,
   output logic       spike,
   output logic       done,
+  output logic [4:0] trim_code,
   output real        vmem
 );
 
@@ -33,6 +38,8 @@ module neuron_model (
   real fall_delay;
   real packet_delay;
   real release_step;
+  real leak_a;
+  real leak_rest;
 
   // state
   real    out;
@@ -45,19 +52,25 @@ module neuron_model (
   logic   pending;
   real    fire_due;
 
-  logic       rst, cal, accept;
+  logic       rst, cal, accept, leak_pulse;
   logic [4:0] trim;
 
   controller core (
-    .clk    (clk),
-    .en     (en),
-    .fire   (fire),
-    .rst    (rst),
-    .cal    (cal),
-    .trim   (trim),
-    .accept (accept),
-    .spike  (spike),
-    .done   (done)
+    .clk        (clk),
+    .en         (en),
+    .fire       (fire),
+    .leak_rate  (leak_rate),
+    .refractory (refractory),
+    .trim_load  (trim_load),
+    .trim_in    (trim_in),
+    .rst        (rst),
+    .cal        (cal),
+    .trim       (trim),
+    .accept     (accept),
+    .spike      (spike),
+    .done       (done),
+    .trim_code  (trim_code),
+    .leak       (leak_pulse)
   );
 
   // parameter file
@@ -91,6 +104,10 @@ module neuron_model (
       packet_delay = value;
     else if (name == "release_step")
       release_step = value;
+    else if (name == "leak_a")
+      leak_a = value;
+    else if (name == "leak_rest")
+      leak_rest = value;
     else if ($sscanf(name, "exc_%d", index) == 1 && bit_of(index) >= 0)
       exc_bit[bit_of(index)] = value;
     else if ($sscanf(name, "inh_%d", index) == 1 && bit_of(index) >= 0)
@@ -140,6 +157,14 @@ module neuron_model (
     end
   endtask
 
+  // the leak operation's parameters are needed only where a leak code is set
+  task automatic check_leak_parameters();
+    require("leak_a", leak_a);
+    require("leak_rest", leak_rest);
+    if (leak_a <= 0.0 || leak_a >= 1.0)
+      $fatal(1, "neuron_model: leak_a must lie between 0 and 1");
+  endtask
+
   initial begin
     string  path;
     string  name;
@@ -156,6 +181,8 @@ module neuron_model (
     fall_delay = UNSET;
     packet_delay = UNSET;
     release_step = UNSET;
+    leak_a = UNSET;
+    leak_rest = UNSET;
     for (int index = 0; index < 4; index++) begin
       exc_bit[index] = UNSET;
       inh_bit[index] = UNSET;
@@ -193,8 +220,11 @@ module neuron_model (
     end
   end
 
-  always @(posedge en)
+  always @(posedge en) begin
     check_parameters();
+    if (leak_rate !== 2'd0)
+      check_leak_parameters();
+  end
 
   // packet of weight w: the bits' packets less the per-event offset that
   // the weight-15 packet shows beyond the sum of its four bits
@@ -223,6 +253,12 @@ module neuron_model (
 
   function automatic real reset_level();
     return cal ? reset_cal[trim] : reset_run[trim];
+  endfunction
+
+  // While an operation runs, Cl lies beside Cint and takes its share of
+  // every packet.
+  function automatic real packet_share();
+    return leak_pulse === 1'b1 ? leak_a : 1.0;
   endfunction
 
   // leak and reset up to now
@@ -265,11 +301,11 @@ module neuron_model (
       if (left >= 0.0) begin
         excess = left;
       end else begin
-        out += packet(weight, 1'b1) * (-left) * (1.0 + share) / (share * SWING);
+        out += packet_share() * packet(weight, 1'b1) * (-left) * (1.0 + share) / (share * SWING);
         excess = 0.0;
       end
     end else begin
-      out += packet(weight, 1'b1);
+      out += packet_share() * packet(weight, 1'b1);
     end
     compare();
   endtask
@@ -283,7 +319,7 @@ module neuron_model (
     if (excess > 0.0) begin
       excess = (excess + share * SWING) / (1.0 + share);
     end else begin
-      step = packet(weight, 1'b0);
+      step = packet_share() * packet(weight, 1'b0);
       if (out - step >= floor_level) begin
         out -= step;
       end else begin
@@ -346,6 +382,18 @@ module neuron_model (
         fire = fire_next;
         pending = 1'b0;
       end
+    end
+  end
+
+  // Leak operation: Cl joins Cint with no charge, so out - sum shrinks by a,
+  // and the charge that S1 leaves on sum moves the level where out rests.
+  // Below the floor the op-amp no longer holds sum, and the operation is
+  // left out there.
+  always @(posedge leak_pulse) begin
+    advance();
+    if (rst === 1'b0 && excess == 0.0) begin
+      out = reset_run[trim] + leak_rest + leak_a * (out - reset_run[trim] - leak_rest);
+      compare();
     end
   end
 

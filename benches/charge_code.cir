@@ -25,8 +25,9 @@ rt2 trim2_source trim2 1k
 rt1 trim1_source trim1 1k
 rt0 trim0_source trim0 1k
 racc vdd accept 1k
+rleak leak 0 1k
 
-xdut vdd 0 ibias vreset vth sum sum rst cal trim4 trim3 trim2 trim1 trim0 accept
+xdut vdd 0 ibias vreset vth sum sum rst cal trim4 trim3 trim2 trim1 trim0 accept leak
 + exc_ev exc_w3 exc_w2 exc_w1 exc_w0 inh_ev inh_w3 inh_w2 inh_w1 inh_w0 fire vmem neuron_open
 
 xfire fire_logic fire vdd 0 sg13g2_buf_1

@@ -28,6 +28,7 @@ rt0 trim0_source trim0 1k
 * 0 for the synapses at rest, 1 for every bit of both ports held on sum
 bheld held 0 v = v(vdd) * v(hold_level)
 racc accept held 1k
+rleak leak 0 1k
 rexc exc_ev held 1k
 rinh inh_ev held 1k
 rew3 exc_w3 held 1k
@@ -39,7 +40,7 @@ riw2 inh_w2 held 1k
 riw1 inh_w1 held 1k
 riw0 inh_w0 held 1k
 
-xdut vdd 0 ibias vreset vth inn sum rst cal trim4 trim3 trim2 trim1 trim0 accept
+xdut vdd 0 ibias vreset vth inn sum rst cal trim4 trim3 trim2 trim1 trim0 accept leak
 + exc_ev exc_w3 exc_w2 exc_w1 exc_w0 inh_ev inh_w3 inh_w2 inh_w1 inh_w0 fire vmem neuron_open
 
 * next stages: the controller's input buffer and the test pad

@@ -1,4 +1,7 @@
 source [file join [file dirname [info script]] .. tcl measure.tcl]
+source [file join [file dirname [info script]] .. tcl cosim.tcl]
+
+cosim::opened_in [file join $env(SIGNOFF_DIR) run.log]
 
 set events 10
 set reports [measure::usage [file join $env(SIGNOFF_DIR) run.log]]

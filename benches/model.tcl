@@ -1,5 +1,6 @@
 set root [file dirname [file normalize [file dirname [info script]]]]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl cosim.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP PDK_ROOT} {
     if {![info exists env($name)]} {
@@ -54,12 +55,14 @@ write_file [file join $run .spiceinit] [join [list \
     "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi" \
     ""] \n]
 
-# The column level includes the standard cells by a path relative to spice/
-# and names the controller through $ROOT, which only a deck bench has
-# resolved for it, so the run folder gets its own copy.
-set column [read_file [file join $root spice iguron.spice]]
-regsub -line {^\.include sg13g2_stdcell\.spice$} $column {} column
-write_file [file join $run iguron.spice] [string map [list {$ROOT} $root] $column]
+# The column level goes into the run folder with the controller linked
+# beside it, and the controller must answer before any block runs.
+if {[catch {
+    cosim::column $root $run
+    cosim::check $run
+} failure]} {
+    fail $failure
+}
 
 proc deck {title includes body control} {
     global env root run
@@ -87,7 +90,7 @@ proc simulate {name text {kind tran}} {
     if {$status} {
         error "ngspice failed on $name, see $name.log"
     }
-    set patterns {{*rror*} {*simulation(s) aborted*} {*imestep too small*}}
+    set patterns {{*rror*} {*simulation(s) aborted*} {*imestep too small*} {*Unable to open input file*}}
     if {$kind eq "dc"} {
         lappend patterns {*Transient op*}
     }

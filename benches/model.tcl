@@ -308,13 +308,15 @@ for {set index 0} {$index < 24} {incr index} {
 simulate floor [deck "iguron model parameters: lower end of out" \
     [list $root/benches/integrate.inc] \
     [list "vsup vdd 0 {vdd}" {*}[event_sources $events]] \
-    [list "save xdut.out" "tran 5n 106u 0 100n" {*}[write_control floor.dat {out v(xdut.out)}]]]
+    [list "save xdut.out sum" "tran 5n 106u 0 100n" {*}[write_control floor.dat {out v(xdut.out) summing v(sum)}]]]
 set record [table floor]
 set times [measure::column $record time]
 set out [measure::column $record out]
 set levels {}
+set sums {}
 for {set index 0} {$index <= 24} {incr index} {
     lappend levels [measure::value_at $times $out [expr {10e-6 + 4e-6 * $index - 0.1e-6}]]
+    lappend sums [measure::value_at $times [measure::column $record summing] [expr {10e-6 + 4e-6 * $index - 0.1e-6}]]
 }
 # The model holds out at the level where it rests under the burst, and
 # carries the charge beyond it on sum. The end of the linear steps (about
@@ -324,6 +326,24 @@ if {$floor > [lindex $levels end-1] + 1e-3 || $floor > 0.3} {
     fail "floor: out has not come to rest after 24 inhibitory events (levels [lrange $levels end-2 end])"
 }
 dict set parameters floor $floor
+
+# Below the floor each packet shares its charge between the selected units
+# and everything on sum, which holds more than Cint (wiring, switches, the
+# input pair's gates). The share of a unit there comes from the steps of
+# sum over the events that leave out at rest.
+set shares {}
+for {set index 0} {$index < 24} {incr index} {
+    if {[lindex $levels $index] > $floor + 1e-3} {
+        continue
+    }
+    set before [expr {[lindex $sums $index] - $vreset}]
+    set after [expr {[lindex $sums [expr {$index + 1}]] - $vreset}]
+    lappend shares [expr {($after - $before) / ($vth - $vreset - $after) / 15.0}]
+}
+if {[llength $shares] < 3} {
+    fail "floor: only [llength $shares] events leave out at rest, three are needed for the share below the floor"
+}
+dict set parameters floor_unit [expr {[tcl::mathop::+ {*}$shares] / [llength $shares]}]
 
 # The reset loop with the loads of operation, for the codes and the comparator
 proc loop_deck {title vreset_line control} {
@@ -474,7 +494,7 @@ foreach port {exc inh} {
         lappend names ${port}_$weight
     }
 }
-lappend names leak floor
+lappend names leak floor floor_unit
 foreach state {cal run} {
     for {set code 0} {$code < 32} {incr code} {
         lappend names reset_${state}_$code

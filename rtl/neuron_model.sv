@@ -29,6 +29,7 @@ module neuron_model (
   real inh_full;
   real leak;
   real floor_level;
+  real floor_unit;
   real reset_cal [0:31];
   real reset_run [0:31];
   real trip_cal;
@@ -94,6 +95,8 @@ module neuron_model (
       leak = value;
     else if (name == "floor")
       floor_level = value;
+    else if (name == "floor_unit")
+      floor_unit = value;
     else if (name == "trip_cal")
       trip_cal = value;
     else if (name == "trip_run")
@@ -134,6 +137,7 @@ module neuron_model (
     require("inh_15", inh_full);
     require("leak", leak);
     require("floor", floor_level);
+    require("floor_unit", floor_unit);
     require("trip_cal", trip_cal);
     require("trip_run", trip_run);
     require("fall_delay", fall_delay);
@@ -176,6 +180,7 @@ module neuron_model (
     inh_full = UNSET;
     leak = UNSET;
     floor_level = UNSET;
+    floor_unit = UNSET;
     trip_cal = UNSET;
     trip_run = UNSET;
     fall_delay = UNSET;
@@ -246,11 +251,6 @@ module neuron_model (
     return total - (count - 1) * offset;
   endfunction
 
-  // unit capacitor against the capacitance on sum, from the full packets
-  function automatic real unit_ratio();
-    return (exc_full + inh_full) / (2.0 * 15.0 * SWING);
-  endfunction
-
   function automatic real reset_level();
     return cal ? reset_cal[trim] : reset_run[trim];
   endfunction
@@ -296,7 +296,7 @@ module neuron_model (
     real left;
     advance();
     if (excess > 0.0) begin
-      share = weight * unit_ratio();
+      share = weight * floor_unit;
       left = (excess - share * SWING) / (1.0 + share);
       if (left >= 0.0) begin
         excess = left;
@@ -315,7 +315,7 @@ module neuron_model (
     real share;
     real part;
     advance();
-    share = weight * unit_ratio();
+    share = weight * floor_unit;
     if (excess > 0.0) begin
       excess = (excess + share * SWING) / (1.0 + share);
     end else begin

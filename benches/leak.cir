@@ -63,6 +63,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set devices = ( xrst.xmnsw.nsg13_lv_nmos xrst.xmpsw.nsg13_lv_pmos )
+set devices = ( $devices xleak.xmntopsum.nsg13_lv_nmos xleak.xmptopsum.nsg13_lv_pmos )
 foreach port xexc xinh
   foreach bit 0 1 2 3
     set devices = ( $devices {$port}.xmntop{$bit}sum.nsg13_lv_nmos {$port}.xmptop{$bit}sum.nsg13_lv_pmos )

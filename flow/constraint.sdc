@@ -5,7 +5,7 @@ set io_fraction 0.2
 
 create_clock -name clk -period $clk_period [get_ports clk]
 
-set_input_delay [expr {$clk_period * $io_fraction}] -clock clk [get_ports fire]
+set_input_delay [expr {$clk_period * $io_fraction}] -clock clk [get_ports {fire leak_rate* refractory* trim_load trim_in*}]
 set_input_delay 0 -clock clk [get_ports en]
 set_output_delay [expr {$clk_period * $io_fraction}] -clock clk [all_outputs]
 

@@ -14,12 +14,16 @@ set half [expr {$vdd / 2}]
 set vth 0.85
 set vreset 0.6
 
-# mode: the train (default) or the inhibitory burst, and the spike count
+# mode: the train (default), the inhibitory burst or the sparse train with
+# the leak, and the spike count
 set mode train
 set spikes 20
 foreach argument $argv {
-    if {$argument eq "inhibit"} {
-        set mode inhibit
+    if {$argument in {inhibit leak}} {
+        set mode $argument
+        if {$argument eq "leak"} {
+            set spikes 5
+        }
     } elseif {[string is integer -strict $argument] && $argument > 0} {
         set spikes $argument
     } else {
@@ -287,7 +291,7 @@ puts [format "cint_ff = %.2f" [expr {1e15 * $cint}]]
 # which moved four spikes of the train by one event. The train's model
 # therefore takes this drift as its leak, and parameters.txt keeps the dc
 # figure.
-if {$mode eq "train"} {
+if {$mode in {train leak}} {
     simulate idle [deck "iguron model parameters: idle window" \
         [list $root/benches/integrate.inc] \
         [list "vsup vdd 0 {vdd}" {*}[event_sources {}]] \
@@ -509,7 +513,7 @@ foreach name $names {
     append text [format "%s %.9g\n" $name [measure::number [dict get $parameters $name] $name]]
 }
 write_file [file join $run parameters.txt] $text
-if {$mode eq "train"} {
+if {$mode in {train leak}} {
     if {[regsub -line {^leak \S+$} $text [format "leak %.9g" $drift] train_text] != 1} {
         fail "no leak line in parameters.txt"
     }
@@ -523,9 +527,9 @@ if {[catch {exec iverilog -g2012 -Wall -s model_train -o [file join $run model_t
         [file join $root benches model_train.sv] [file join $root rtl neuron_model.sv] [file join $root rtl controller.sv] 2>@1} log]} {
     fail "iverilog failed: $log"
 }
-proc run_model {name events_file parameters_file} {
+proc run_model {name events_file parameters_file {options {}}} {
     global run
-    if {[catch {exec sh -c "cd '$run' && vvp -n model_train.vvp +parameters=$parameters_file +events='$events_file'" 2>@1} log]} {
+    if {[catch {exec sh -c "cd '$run' && vvp -n model_train.vvp +parameters=$parameters_file +events='$events_file' $options" 2>@1} log]} {
         write_file [file join $run $name.log] $log
         fail "the model failed, see $name.log"
     }
@@ -539,6 +543,8 @@ proc run_model {name events_file parameters_file} {
             dict set result threshold_error [measure::number $error threshold_error]
         } elseif {[regexp {^fire (\d+) (\S+) (\d+)$} $line -> window time accepted]} {
             dict lappend result fires [list $window [expr {1e-9 * [measure::number $time fire]}] $accepted]
+        } elseif {[regexp {^leak (\d+) (\S+) (\S+)$} $line -> window removed rise]} {
+            dict lappend result leaks [list $window [measure::number $removed leak] [measure::number $rise leak]]
         } elseif {[regexp {^spike (\d+) (\S+)$} $line -> window time]} {
             dict lappend result spikes [list $window [expr {1e-9 * [measure::number $time spike]}]]
         } elseif {[regexp {^end } $line]} {
@@ -583,8 +589,55 @@ if {$mode eq "inhibit"} {
     exit 0
 }
 
+# The sparse train at leak code 1. Each cycle raises out by six weight-15
+# strobes to about 0.22 V above the reset level, where one operation takes
+# about 2 mV, holds it there with four weight-10 strobes 85 us apart and
+# pushes it over the trip by a weight-15 strobe 5 us after the last of
+# them. Before the push out stays about 15 mV below the trip and after it
+# about 20 mV above, so that neither side of the comparison hangs on a mV.
+# Strobes rise 0.5 us after a clock edge, as in the train.
+if {$mode eq "leak"} {
+    source [file join $root tcl leak_op.tcl]
+
+    # Cl and Cint from the netlist, and the charge that an operation leaves
+    # on sum with out at the reset level, from a run of the leaf alone
+    if {[catch {
+        simulate leaf [leak_op::leaf_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [list $vreset]]
+        set q [leak_op::injection [leak_op::read_leaf [file join $run leak_op.dat]]]
+        set netlist [measure::read_netlist [list $env(SIGNOFF_NETLIST)]]
+        set corner [measure::cap_corner $env(SIGNOFF_HEADER) $env(SIGNOFF_TEMP)]
+        lassign [measure::unit_capacitor $netlist leak $corner] unit units
+        set cl [expr {$units * $unit}]
+        set cint [dict get [measure::capacitance_between $netlist integrator sum out $corner] total]
+    } failure]} {
+        fail "leak leaf: $failure"
+    }
+    set leak_a [expr {$cint / ($cint + $cl)}]
+    set leak_rest [leak_op::rest_offset $q 0 10e-6 $cl]
+    write_file [file join $run parameters_leak.txt] \
+        "[read_file [file join $run parameters_train.txt]][format "leak_a %.9g\nleak_rest %.9g\n" $leak_a $leak_rest]"
+
+    set rise 150500
+    set lines {}
+    for {set cycle 0} {$cycle < $spikes} {incr cycle} {
+        for {set index 0} {$index < 6} {incr index} {
+            lappend lines "$rise 15 0"
+            incr rise 5000
+        }
+        incr rise 80000
+        for {set index 0} {$index < 4} {incr index} {
+            lappend lines "$rise 10 0"
+            incr rise 85000
+        }
+        incr rise -80000
+        lappend lines "$rise 15 0"
+        incr rise 25000
+    }
+    write_file [file join $run leak_events.txt] "[join $lines \n]\n"
+}
+
 # The train
-set list_file [file join $root benches model_train.txt]
+set list_file [expr {$mode eq "leak" ? [file join $run leak_events.txt] : [file join $root benches model_train.txt]}]
 set events {}
 foreach line [split [string trim [read_file $list_file]] \n] {
     if {[llength $line] != 3 || ![string is integer -strict [lindex $line 0]]} {
@@ -593,15 +646,46 @@ foreach line [split [string trim [read_file $list_file]] \n] {
     lassign $line rise excitatory inhibitory
     lappend events [list [expr {1e-9 * $rise}] $excitatory $inhibitory]
 }
-set model [run_model model_train $list_file parameters_train.txt]
+if {$mode eq "leak"} {
+    set model [run_model model_leak $list_file parameters_leak.txt +leak_rate=1]
+} else {
+    set model [run_model model_train $list_file parameters_train.txt]
+}
 if {[llength [dict get $model spikes]] < $spikes} {
     fail "the model fired [llength [dict get $model spikes]] spikes, fewer than $spikes"
+}
+
+# share of each spike's charge that the leak took on the model, which the
+# train must keep at 20 % or more to test the leak at all
+if {$mode eq "leak"} {
+    set shares {}
+    foreach leak [lrange [dict get $model leaks] 0 [expr {$spikes - 1}]] {
+        lassign $leak window removed rise
+        lappend shares [expr {100 * $removed / ($removed + $rise)}]
+    }
+    if {[llength $shares] < $spikes} {
+        fail "the model printed the leak's share of [llength $shares] spikes, fewer than $spikes"
+    }
+    set least [tcl::mathfunc::min {*}$shares]
+    puts [format "leak_a = %.6f" $leak_a]
+    puts [format "leak_rest_mv = %.4f" [expr {1000 * $leak_rest}]]
+    puts [format "leak_q_fc = %.5f" [expr {1e15 * $q}]]
+    puts [format "leak_share_pct = %.2f" $least]
+    if {$least < 20} {
+        fail [format "the leak took only %.1f %% of a spike's charge on the model, less than the 20 %% the train must reach" $least]
+    }
 }
 
 # The transistors stop 100 us after the model's last counted spike, or at
 # the end of the list.
 set stop [expr {min([lindex [dict get $model spikes] [expr {$spikes - 1}] 1] + 100e-6, [lindex $events end 0] + 10e-6)}]
+if {$mode eq "leak"} {
+    set stop [expr {[lindex [dict get $model spikes] [expr {$spikes - 1}] 1] + 20e-6}]
+}
 set body [list "vsup vdd 0 {vdd}" "vvr vreset_source 0 0.6" "rvr vreset_source vreset 1k" {*}[event_sources $events]]
+if {$mode eq "leak"} {
+    lappend body ".param leak_code=1"
+}
 set vectors {excitatory v(exc_ev) inhibitory v(inh_ev) accept v(xdut.accept) fire v(xdut.fire) reset v(xdut.rst)
     spike_level v(spike) out v(xdut.xcol.xcol.out) bit4 v(xdut.trim4) bit3 v(xdut.trim3) bit2 v(xdut.trim2)
     bit1 v(xdut.trim1) bit0 v(xdut.trim0)}

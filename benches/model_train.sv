@@ -29,7 +29,12 @@ module model_train;
     end
   end
 
-  initial #60us en = 1'b1;
+  initial begin
+    integer code;
+    if ($value$plusargs("leak_rate=%d", code))
+      leak_rate = code[1:0];
+    #60us en = 1'b1;
+  end
 
   // events from the list: weights set 1 us before the rise, strobe 1.5 us high
   string  events;
@@ -78,9 +83,13 @@ module model_train;
     armed  = 1'b1;
   end
 
+  // the charge that leak operations took since the reset, and the rise of
+  // out, both in volts
   always @(posedge dut.fire)
     if (armed) begin
       $display("fire %0d %0.3f %0d", window, $realtime, dut.accepted);
+      if (leak_rate != 2'd0)
+        $display("leak %0d %0.9g %0.9g", window, dut.leak_removed, dut.out - dut.reset_run[dut.trim] - dut.release_step);
       armed = 1'b0;
     end
 

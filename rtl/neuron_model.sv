@@ -47,6 +47,7 @@ module neuron_model (
   real    excess;
   real    threshold_error;
   real    updated;
+  real    leak_removed;
   integer accepted;
   logic   fire;
   logic   fire_next;
@@ -205,6 +206,7 @@ module neuron_model (
     excess = 0.0;
     threshold_error = 0.0;
     updated = 0.0;
+    leak_removed = 0.0;
     accepted = 0;
     fire = 1'b0;
     pending = 1'b0;
@@ -306,6 +308,7 @@ module neuron_model (
       end
     end else begin
       out += packet_share() * packet(weight, 1'b1);
+      leak_removed += (1.0 - packet_share()) * packet(weight, 1'b1);
     end
     compare();
   endtask
@@ -392,6 +395,7 @@ module neuron_model (
   always @(posedge leak_pulse) begin
     advance();
     if (rst === 1'b0 && excess == 0.0) begin
+      leak_removed += (1.0 - leak_a) * (out - reset_run[trim] - leak_rest);
       out = reset_run[trim] + leak_rest + leak_a * (out - reset_run[trim] - leak_rest);
       compare();
     end
@@ -401,6 +405,7 @@ module neuron_model (
     advance();
     out = reset_run[trim] + release_step;
     accepted = 0;
+    leak_removed = 0.0;
   end
 
   // accept is sampled at the strobe's rise, as in the synapse's latch

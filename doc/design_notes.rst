@@ -647,3 +647,38 @@ after it, two clock periods late, where the circuit decides in 0.36 us at
 30 mV of overdrive. A pending rise is now brought forward whenever the
 overdrive grows. In a run of the case by hand the model fired 0.65 us after
 the packet, its packet delay and its 30 mV delay.
+
+Controller path lowered by ngspice
+----------------------------------
+
+ngspice lowers the case of d_cosim's ``sim_args``. The ``model`` bench wrote
+the checkout's absolute path of ``build/rtl/controller.vvp`` into its copy
+of the column level, so in a checkout whose path held an upper-case letter
+Icarus was handed a file that did not exist. ngspice printed "Unable to open
+input file", went on with no controller, and the bench failed much later
+with "train: rst never falls". In a run of the controller alone through
+d_cosim ngspice then stalled at the first time step instead, at no CPU load,
+with standard input closed as well. The deck benches were spared because
+signoff links the controller into each run folder under a lower-case name.
+The command benches now do the same through ``cosim::column``, which links
+the image into the run folder as ``controller.vvp`` and names it from there,
+and ``cosim::check`` runs the controller alone with a loaded trim before any
+block run, within a time limit of 20 s, so that a controller that cannot be
+opened fails the bench at once with Icarus's complaint. The posts of the
+deck benches with the controller read their ngspice log for the same
+complaint.
+
+Model's repayment below the floor
+---------------------------------
+
+In the long inhibitory burst the model fired after 435 excitatory units
+where the transistors fired after 450. Below the floor the model shares each
+packet between the selected units and the capacitance on ``sum``, and it took
+the ratio of a unit to that capacitance from the weight-15 packets, which
+measure it against Cint alone. The gates of the input pair, the switches and
+the wiring on ``sum`` add about a quarter of Cint there, so the transistors
+repay the charge carried on ``sum`` more slowly. The model now takes the share
+of a unit below the floor from the steps of ``sum`` in the floor run, over
+the events that leave ``out`` at rest (``floor_unit``, 0.00772 at tt against
+0.00956 from the packets). The floor run saves ``sum`` as well and costs the
+same.

@@ -431,3 +431,31 @@ against the 0.8 % a pair per mV of the packet gain alone. The rest comes
 from the mismatch of the two synapses' units, which differs from seed to
 seed. At the worst seed, 40 balanced pairs of weight 8 move ``out`` by
 12.9 mV, about 5 % of the threshold swing.
+
+Controller testbench on the flow's netlist (run by hand)
+--------------------------------------------------------
+
+The controller testbench and the reset test were run once in Icarus on the
+final netlist of ``signoff sim signoff/iguron.toml flow`` (``6_final.v``) in
+place of the RTL, with the PDK's Verilog cell models
+(``sg13g2_stdcell.v`` and ``sg13g2_udp.v``). Icarus does not support the
+models' timing paths, so the run has zero delay. The netlist drives ``leak``
+through a buffer from one ``sg13g2_xor2_1`` whose inputs are the outputs of
+the two toggle flops, one on each clock edge, so that each edge changes one
+input of the gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - RTL
+     - Final netlist
+   * - Failed checks of the controller testbench
+     - 0 of 1140
+     - 0 of 1140
+   * - Output bits unknown or wrong after reset
+     - 0 of 32
+     - 0 of 32
+   * - Enable to done, repeated search, en 1 ns after a rising edge
+     - 129.999 us
+     - 129.999 us

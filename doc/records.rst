@@ -459,3 +459,38 @@ input of the gate.
    * - Enable to done, repeated search, en 1 ns after a rising edge
      - 129.999 us
      - 129.999 us
+
+Long inhibitory burst with the share below the floor (make inhibit, make inhibit_model)
+----------------------------------------------------------------------------------------
+
+The burst of the earlier record was run again on the column with the leak
+cell in place (leak off) and on the model that takes the share of a unit
+below the floor from the floor run (``floor_unit``). Both runs are from the
+extracted core with every other block as a schematic, at tt without
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+   * - Excitatory units to the trip
+     - 450
+     - 450
+   * - Lowest value of the integrator output
+     - -0.058 V
+     - 7.3 uV, the floor parameter
+   * - Highest level of ``sum``
+     - 0.828 V
+     - not printed
+   * - Share of a unit below the floor (``floor_unit``)
+     -
+     - 0.00770
+   * - CPU time
+     - 8.3 min
+     - 5.5 min
+
+The model now needs as many excitatory units as the transistors. With the
+share taken from the weight-15 packets it needed 435 on the column without
+the leak cell (see the design notes).

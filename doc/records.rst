@@ -494,3 +494,40 @@ mismatch.
 The model now needs as many excitatory units as the transistors. With the
 share taken from the weight-15 packets it needed 435 on the column without
 the leak cell (see the design notes).
+
+Power-up cases with the shorter calibration (make power_up)
+-----------------------------------------------------------
+
+The two power-up cases were run again on the column with the leak cell
+(leak off) and the controller with one clock of settling, from the extracted
+core with every other block as a schematic, at tt without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Calibration time
+     - Code
+     - Threshold error after the transient
+   * - Normal enable (``calibrate`` bench)
+     - 75.1 us
+     - 15
+     - 0.020 mV
+   * - ``en`` rising with ``vdd``
+     - none
+     - unknown
+     - no trip
+   * - ``ibias`` 60 us after ``en``
+     - 75.1 us
+     - 7
+     - 4.63 mV
+
+With ``en`` rising together with ``vdd`` the controller never saw ``en``
+low. Its input inverter holds ``en_b`` low while ``vdd`` ramps, so the
+bridge passes ``en`` high from the first time step, the registers are never
+cleared, and ``done`` and the trim code stay at the bridges' unknown level.
+The same run on the column and controller of the earlier record's revision
+gives the same result, so the earlier figure no longer holds for this
+column level. The port table's requirement that ``en`` stays low while
+``vdd`` ramps is therefore needed. With ``ibias`` late the search again
+ended at code 7, with 4.63 mV of threshold error.

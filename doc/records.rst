@@ -526,8 +526,8 @@ With ``en`` rising together with ``vdd`` the controller never saw ``en``
 low. Its input inverter holds ``en_b`` low while ``vdd`` ramps, so the
 bridge passes ``en`` high from the first time step, the registers are never
 cleared, and ``done`` and the trim code stay at the bridges' unknown level.
-The same run on the column and controller of the earlier record's revision
-gives the same result, so the earlier figure no longer holds for this
-column level. The port table's requirement that ``en`` stays low while
+The same run on the revision before the leak cell and the shorter
+calibration gives the same result, so the earlier record no longer holds
+for this column level. The port table's requirement that ``en`` stays low while
 ``vdd`` ramps is therefore needed. With ``ibias`` late the search again
 ended at code 7, with 4.63 mV of threshold error.

@@ -32,6 +32,9 @@ if {[catch {
         error "flow: the DRC report holds $drc violations and the route metrics $drc_metric"
     }
     set antenna [measure::flow_count $metrics detailedroute__antenna__violating__nets]
+    set report [file join $work logs ihp-sg13g2 controller base 6_report.json]
+    set cells [measure::flow_count $report finish__design__instance__count__stdcell]
+    set registers [measure::flow_count $report finish__design__instance__count__class:sequential_cell]
 
     set log [file join $work unrouted.log]
     set env(IGURON_ODB) [file join $results 6_final.odb]
@@ -71,6 +74,8 @@ puts "drc_violations = $drc"
 puts "antenna_violations = $antenna"
 puts "unrouted_nets = $unrouted"
 puts "violations = [expr {$drc + $antenna + $unrouted}]"
+puts "cells = $cells"
+puts "registers = $registers"
 dict for {name value} $figures {
     puts "$name = $value"
 }

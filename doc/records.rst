@@ -875,3 +875,103 @@ devices on ``sum`` are unchanged, and the net current moves only in its last
 digit. The change is kept and the crossing is met. The planted fault
 ``weight8_seven_units`` on this schematic reads 12.444, 12.415 and 12.742 %
 at tt, slow_cold and fast_hot in the ``packet`` bench of a patched copy.
+
+Controller testbench on the flow's netlist (run by hand)
+--------------------------------------------------------
+
+The controller testbench and the reset test were run once in Icarus on the
+final netlist of ``signoff sim signoff/iguron.toml flow`` (``6_final.v``) in
+place of the RTL, with the PDK's Verilog cell models
+(``sg13g2_stdcell.v`` and ``sg13g2_udp.v``). Icarus does not support the
+models' timing paths, so the run has zero delay. The netlist drives ``leak``
+through a buffer from one ``sg13g2_xor2_1`` whose inputs are the outputs of
+the two toggle flops, one on each clock edge, so that each edge changes one
+input of the gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - RTL
+     - Final netlist
+   * - Failed checks of the controller testbench
+     - 0 of 1140
+     - 0 of 1140
+   * - Output bits unknown or wrong after reset
+     - 0 of 32
+     - 0 of 32
+   * - Enable to done, repeated search, en 1 ns after a rising edge
+     - 129.999 us
+     - 129.999 us
+
+Long inhibitory burst with the share below the floor (make inhibit, make inhibit_model)
+----------------------------------------------------------------------------------------
+
+The burst of the earlier record was run again on the column with the leak
+cell in place (leak off) and on the model that takes the share of a unit
+below the floor from the floor run (``floor_unit``). Both runs are from the
+extracted core with every other block as a schematic, at tt without
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+   * - Excitatory units to the trip
+     - 450
+     - 450
+   * - Lowest value of the integrator output
+     - -0.058 V
+     - 7.3 uV, the floor parameter
+   * - Highest level of ``sum``
+     - 0.828 V
+     - not printed
+   * - Share of a unit below the floor (``floor_unit``)
+     -
+     - 0.00770
+   * - CPU time
+     - 8.3 min
+     - 5.5 min
+
+The model now needs as many excitatory units as the transistors. With the
+share taken from the weight-15 packets it needed 435 on the column without
+the leak cell (see the design notes).
+
+Power-up cases with the shorter calibration (make power_up)
+-----------------------------------------------------------
+
+The two power-up cases were run again on the column with the leak cell
+(leak off) and the controller with one clock of settling, from the extracted
+core with every other block as a schematic, at tt without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Calibration time
+     - Code
+     - Threshold error after the transient
+   * - Normal enable (``calibrate`` bench)
+     - 75.1 us
+     - 15
+     - 0.020 mV
+   * - ``en`` rising with ``vdd``
+     - none
+     - unknown
+     - no trip
+   * - ``ibias`` 60 us after ``en``
+     - 75.1 us
+     - 7
+     - 4.63 mV
+
+With ``en`` rising together with ``vdd`` the controller never saw ``en``
+low. Its input inverter holds ``en_b`` low while ``vdd`` ramps, so the
+bridge passes ``en`` high from the first time step, the registers are never
+cleared, and ``done`` and the trim code stay at the bridges' unknown level.
+The same run on the revision before the leak cell and the shorter
+calibration gives the same result, so the earlier record no longer holds
+for this column level. The port table's requirement that ``en`` stays low while
+``vdd`` ramps is therefore needed. With ``ibias`` late the search again
+ended at code 7, with 4.63 mV of threshold error.

@@ -7,8 +7,13 @@ module neuron_model (
   input  logic [3:0] exc_w,
   input  logic       inh_ev,
   input  logic [3:0] inh_w,
+  input  logic [1:0] leak_rate,
+  input  logic [1:0] refractory,
+  input  logic       trim_load,
+  input  logic [4:0] trim_in,
   output logic       spike,
   output logic       done,
+  output logic [4:0] trim_code,
   output real        vmem
 );
 
@@ -24,6 +29,7 @@ module neuron_model (
   real inh_full;
   real leak;
   real floor_level;
+  real floor_unit;
   real reset_cal [0:31];
   real reset_run [0:31];
   real trip_cal;
@@ -33,31 +39,40 @@ module neuron_model (
   real fall_delay;
   real packet_delay;
   real release_step;
+  real leak_a;
+  real leak_rest;
 
   // state
   real    out;
   real    excess;
   real    threshold_error;
   real    updated;
+  real    leak_removed;
   integer accepted;
   logic   fire;
   logic   fire_next;
   logic   pending;
   real    fire_due;
 
-  logic       rst, cal, accept;
+  logic       rst, cal, accept, leak_pulse;
   logic [4:0] trim;
 
   controller core (
-    .clk    (clk),
-    .en     (en),
-    .fire   (fire),
-    .rst    (rst),
-    .cal    (cal),
-    .trim   (trim),
-    .accept (accept),
-    .spike  (spike),
-    .done   (done)
+    .clk        (clk),
+    .en         (en),
+    .fire       (fire),
+    .leak_rate  (leak_rate),
+    .refractory (refractory),
+    .trim_load  (trim_load),
+    .trim_in    (trim_in),
+    .rst        (rst),
+    .cal        (cal),
+    .trim       (trim),
+    .accept     (accept),
+    .spike      (spike),
+    .done       (done),
+    .trim_code  (trim_code),
+    .leak       (leak_pulse)
   );
 
   // parameter file
@@ -81,6 +96,8 @@ module neuron_model (
       leak = value;
     else if (name == "floor")
       floor_level = value;
+    else if (name == "floor_unit")
+      floor_unit = value;
     else if (name == "trip_cal")
       trip_cal = value;
     else if (name == "trip_run")
@@ -91,6 +108,10 @@ module neuron_model (
       packet_delay = value;
     else if (name == "release_step")
       release_step = value;
+    else if (name == "leak_a")
+      leak_a = value;
+    else if (name == "leak_rest")
+      leak_rest = value;
     else if ($sscanf(name, "exc_%d", index) == 1 && bit_of(index) >= 0)
       exc_bit[bit_of(index)] = value;
     else if ($sscanf(name, "inh_%d", index) == 1 && bit_of(index) >= 0)
@@ -117,6 +138,7 @@ module neuron_model (
     require("inh_15", inh_full);
     require("leak", leak);
     require("floor", floor_level);
+    require("floor_unit", floor_unit);
     require("trip_cal", trip_cal);
     require("trip_run", trip_run);
     require("fall_delay", fall_delay);
@@ -140,6 +162,14 @@ module neuron_model (
     end
   endtask
 
+  // the leak operation's parameters are needed only where a leak code is set
+  task automatic check_leak_parameters();
+    require("leak_a", leak_a);
+    require("leak_rest", leak_rest);
+    if (leak_a <= 0.0 || leak_a >= 1.0)
+      $fatal(1, "neuron_model: leak_a must lie between 0 and 1");
+  endtask
+
   initial begin
     string  path;
     string  name;
@@ -151,11 +181,14 @@ module neuron_model (
     inh_full = UNSET;
     leak = UNSET;
     floor_level = UNSET;
+    floor_unit = UNSET;
     trip_cal = UNSET;
     trip_run = UNSET;
     fall_delay = UNSET;
     packet_delay = UNSET;
     release_step = UNSET;
+    leak_a = UNSET;
+    leak_rest = UNSET;
     for (int index = 0; index < 4; index++) begin
       exc_bit[index] = UNSET;
       inh_bit[index] = UNSET;
@@ -173,6 +206,7 @@ module neuron_model (
     excess = 0.0;
     threshold_error = 0.0;
     updated = 0.0;
+    leak_removed = 0.0;
     accepted = 0;
     fire = 1'b0;
     pending = 1'b0;
@@ -193,8 +227,11 @@ module neuron_model (
     end
   end
 
-  always @(posedge en)
+  always @(posedge en) begin
     check_parameters();
+    if (leak_rate !== 2'd0)
+      check_leak_parameters();
+  end
 
   // packet of weight w: the bits' packets less the per-event offset that
   // the weight-15 packet shows beyond the sum of its four bits
@@ -216,13 +253,14 @@ module neuron_model (
     return total - (count - 1) * offset;
   endfunction
 
-  // unit capacitor against the capacitance on sum, from the full packets
-  function automatic real unit_ratio();
-    return (exc_full + inh_full) / (2.0 * 15.0 * SWING);
-  endfunction
-
   function automatic real reset_level();
     return cal ? reset_cal[trim] : reset_run[trim];
+  endfunction
+
+  // While an operation runs, Cl lies beside Cint and takes its share of
+  // every packet.
+  function automatic real packet_share();
+    return leak_pulse === 1'b1 ? leak_a : 1.0;
   endfunction
 
   // leak and reset up to now
@@ -260,16 +298,17 @@ module neuron_model (
     real left;
     advance();
     if (excess > 0.0) begin
-      share = weight * unit_ratio();
+      share = weight * floor_unit;
       left = (excess - share * SWING) / (1.0 + share);
       if (left >= 0.0) begin
         excess = left;
       end else begin
-        out += packet(weight, 1'b1) * (-left) * (1.0 + share) / (share * SWING);
+        out += packet_share() * packet(weight, 1'b1) * (-left) * (1.0 + share) / (share * SWING);
         excess = 0.0;
       end
     end else begin
-      out += packet(weight, 1'b1);
+      out += packet_share() * packet(weight, 1'b1);
+      leak_removed += (1.0 - packet_share()) * packet(weight, 1'b1);
     end
     compare();
   endtask
@@ -279,11 +318,11 @@ module neuron_model (
     real share;
     real part;
     advance();
-    share = weight * unit_ratio();
+    share = weight * floor_unit;
     if (excess > 0.0) begin
       excess = (excess + share * SWING) / (1.0 + share);
     end else begin
-      step = packet(weight, 1'b0);
+      step = packet_share() * packet(weight, 1'b0);
       if (out - step >= floor_level) begin
         out -= step;
       end else begin
@@ -349,10 +388,24 @@ module neuron_model (
     end
   end
 
+  // Leak operation: Cl joins Cint with no charge, so out - sum shrinks by a,
+  // and the charge that S1 leaves on sum moves the level where out rests.
+  // Below the floor the op-amp no longer holds sum, and the operation is
+  // left out there.
+  always @(posedge leak_pulse) begin
+    advance();
+    if (rst === 1'b0 && excess == 0.0) begin
+      leak_removed += (1.0 - leak_a) * (out - reset_run[trim] - leak_rest);
+      out = reset_run[trim] + leak_rest + leak_a * (out - reset_run[trim] - leak_rest);
+      compare();
+    end
+  end
+
   always @(negedge rst) begin
     advance();
     out = reset_run[trim] + release_step;
     accepted = 0;
+    leak_removed = 0.0;
   end
 
   // accept is sampled at the strobe's rise, as in the synapse's latch

@@ -878,3 +878,20 @@ of a unit below the floor from the steps of ``sum`` in the floor run, over
 the events that leave ``out`` at rest (``floor_unit``, 0.00772 at tt against
 0.00956 from the packets). The floor run saves ``sum`` as well and costs the
 same.
+
+Bias input raised to 150 nA
+---------------------------
+
+Once the diode was held at the tails' level, 100 nA into the bias gave the
+op-amp's tail 200 nA at every corner. The first cut had been tuned with the
+mirror's error in it (a tail of 262 to 387 nA), and at fast_hot the loop
+with every top plate on ``sum`` fell to 53.4 degrees against the own row's
+55, while the input pair's gate current no longer balanced the switches on
+``sum`` (+3.05 pA against 2 pA). A ratio above one unit cannot be set
+without redrawing the core, whose copies are single 10u/2u units, and a
+diode of two units in series read 14 to 24 % off its ratio. The bias now
+takes 150 nA into the one unit diode, which gives the tail of 300 nA that
+the first budget had assumed. The idle current rises to 1.37 uA at tt, and
+the source of ``ibias`` needs 0.21 V of headroom at slow_cold, after the
+follower was widened and its level shift narrowed (the pin had sat at
+1.04 V with 150 nA and the first sizes).

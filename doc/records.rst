@@ -543,6 +543,9 @@ specification's row stays met (59.3 degrees at fast_hot). The op-amp's second
 stage carries 278 nA at fast_hot, where the first cut's mirror error gave it
 540 nA, and its transconductance falls from 10.1 to 6.0 uS.
 
+The row is met again since the bias takes 150 nA (63.4, 67.4 and 57.9
+degrees, see "Bias input at 150 nA").
+
 Net current into sum at fast_hot
 --------------------------------
 
@@ -554,6 +557,9 @@ the leak cell's S1 and S3 as single NMOS devices the leak cell draws 0.10 pA
 instead, and the net current reads 3.05 pA, against the 2 pA of the own row
 ``sum_leak``. The rest comes from the PMOS of the reset switch and of the
 synapses' top-plate switches, which lie outside this change.
+
+With the bias at 150 nA the input pair draws 4.15 pA at fast_hot and the net
+current reads +1.07 pA, so the row is met again.
 
 Slow crossing before the Schmitt stage
 --------------------------------------
@@ -975,3 +981,123 @@ calibration gives the same result, so the earlier record no longer holds
 for this column level. The port table's requirement that ``en`` stays low while
 ``vdd`` ramps is therefore needed. With ``ibias`` late the search again
 ended at code 7, with 4.63 mV of threshold error.
+
+Bias input at 150 nA (make mirror)
+----------------------------------
+
+With the diode held at the level of the tails, 100 nA into the bias gave
+the op-amp a tail of 200 nA at every corner, against the 262 to 387 nA that
+the first cut's diode had let through and on which its compensation and the
+balance of currents on ``sum`` had been set. Two own rows then failed at
+fast_hot: the loop with every top plate on ``sum`` and the net current into
+``sum``. A diode of two units in series (a ratio of two with the same unit)
+was tried first and read 16.1, 14.4 and 17.3 % off its ratio on the op-amp's
+tail and 22.3, 20.1 and 23.8 % on the comparator's at tt, slow_cold and
+fast_hot, because drain-induced barrier lowering at L of 2 um acts on the
+upper device of the stack alone. The bias now takes 150 nA into the one unit
+diode. The runs are ``signoff sim signoff/iguron.toml`` on the extracted
+core with every other block as a schematic, without mismatch, and the
+crossing ``fast_hot_low`` from ``crossings/iguron.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 100 nA, tt / slow_cold / fast_hot
+     - 150 nA, tt / slow_cold / fast_hot
+   * - Op-amp tail
+     - 200.7 / 199.3 / 203.0 nA
+     - 301.4 / 299.4 / 303.9 nA
+   * - Comparator tail
+     - 105.3 / 104.1 / 106.7 nA
+     - 158.4 / 156.7 / 160.0 nA
+   * - ``tail.ratio_error_pct``
+     - 4.9 / 4.0 / 5.8 %
+     - 5.2 / 4.3 / 6.1 %
+   * - Voltage at ``ibias``
+     - 0.845 / 0.993 / 0.560 V
+     - 0.739 / 0.868 / 0.537 V
+   * - Open-loop DC gain
+     - 74.78 / 73.54 / 75.07 dB
+     - 73.55 / 72.23 / 74.01 dB
+   * - Loop phase margin
+     - 65.6 / 71.3 / 59.3 deg
+     - 72.8 / 78.9 / 65.2 deg
+   * - Loop phase margin, every top plate on ``sum``
+     - 58.3 / not measured / 53.4 deg
+     - 63.4 / 67.4 / 57.9 deg
+   * - PSRR at 1 kHz
+     - 58.3 / 58.2 / 58.1 dB
+     - 61.3 / 61.2 / 61.1 dB
+   * - Step overshoot
+     - 7.37 / 5.15 / 10.90 %
+     - 4.40 / 3.34 / 6.79 %
+   * - Net current into ``sum``
+     - +0.69 / +0.35 / +3.05 pA
+     - -1.24 / -0.54 / +1.07 pA
+   * - ``bias_start`` settling, phase margin
+     - 22.4 / 21.8 / 31.3 us, 64.4 / 68.3 / 70.6 deg
+     - 17.2 / 17.6 / 17.1 us, 65.6 / 68.8 / 67.7 deg
+   * - Idle current, tt
+     - 0.910 uA
+     - 1.375 uA
+
+The follower is now 4u/1u in place of 1u/1u and the level-shifting PMOS
+0.6u/1u in place of 0.15u/1u, which brings the pin 0.12 V lower at
+slow_cold and leaves the cascode at 0.10 V of drain-source voltage at
+fast_hot, where its current is still within 1 % of its value in saturation. The
+``calibrate`` bench at tt reads a calibration time of 75.1 us and 0.017 mV
+of threshold error after the transient with 150 nA. The pin capacitor is 36 um square (about 2 pF) in place of 30 um. At the
+crossing ``fast_hot_low`` the pin sits at 0.51 V and the tails are 0.65 %
+and 5.89 % off their ratio.
+
+Current into sum at the fast, hot, low-supply crossing
+------------------------------------------------------
+
+At ff, 70 C and 1.08 V (``fast_hot_low``) the net current into ``sum`` is
+out of the node, because the input pair's gate current grows as the supply
+falls while the junction and overlap currents of the PMOS switches on
+``sum`` shrink with it. Three attempts were made, each run with the
+``leak`` bench (``signoff sim crossings/iguron.toml leak --corner
+fast_hot_low --samples 0``, and the sign-off corners from
+``signoff/iguron.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - fast_hot_low
+     - fast_hot
+     - tt
+   * - Column before the attempts (first cut's bias, leak cell with
+       transmission gates, extracted core)
+     - -4.73 pA
+     - -0.05 pA
+     - -0.99 pA
+   * - Input pair of L 6 um in place of 8 um, core as a schematic
+     - -1.55 pA
+     - +3.33 pA
+     - -0.41 pA
+   * - Input pair of L 4 um, core as a schematic
+     - +3.43 pA
+     - +5.49 pA
+     - +0.03 pA
+   * - Leak cell with NMOS switches on its top plate, bias at 100 nA
+     - -4.28 pA
+     - +3.05 pA
+     - +0.69 pA
+   * - Bias at 150 nA (present column)
+     - -3.36 pA
+     - +1.07 pA
+     - -1.24 pA
+
+The core as a schematic reads the same as its extraction to within 0.5 pA
+(+0.46 against -0.05 pA at fast_hot, -4.69 against -4.73 pA at the
+crossing). Less gate area on ``inn`` moves both supplies by the same
+amount, about 1.5 pA per micrometre of length, while the spread between
+them stays near 5 pA. At 8 um the crossing reads -4.7 pA, at 6 um fast_hot
+reads +3.3 pA, and no length meets 2 pA at both (the lengths that meet it
+at fast_hot are above 6.9 um, those that meet it at the crossing below
+6.3 um). The length of the input pair also sets its offset and is drawn in
+the core, so it was left at 8 um. The crossing stays open at -3.36 pA,
+listed in ``signoff/pending``.

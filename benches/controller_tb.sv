@@ -92,6 +92,7 @@ module controller_tb;
     dut.set_parameter("leak", -1.0);
     dut.set_parameter("floor", 0.03);
     dut.set_parameter("floor_unit", 0.0095);
+    dut.set_parameter("floor_swing", SWING);
     for (int code = 0; code < 32; code++) begin
       dut.set_parameter($sformatf("reset_cal_%0d", code), level(code));
       dut.set_parameter($sformatf("reset_run_%0d", code), level(code) + step / 2.0);

@@ -333,21 +333,29 @@ dict set parameters floor $floor
 
 # Below the floor each packet shares its charge between the selected units
 # and everything on sum, which holds more than Cint (wiring, switches, the
-# input pair's gates). The share of a unit there comes from the steps of
-# sum over the events that leave out at rest.
-set shares {}
+# input pair's gates), and sum settles short of vth. Over the events that
+# leave out at rest, each step of sum is s (E - after), with after and E
+# taken from vreset, so a straight line through the steps against the
+# level after them gives the share s of the weight-15 units and the level E.
+set steps {}
+set afters {}
 for {set index 0} {$index < 24} {incr index} {
     if {[lindex $levels $index] > $floor + 1e-3} {
         continue
     }
-    set before [expr {[lindex $sums $index] - $vreset}]
     set after [expr {[lindex $sums [expr {$index + 1}]] - $vreset}]
-    lappend shares [expr {($after - $before) / ($vth - $vreset - $after) / 15.0}]
+    lappend steps [expr {$after - [lindex $sums $index] + $vreset}]
+    lappend afters $after
 }
-if {[llength $shares] < 3} {
-    fail "floor: only [llength $shares] events leave out at rest, three are needed for the share below the floor"
+if {[llength $steps] < 3} {
+    fail "floor: only [llength $steps] events leave out at rest, three are needed for the share below the floor"
 }
-dict set parameters floor_unit [expr {[tcl::mathop::+ {*}$shares] / [llength $shares]}]
+lassign [measure::line_fit $afters $steps] slope intercept
+if {$slope >= 0} {
+    fail "floor: the steps of sum do not shrink as sum rises (slope $slope)"
+}
+dict set parameters floor_unit [expr {-$slope / 15.0}]
+dict set parameters floor_swing [expr {-$intercept / $slope}]
 
 # The reset loop with the loads of operation, for the codes and the comparator
 proc loop_deck {title vreset_line control} {
@@ -498,7 +506,7 @@ foreach port {exc inh} {
         lappend names ${port}_$weight
     }
 }
-lappend names leak floor floor_unit
+lappend names leak floor floor_unit floor_swing
 foreach state {cal run} {
     for {set code 0} {$code < 32} {incr code} {
         lappend names reset_${state}_$code

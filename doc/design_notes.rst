@@ -780,10 +780,18 @@ In the long inhibitory burst the model fired after 435 excitatory units
 where the transistors fired after 450. Below the floor the model shares each
 packet between the selected units and the capacitance on ``sum``, and it took
 the ratio of a unit to that capacitance from the weight-15 packets, which
-measure it against Cint alone. The gates of the input pair, the switches and
-the wiring on ``sum`` add about a quarter of Cint there, so the transistors
-repay the charge carried on ``sum`` more slowly. The model now takes the share
-of a unit below the floor from the steps of ``sum`` in the floor run, over
-the events that leave ``out`` at rest (``floor_unit``, 0.00772 at tt against
-0.00956 from the packets). The floor run saves ``sum`` as well and costs the
-same.
+measure it against Cint alone, and let ``sum`` rise towards ``vth``. On the
+transistors ``sum`` settles near 0.83 V, short of ``vth``, and the gates of
+the input pair, the switches and the wiring add to the capacitance there.
+The model first took the share alone from the steps of ``sum`` in the floor
+run, with ``sum`` still rising towards ``vth`` (0.00772 a unit at tt against
+0.00956 from the packets). That matched the transistors' 450 units on the
+column with the first bias and comparator, but it left ``sum`` 22 mV higher
+than the transistors at the end of the burst, and on the column with the
+held bias and the Schmitt stage, where the transistors fire after 435 units,
+the model was one event late. Each step of ``sum`` below the floor is now
+taken as s (E - level after the step), and a straight line through the
+floor run's steps against the level after them gives both the share s and
+the level E (``floor_unit`` 0.00885 and ``floor_swing`` 0.2316 V at tt). The
+model then fires after 435 units like the transistors. The floor run saves
+``sum`` as well and costs the same.

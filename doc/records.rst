@@ -597,36 +597,37 @@ Long inhibitory burst with the share below the floor (make inhibit, make inhibit
 ----------------------------------------------------------------------------------------
 
 The burst of the earlier record was run again on the column with the leak
-cell in place (leak off) and on the model that takes the share of a unit
-below the floor from the floor run (``floor_unit``). Both runs are from the
-extracted core with every other block as a schematic, at tt without
-mismatch.
+cell in place (leak off), first with the first bias and comparator and then
+with the held bias and the comparator's Schmitt stage, and on the model with
+its parameters below the floor taken from the floor run. All runs are from
+the extracted core with every other block as a schematic, at tt without
+mismatch (``signoff sim signoff/iguron.toml inhibit`` and
+``inhibit_model``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Column
      - Transistors
-     - Model
-   * - Excitatory units to the trip
-     - 450
-     - 450
-   * - Lowest value of the integrator output
-     - -0.058 V
-     - 7.3 uV, the floor parameter
-   * - Highest level of ``sum``
-     - 0.828 V
-     - not printed
-   * - Share of a unit below the floor (``floor_unit``)
-     -
-     - 0.00770
-   * - CPU time
-     - 8.3 min
-     - 5.5 min
+     - Model, share alone
+     - Model, share and level
+   * - First bias and comparator
+     - 450 units
+     - 450 units
+     - not run
+   * - Held bias, Schmitt stage
+     - 435 units
+     - 450 units
+     - 435 units
 
-The model now needs as many excitatory units as the transistors. With the
-share taken from the weight-15 packets it needed 435 on the column without
-the leak cell (see the design notes).
+On the present column the transistors reach 0.815 V before the 29th
+excitatory event and 0.851 V after it, 1.3 mV above the trip, so the count
+turns on about a millivolt. With the share and the level E the model is
+5.7 mV above the transistors before that event, and with the share alone it
+was 33 mV below them, about one event. ``sum`` peaks at 0.828 V on the
+transistors and the lowest value of ``out`` is -0.062 V. The fitted
+parameters are ``floor_unit`` 0.00885 and ``floor_swing`` 0.2316 V. The
+transistor run took 7.9 CPU-minutes and each model run about 5.
 
 Power-up cases with the shorter calibration (make power_up)
 -----------------------------------------------------------

@@ -30,6 +30,7 @@ module neuron_model (
   real leak;
   real floor_level;
   real floor_unit;
+  real floor_swing;
   real reset_cal [0:31];
   real reset_run [0:31];
   real trip_cal;
@@ -98,6 +99,8 @@ module neuron_model (
       floor_level = value;
     else if (name == "floor_unit")
       floor_unit = value;
+    else if (name == "floor_swing")
+      floor_swing = value;
     else if (name == "trip_cal")
       trip_cal = value;
     else if (name == "trip_run")
@@ -139,6 +142,7 @@ module neuron_model (
     require("leak", leak);
     require("floor", floor_level);
     require("floor_unit", floor_unit);
+    require("floor_swing", floor_swing);
     require("trip_cal", trip_cal);
     require("trip_run", trip_run);
     require("fall_delay", fall_delay);
@@ -182,6 +186,7 @@ module neuron_model (
     leak = UNSET;
     floor_level = UNSET;
     floor_unit = UNSET;
+    floor_swing = UNSET;
     trip_cal = UNSET;
     trip_run = UNSET;
     fall_delay = UNSET;
@@ -292,7 +297,8 @@ module neuron_model (
 
   // Below the floor the op-amp no longer holds sum, so the selected units
   // share charge with the capacitance on sum: inhibition drives sum towards
-  // vth and excitation pulls it back to vreset before out moves again.
+  // a level floor_swing above vreset, short of vth, and excitation pulls it
+  // back to vreset before out moves again.
   task automatic excite(input logic [3:0] weight);
     real share;
     real left;
@@ -320,14 +326,14 @@ module neuron_model (
     advance();
     share = weight * floor_unit;
     if (excess > 0.0) begin
-      excess = (excess + share * SWING) / (1.0 + share);
+      excess = (excess + share * floor_swing) / (1.0 + share);
     end else begin
       step = packet_share() * packet(weight, 1'b0);
       if (out - step >= floor_level) begin
         out -= step;
       end else begin
         part = share * (step - (out - floor_level)) / step;
-        excess = part * SWING / (1.0 + part);
+        excess = part * floor_swing / (1.0 + part);
         out = floor_level;
       end
     end

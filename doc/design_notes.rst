@@ -795,3 +795,20 @@ floor run's steps against the level after them gives both the share s and
 the level E (``floor_unit`` 0.00885 and ``floor_swing`` 0.2316 V at tt). The
 model then fires after 435 units like the transistors. The floor run saves
 ``sum`` as well and costs the same.
+
+Model train stopped on the column with the held bias
+----------------------------------------------------
+
+On the column with the held bias and the comparator's Schmitt stage, the
+``model`` bench's train at tt stopped at 367.0 us with "Timestep too small",
+naming node ``ibias``. The third trip of the train came at 366.38 us, 0.88 us
+into a strobe, ``accept`` fell 0.1 us later while the strobe was still high,
+and the step control gave up as the strobe fell. The same deck ran past
+380 us with the truncation tolerance at 1 in place of the benches' 7, and
+failed at the same time with ``itl4`` raised to 50. The block runs, the
+``model_leak`` train at tt and the ``model`` train at slow_cold and fast_hot
+were not affected. No fix was made here, because neither the tolerance of
+the column benches nor the circuit of the bias, the comparator or the
+synapse latch belongs to the controller and the model. The case is the one
+in which ``accept`` changes while a strobe is high, which the synapse
+latch's rework addresses.

@@ -806,8 +806,8 @@ into a strobe, ``accept`` fell 0.1 us later while the strobe was still high,
 and the step control gave up as the strobe fell. The same deck ran past
 380 us with the truncation tolerance at 1 in place of the benches' 7, and
 failed at the same time with ``itl4`` raised to 50. The block runs, the
-``model_leak`` train at tt and the ``model`` train at slow_cold and fast_hot
-were not affected. No fix was made here, because neither the tolerance of
+``model_leak`` train at tt and the ``model`` train at fast_hot on the same
+column were not affected, and slow_cold was not run on it. No fix was made here, because neither the tolerance of
 the column benches nor the circuit of the bias, the comparator or the
 synapse latch belongs to the controller and the model. The case is the one
 in which ``accept`` changes while a strobe is high, which the synapse

@@ -871,6 +871,7 @@ In the long inhibitory burst the model fired after 435 excitatory units
 where the transistors fired after 450. Below the floor the model shares each
 packet between the selected units and the capacitance on ``sum``, and it took
 the ratio of a unit to that capacitance from the weight-15 packets, which
+<<<<<<< HEAD
 measure it against Cint alone. The gates of the input pair, the switches and
 the wiring on ``sum`` add about a quarter of Cint there, so the transistors
 repay the charge carried on ``sum`` more slowly. The model now takes the share
@@ -895,3 +896,37 @@ the first budget had assumed. The idle current rises to 1.37 uA at tt, and
 the source of ``ibias`` needs 0.21 V of headroom at slow_cold, after the
 follower was widened and its level shift narrowed (the pin had sat at
 1.04 V with 150 nA and the first sizes).
+=======
+measure it against Cint alone, and let ``sum`` rise towards ``vth``. On the
+transistors ``sum`` settles near 0.83 V, short of ``vth``, and the gates of
+the input pair, the switches and the wiring add to the capacitance there.
+The model first took the share alone from the steps of ``sum`` in the floor
+run, with ``sum`` still rising towards ``vth`` (0.00772 a unit at tt against
+0.00956 from the packets). That matched the transistors' 450 units on the
+column with the first bias and comparator, but it left ``sum`` 22 mV higher
+than the transistors at the end of the burst, and on the column with the
+held bias and the Schmitt stage, where the transistors fire after 435 units,
+the model was one event late. Each step of ``sum`` below the floor is now
+taken as s (E - level after the step), and a straight line through the
+floor run's steps against the level after them gives both the share s and
+the level E (``floor_unit`` 0.00885 and ``floor_swing`` 0.2316 V at tt). The
+model then fires after 435 units like the transistors. The floor run saves
+``sum`` as well and costs the same.
+
+Model train stopped on the column with the held bias
+----------------------------------------------------
+
+On the column with the held bias and the comparator's Schmitt stage, the
+``model`` bench's train at tt stopped at 367.0 us with "Timestep too small",
+naming node ``ibias``. The third trip of the train came at 366.38 us, 0.88 us
+into a strobe, ``accept`` fell 0.1 us later while the strobe was still high,
+and the step control gave up as the strobe fell. The same deck ran past
+380 us with the truncation tolerance at 1 in place of the benches' 7, and
+failed at the same time with ``itl4`` raised to 50. The block runs, the
+``model_leak`` train at tt and the ``model`` train at fast_hot on the same
+column were not affected, and slow_cold was not run on it. No fix was made here, because neither the tolerance of
+the column benches nor the circuit of the bias, the comparator or the
+synapse latch belongs to the controller and the model. The case is the one
+in which ``accept`` changes while a strobe is high, which the synapse
+latch's rework addresses.
+>>>>>>> control

@@ -871,32 +871,6 @@ In the long inhibitory burst the model fired after 435 excitatory units
 where the transistors fired after 450. Below the floor the model shares each
 packet between the selected units and the capacitance on ``sum``, and it took
 the ratio of a unit to that capacitance from the weight-15 packets, which
-<<<<<<< HEAD
-measure it against Cint alone. The gates of the input pair, the switches and
-the wiring on ``sum`` add about a quarter of Cint there, so the transistors
-repay the charge carried on ``sum`` more slowly. The model now takes the share
-of a unit below the floor from the steps of ``sum`` in the floor run, over
-the events that leave ``out`` at rest (``floor_unit``, 0.00772 at tt against
-0.00956 from the packets). The floor run saves ``sum`` as well and costs the
-same.
-
-Bias input raised to 150 nA
----------------------------
-
-Once the diode was held at the tails' level, 100 nA into the bias gave the
-op-amp's tail 200 nA at every corner. The first cut had been tuned with the
-mirror's error in it (a tail of 262 to 387 nA), and at fast_hot the loop
-with every top plate on ``sum`` fell to 53.4 degrees against the own row's
-55, while the input pair's gate current no longer balanced the switches on
-``sum`` (+3.05 pA against 2 pA). A ratio above one unit cannot be set
-without redrawing the core, whose copies are single 10u/2u units, and a
-diode of two units in series read 14 to 24 % off its ratio. The bias now
-takes 150 nA into the one unit diode, which gives the tail of 300 nA that
-the first budget had assumed. The idle current rises to 1.37 uA at tt, and
-the source of ``ibias`` needs 0.21 V of headroom at slow_cold, after the
-follower was widened and its level shift narrowed (the pin had sat at
-1.04 V with 150 nA and the first sizes).
-=======
 measure it against Cint alone, and let ``sum`` rise towards ``vth``. On the
 transistors ``sum`` settles near 0.83 V, short of ``vth``, and the gates of
 the input pair, the switches and the wiring add to the capacitance there.
@@ -929,4 +903,20 @@ the column benches nor the circuit of the bias, the comparator or the
 synapse latch belongs to the controller and the model. The case is the one
 in which ``accept`` changes while a strobe is high, which the synapse
 latch's rework addresses.
->>>>>>> control
+
+Bias input raised to 150 nA
+---------------------------
+
+Once the diode was held at the tails' level, 100 nA into the bias gave the
+op-amp's tail 200 nA at every corner. The first cut had been tuned with the
+mirror's error in it (a tail of 262 to 387 nA), and at fast_hot the loop
+with every top plate on ``sum`` fell to 53.4 degrees against the own row's
+55, while the input pair's gate current no longer balanced the switches on
+``sum`` (+3.05 pA against 2 pA). A ratio above one unit cannot be set
+without redrawing the core, whose copies are single 10u/2u units, and a
+diode of two units in series read 14 to 24 % off its ratio. The bias now
+takes 150 nA into the one unit diode, which gives the tail of 300 nA that
+the first budget had assumed. The idle current rises to 1.37 uA at tt, and
+the source of ``ibias`` needs 0.21 V of headroom at slow_cold, after the
+follower was widened and its level shift narrowed (the pin had sat at
+1.04 V with 150 nA and the first sizes).

@@ -555,6 +555,8 @@ proc run_model {name events_file parameters_file {options {}}} {
             dict lappend result leaks [list $window [measure::number $removed leak] [measure::number $rise leak]]
         } elseif {[regexp {^spike (\d+) (\S+)$} $line -> window time]} {
             dict lappend result spikes [list $window [expr {1e-9 * [measure::number $time spike]}]]
+        } elseif {[regexp {^sample (\d+) (\S+)$} $line -> time level]} {
+            dict lappend result samples [list [expr {1e-9 * $time}] [measure::number $level sample]]
         } elseif {[regexp {^end } $line]} {
             set ended 1
         }
@@ -566,8 +568,8 @@ proc run_model {name events_file parameters_file {options {}}} {
 }
 
 if {$mode eq "inhibit"} {
-    # the burst of the inhibit deck, 5 us after the calibration reset
-    set start 170500
+    # the burst of the inhibit deck, 5.5 us after the calibration reset
+    set start 150500
     set lines {}
     for {set index 0} {$index < 67} {incr index} {
         lappend lines "[expr {$start + 4000 * $index}] 0 15"
@@ -625,8 +627,11 @@ if {$mode eq "leak"} {
     write_file [file join $run parameters_leak.txt] \
         "[read_file [file join $run parameters_train.txt]][format "leak_a %.9g\nleak_rest %.9g\n" $leak_a $leak_rest]"
 
+    # out is compared just before each push, against its level 1.5 us
+    # before the first strobe, after the calibration reset has ended
     set rise 150500
     set lines {}
+    set samples [list [expr {$rise - 1500}]]
     for {set cycle 0} {$cycle < $spikes} {incr cycle} {
         for {set index 0} {$index < 6} {incr index} {
             lappend lines "$rise 15 0"
@@ -639,9 +644,11 @@ if {$mode eq "leak"} {
         }
         incr rise -80000
         lappend lines "$rise 15 0"
+        lappend samples [expr {$rise - 2000}]
         incr rise 25000
     }
     write_file [file join $run leak_events.txt] "[join $lines \n]\n"
+    write_file [file join $run leak_samples.txt] "[join $samples \n]\n"
 }
 
 # The train
@@ -655,7 +662,10 @@ foreach line [split [string trim [read_file $list_file]] \n] {
     lappend events [list [expr {1e-9 * $rise}] $excitatory $inhibitory]
 }
 if {$mode eq "leak"} {
-    set model [run_model model_leak $list_file parameters_leak.txt +leak_rate=1]
+    set model [run_model model_leak $list_file parameters_leak.txt "+leak_rate=1 +samples='[file join $run leak_samples.txt]'"]
+    if {![dict exists $model samples] || [llength [dict get $model samples]] != $spikes + 1} {
+        fail "the model printed no level at every time of leak_samples.txt"
+    }
 } else {
     set model [run_model model_train $list_file parameters_train.txt]
 }
@@ -684,9 +694,10 @@ if {$mode eq "leak"} {
     }
 }
 
-# The transistors stop 100 us after the model's last counted spike, or at
-# the end of the list.
-set stop [expr {min([lindex [dict get $model spikes] [expr {$spikes - 1}] 1] + 100e-6, [lindex $events end 0] + 10e-6)}]
+# The transistors stop 40 us after the model's last counted spike, or at
+# the end of the list. A later spike on the transistors would put the mean
+# interval more than 2 % off, so the bench then fails on its count.
+set stop [expr {min([lindex [dict get $model spikes] [expr {$spikes - 1}] 1] + 40e-6, [lindex $events end 0] + 10e-6)}]
 if {$mode eq "leak"} {
     set stop [expr {[lindex [dict get $model spikes] [expr {$spikes - 1}] 1] + 20e-6}]
 }
@@ -749,7 +760,7 @@ foreach open $opens next [lrange $opens 1 end] {
     }
 }
 if {[llength $transistor_spikes] < $spikes} {
-    fail "train: the transistors fired [llength $transistor_spikes] spikes by [format %.1f [expr {1e6 * $stop}]] us, 100 us after the model's spike $spikes"
+    fail "train: the transistors fired [llength $transistor_spikes] spikes by [format %.1f [expr {1e6 * $stop}]] us, 40 us after the model's spike $spikes"
 }
 
 # Mean interval: from the end of the calibration reset to spike N, over N,
@@ -790,6 +801,28 @@ for {set index 0} {$index < $spikes} {incr index} {
     }
 }
 puts "packet_differences = $packet_differences"
+
+# Level of out before each push of the leak train, each side against its
+# own level before the first strobe. The packets and fire times alone pass a
+# model whose leak is a fifth wrong, because every trip falls on a push.
+if {$mode eq "leak"} {
+    set out_record [measure::column $record out]
+    lassign [lindex [dict get $model samples] 0] base_time model_base
+    set transistor_base [measure::value_at $times $out_record $base_time]
+    set level_differences {}
+    set index 0
+    foreach sample [lrange [dict get $model samples] 1 end] {
+        lassign $sample time level
+        set model_rise [expr {$level - $model_base}]
+        set transistor_rise [expr {[measure::value_at $times $out_record $time] - $transistor_base}]
+        incr index
+        puts [format "push_%d_level_mv_transistor = %.3f" $index [expr {1000 * $transistor_rise}]]
+        puts [format "push_%d_level_mv_model = %.3f" $index [expr {1000 * $model_rise}]]
+        lappend level_differences [expr {$model_rise - $transistor_rise}]
+    }
+    puts [format "level_difference_mv = %.3f" [expr {1000 * abs([measure::worst $level_differences])}]]
+    puts [format "signed_level_difference_mv = %.3f" [expr {1000 * [measure::worst $level_differences]}]]
+}
 
 for {set index 0} {$index < $spikes} {incr index} {
     set number [expr {$index + 1}]

@@ -97,4 +97,23 @@ module model_train;
     if (window > 0)
       $display("spike %0d %0.3f", window, $realtime);
 
+  // out at the times of an optional list, in ns
+  string  samples;
+  integer sample_channel, sample_count, sample_time;
+
+  initial
+    if ($value$plusargs("samples=%s", samples)) begin
+      sample_channel = $fopen(samples, "r");
+      if (sample_channel == 0)
+        $fatal(1, "cannot open %s", samples);
+      while (!$feof(sample_channel)) begin
+        sample_count = $fscanf(sample_channel, "%d\n", sample_time);
+        if (sample_count != 1 || sample_time < $time)
+          $fatal(1, "%s: unreadable or unordered time after %0t", samples, $time);
+        #(sample_time - $time);
+        $display("sample %0d %0.9g", sample_time, dut.out);
+      end
+      $fclose(sample_channel);
+    end
+
 endmodule

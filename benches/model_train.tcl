@@ -6,7 +6,7 @@
 # each clock edge, from the first falling edge after the calibration reset.
 
 set train_seed 2025
-set first 170500
+set first 150500
 set spacing 5000
 set strobes 300
 
@@ -18,7 +18,7 @@ for {set index 0} {$index < $strobes} {incr index} {
     if {rand() < 1.0 / 12} {
         lappend lines "$time 0 [expr {4 + int(9 * rand())}]"
     } else {
-        lappend lines "$time [expr {8 + int(8 * rand())}] 0"
+        lappend lines "$time [expr {12 + int(4 * rand())}] 0"
     }
 }
 

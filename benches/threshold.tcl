@@ -123,6 +123,13 @@ proc write_nodesets {from to} {
         if {[regexp {^(vdd|code|hold_level|held|trim[0-4]|.*_source|xdut\.xint\.xdac_(t|tb|steer)[0-4h])$} $name]} {
             continue
         }
+
+        # The inner nodes of the kit's capacitors and resistors follow their
+        # terminals and need no nodeset. ngspice scans the node list for
+        # every nodeset at every iteration, so each one costs load time.
+        if {[regexp {\.(1|dt)$} $name]} {
+            continue
+        }
         lappend nodesets ".nodeset v($name)=$value"
     }
     if {[llength $nodesets] < 100} {

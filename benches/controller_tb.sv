@@ -659,6 +659,27 @@ module controller_tb;
     stop();
     configure(0, 0, 0, 0);
 
+    // The configuration is taken at the first two rising edges after en
+    // rises, so a change between them is taken and one after the second
+    // edge is not.
+    case_name = "configuration changed between edges 1 and 2 after en";
+    load_parameters(-2.0 * 0.8e-3, 0.8e-3);
+    fork
+      begin
+        @(posedge en);
+        @(posedge clk);
+        #1000;
+        configure(2, 0, 0, 0);
+        @(posedge clk);
+        #1000;
+        configure(1, 0, 0, 0);
+      end
+    join_none
+    calibrate(LEVELS, LEVELS);
+    count_leak(16, 8, "leak code 2 set between edges 1 and 2, code 1 after edge 2", 2);
+    stop();
+    configure(0, 0, 0, 0);
+
     // spike reset and dead time
     case_name = "spike and dead time";
     load_parameters(-2.0 * 0.8e-3, 0.8e-3);

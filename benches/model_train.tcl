@@ -3,7 +3,8 @@
 #
 # One line per strobe: rise time in ns, excitatory weight, inhibitory weight
 # (0 where that port has no strobe). Strobes come every 5 us, 0.5 us after
-# each clock edge, from the first falling edge after the calibration reset.
+# each clock edge, from 150.5 us, just after the first falling edge after
+# the calibration reset (en rises at 60 us and rst falls at 145 us).
 
 set train_seed 2025
 set first 150500

@@ -699,18 +699,18 @@ the cascode's drain, and an NMOS follower and a PMOS with its gate on vss
 shift that node down to ``nb``. The PMOS drops more where its source is low,
 at fast_hot, which keeps the cascode in saturation there without raising the
 ``ibias`` pin further at slow_cold. The follower's sink is a diode of 1.4
-units on ``nb`` (about 140 nA).
+units (14u/2u) on ``nb``, about 210 nA with 150 nA into the bias.
 
 The loop runs from the ``ibias`` pin through the follower to ``nb`` and back
 through the diode. The capacitance on ``nb`` (the DAC's gates, about 5 pF)
-gives its second pole, so a 1.4 pF cap_cmim on the pin gives the dominant
-one. Loop gain from a voltage injected at the follower's gate, on a copy of
-the column with the op-amp as a schematic, gave 65, 69 and 75 degrees of
-phase margin at tt, slow_cold and fast_hot, and the ``bias_start`` bench reads
-64.4 to 70.6 degrees from the overshoot of ``nb`` after a 10 % step of
-``ibias``. The pin sits at 0.84 V at tt, 0.99 V at slow_cold and 0.56 V at
-fast_hot, so the source of ``ibias`` needs about 0.1 V of headroom at
-slow_cold.
+gives its second pole, so a cap_cmim of 36 um square (about 2 pF) on the
+pin gives the dominant one. The ``bias_start`` bench reads 65.6, 68.8 and
+67.7 degrees at tt, slow_cold and fast_hot from the overshoot of ``nb``
+after a 10 % step of ``ibias``, and settles within 17.6 us. With the
+follower at 4u/1u and its level shift at 0.6u/1u the pin sits at 0.74 V at
+tt, 0.87 V at slow_cold and 0.54 V at fast_hot, so the source of ``ibias``
+needs 0.21 V of headroom at slow_cold (1.08 V). The first sizes, with 1.4 pF
+on the pin and 100 nA, had put it at 0.84, 0.99 and 0.56 V.
 
 The operating point of the whole column starts from every node at 0 V, and
 with the loop of the bias in it the column at ss, 0 C and 1.32 V failed in
@@ -730,15 +730,16 @@ integrator core as a follower and the comparator), raises ``vdd``,
 ``vreset`` and ``vth`` together from 0 V in 10 us and lets ``ibias`` in at
 20 us. It reads the same phase margins as the deck on the whole column.
 
-With the tails at their ratio the op-amp runs at less current than before,
-above all at fast_hot, where its second stage falls from 540 to 278 nA. Its
-gain rises by about 1 dB, and the phase margin of the reset loop at fast_hot
-falls from 68.8 to 59.3 degrees, and with every top plate on ``sum`` from
+With the tails at their ratio and 100 nA into the bias, the op-amp ran at
+less current than in the first cut, above all at fast_hot, where its second
+stage fell from 540 to 278 nA. Its
+gain rose by about 1 dB, and the phase margin of the reset loop at fast_hot
+fell from 68.8 to 59.3 degrees, and with every top plate on ``sum`` from
 60.3 to 53.4 degrees, below the own row of 55 degrees. The input pair's gate
-current at fast_hot falls from 5.7 to 2.2 pA with the tail current, and no
-longer balances the 5.3 pA that the switches on ``sum`` put in, so the net
-current there reads 3.05 pA against the 2 pA of the own row. Both are left
-open (see the recorded runs).
+current at fast_hot fell from 5.7 to 2.2 pA with the tail current, and no
+longer balanced the 5.3 pA that the switches on ``sum`` put in, so the net
+current there read 3.05 pA against the 2 pA of the own row. The bias input
+was therefore raised to 150 nA (below).
 
 Comparator hysteresis
 ---------------------
@@ -750,8 +751,9 @@ bench ramps the input through ``vth`` at 5 mV/ms and back. The first cut's
 comparator and bias read one rising edge of ``fire`` at every corner, and a
 hysteresis of 0.016, 0.017 and 0.012 mV at tt, slow_cold and fast_hot, which
 is the comparator's delay at that rate. With the Schmitt stage the bench
-reads one edge and 0.119, 0.150 and 0.102 mV. At 1 mV/ms the same stage gave
-0.104, 0.143 and 0.076 mV.
+reads one edge and 0.119, 0.150 and 0.102 mV with the first bias, and
+0.123, 0.160 and 0.089 mV with the bias at 150 nA. At 1 mV/ms the same
+stage gave 0.104, 0.143 and 0.076 mV with the first bias.
 
 Charge of an event read from the holding source
 -----------------------------------------------
@@ -810,7 +812,15 @@ edges of the column benches.
 The extra gates cost time points in every column bench. The ``event_cost``
 run at tt gives 232.6 time points and 1394 iterations an event, against
 209.2 and 1163 with the old latch, and 80.1 points after a strobe edge
-against 69.4.
+against 69.4. The old synapse placed in the new column gives 1169
+iterations and 209.7 points, so the rise is the latch's: the keeper adds
+about 7 % of the iterations, and the rest comes from the extra gates that
+switch one after another at each strobe edge. A gating with fewer serial
+stages (the delayed copy from a slow inverter of ``ev``, ``hold`` a NOR of
+the inverted strobe and the copy, ``lock`` a NAND of the same two and
+``load`` its inverse) would remove about two transitions from each edge. It
+is written down here and not built, because it changes the latch's timing,
+which the ``latch_race`` bench would have to clear again at every corner.
 
 Latches of the loop bench with every plate on sum
 -------------------------------------------------

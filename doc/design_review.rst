@@ -349,10 +349,9 @@ extracted core.
        and slow_cold are clean, so the fault lies in the simulation of the
        latch and not in the circuit.
      - moderate
-     - Not fixed yet. The latch could open only once its bit's sequence is
-       back at rest, or the benches with such timings run at a tolerance
-       of 1. No bench of CI has these timings.
-     - Open item ``latch_numerics``.
+     - Not fixed in that round. Fixed in the next by a non-overlapping
+       latch with a keeper (case 37).
+     - ``latch_race`` bench at every corner (case 37).
    * - 23
      - An accepted strobe may still be high when ``rst`` rises, and its
        selected top plates then sit on ``sum`` and load ``out`` through the
@@ -364,16 +363,14 @@ extracted core.
      - moderate
      - A bench of the loop with both ports' weight-15 strobes held, and an
        own row at 55 degrees. The margin itself is not raised yet.
-     - ``loop_strobe`` bench, own row ``phase_margin_strobe`` at tt and
-       fast_hot. At slow_cold the operating point leaves the latches at
-       rest and the bench prints no figure (open item
-       ``phase_margin_strobe_slow_cold``).
+     - ``loop_strobe`` bench, own row ``phase_margin_strobe``, at every
+       corner since case 41.
    * - 24
      - When ``accept`` falls during a strobe at fast_hot, the weight-15
        packet reads 0.15 % larger than at a truncation tolerance of 1.
      - minor
      - As for case 22.
-     - Open item ``latch_numerics``.
+     - ``latch_race`` bench at every corner (case 37).
 
 The reviewer found sound: the plate order at both strobe edges and the
 unselected bits (by hand from the netlist), ``accept`` changing around the
@@ -512,3 +509,218 @@ threshold bench (32 to 37 seconds a seed). Not reached: the model bench and
 the threshold bench over seeds, the flow itself, ``signoff run``, the layout
 fault, the model at mismatch seeds, and the circuit's response to a slow
 crossing followed by a packet.
+
+Review of the next phase and of the built blocks
+------------------------------------------------
+
+Before the leak, the refractory period and trim access were built, the
+plan's section "Next phase" and the built blocks were read against the
+specification in two independent readings: one by hand and arithmetic, one
+with short decks on the schematic netlists at one thread (the bias
+operating points at tt, slow_cold and fast_hot, the synapse latch at
+fast_hot with a truncation tolerance of 1). The plan was changed for each
+finding, and no limit was eased. The cases are phrased here with the test
+or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The loop, psrr, packet and leak benches instantiate ``neuron_open``,
+       which keeps ``inn`` apart from ``sum``. A drawn column listed only as
+       ``neuron`` would leave those rows on schematics, and the extraction's
+       net names would not match the names that the leak bench reads.
+     - serious
+     - The column is to be drawn as ``neuron_open`` with ``sum``, ``inn`` and
+       every port labelled, and ``neuron`` joins the two in SPICE. The
+       corner file and the column's limits are locked and copied unchanged.
+     - Next issue (drawing of the leaves and the column). Open item
+       ``drawn_column``; ``signoff lock`` passes on the copied files.
+   * - 34
+     - A leak operation costs about one event of column simulation. Leak
+       rows from long column runs at three corners, their repeat in the
+       model and a leak train would add about 27 CPU-minutes to a CI that
+       already took 161 to 174.
+     - serious
+     - The leak's charge and the resting level come from one short run of
+       the leaf with ``sum`` and ``out`` held by sources and one dc point of
+       the column (``leak_op``), which feeds the rows, the model and the
+       planted fault. The first step is budgeted at 180 CPU-minutes.
+     - CPU-minutes of CI in the closing note of each issue. Not met in this
+       round: see case 43.
+   * - 35
+     - ``out`` rests q/Cl + I T/Cl above the reset level. With up to
+       0.037 fC left by an uncompensated switch, q/Cl alone reaches 3.7 mV,
+       and at the fast, hot, 1.08 V crossing (-4.9 pA) time constants of 16
+       to 64 ms would rest above the 0.25 V swing.
+     - serious
+     - Only periods of 1, 2 and 4 clocks are offered (``leak_rate``), S1 is
+       an NMOS matched by S3 so that S3 takes back what S1 leaves, and the
+       resting level is computed from the leaf's charge and the column's dc
+       current, with own rows of 5 mV at code 1 and 25 mV at code 3.
+     - ``leak_op`` bench at every corner (``leak_charge``,
+       ``leak_rest_code1``, ``leak_rest_code3``) and the planted fault
+       ``leak_two_units``, which the charge row catches at every corner.
+       The crossing's figure is in the records of runs.
+   * - 36
+     - At a 69 us interval a leak of code 1 lengthens the interval by about
+       3.3 %, so a model with half the right leak passes the 2 % row, while
+       one spike resolved a clock late moves the mean of five intervals by
+       2.9 % and fails.
+     - serious
+     - A clock-locked sparse train in which the leak removes at least 20 %
+       of each spike's charge, judged by the interval, the packets per spike
+       and the fire times within 1 us.
+     - ``model_leak`` bench at tt; see also case 44.
+   * - 37
+     - ``hold`` rose two gates after ``ev`` and the synapse latch closed one
+       or two gates later. With ``accept`` falling 2.25 to 100 ps before
+       ``ev`` rose, the plate sequence's enable showed runts of 0.2 to
+       0.98 V at fast_hot with a truncation tolerance of 1, and a spurious
+       packet of about 22 mV at the column benches' tolerance of 7.
+     - serious
+     - The latch is transparent only while ``ev`` and a delayed copy are
+       both low, and ``hold`` is ``ev`` AND that copy. The clocked feedback
+       of that latch still let 77.6 % of a packet through at fast_hot with
+       a tolerance of 7, so its feedback is an always-on weak keeper
+       (design notes).
+     - ``latch_race`` bench on the synapse leaf at tolerances of 1 and 7,
+       own row at most 1 % at every corner: 0.006, 0.005 and 0.205 % at
+       tt, slow_cold and fast_hot.
+   * - 38
+     - The bias diode ran in deep weak inversion with its drain at 38 mV at
+       fast_hot, out of saturation, while the copies sat 0.3 to 0.4 V
+       higher. The op-amp's tail carried 262, 237 and 387 nA against the
+       mirror's 200 nA, and the idle row, at tt only, could not see it.
+     - serious
+     - The diode's drain is held at the tail node's level by four cascode
+       devices with their gates on ``vreset`` and a follower loop, and the
+       bias input is 150 nA (case 45).
+     - ``tail`` bench, own row at most 15 % at every corner: op-amp tail
+       0.14, 0.33 and 0.78 %, comparator tail 5.24, 4.33 and 6.1 %;
+       ``bias_start`` (settling and phase margin rows).
+   * - 39
+     - ``done`` rose at the tenth rising edge after ``en``, and at the
+       fifteenth after a repeated search, so an ``en`` just after an edge
+       gave 150 us against the 150 us limit, and CI measured the normal
+       search only.
+     - serious
+     - SETTLE is one clock, as ``ibias`` flows for 50 us before ``en``.
+     - ``logic`` bench with ``fire`` held at a range end, row
+       ``calibration_time_repeat``: 129.999 us against 130; ``calibrate``
+       bench for the normal search (75.1 us at tt).
+   * - 40
+     - At the fast, hot, 1.08 V crossing ``out`` drifts by 4.7 mV/ms, and
+       with about 0.4 mV of linear window the comparator's input dwells
+       there for tens of microseconds, so ``fire`` may chatter and toggle
+       ``accept``.
+     - moderate
+     - A Schmitt output stage with about 0.1 mV of input-referred
+       hysteresis.
+     - ``slow_crossing`` bench, own row of exactly one rising ``fire`` edge
+       at every corner; hysteresis 0.123, 0.160 and 0.089 mV at tt,
+       slow_cold and fast_hot.
+   * - 41
+     - The latches are bistable at dc and the loop's operating point lost
+       their state at slow_cold, so the loop with every plate on ``sum``
+       had no figure there.
+     - moderate
+     - Resistors of 10 kOhm in the bench alone, from the latches' nodes to
+       a rail, set their state.
+     - ``loop_strobe`` bench, own row ``phase_margin_strobe`` at every
+       corner: 63.4, 67.4 and 57.9 degrees.
+   * - 42
+     - ngspice lowers the case of d_cosim's ``sim_args``. From a checkout
+       whose path holds an upper-case letter, the ``model`` bench handed
+       d_cosim a controller path that did not exist; ngspice printed
+       "Unable to open input file", ran on with no controller, and the
+       bench failed later with "train: rst never falls".
+     - serious
+     - Every command bench that starts the controller links it into its
+       run folder under a lower-case name, and a controller that cannot be
+       opened fails the bench at once with that reason.
+     - ``tests/cosim.test``, which runs the controller through d_cosim
+       from a folder whose path holds an upper-case letter; it failed on
+       the code before the fix and passes after.
+
+Review of the changes made while building the next phase
+--------------------------------------------------------
+
+The built design departs from the plan, or fills in what it left open, in
+six points: the bias input at 150 nA in place of 100 nA, the bias leaf's
+diode held at the tail's level by a follower loop, the synapse latch with
+an always-on keeper, NMOS switches S1 and S3 in the leak cell, the
+configuration taken at the first two rising edges after ``en``, and the
+comparator's Schmitt stage. One reader who had no part in these changes
+read them against the specification, the changed plan and the built files,
+and worked concrete cases by hand and in short runs of its own at one
+thread. The project's documents and benches were changed for each
+finding, as the table says, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The budget no longer closes. An event on the column costs 5.5
+       CPU-seconds with the keeper latch against 4.5 with the first latch
+       (1398 against 1163 Newton iterations, 233 against 209 time points),
+       the model bench's train runs at three corners, and the leak train
+       alone needs about 27 leak operations a spike where the plan gave it
+       5 CPU-minutes.
+     - serious
+     - The model's train was shortened (weights 12 to 15, the column
+       stopped 40 us after the model's 20th spike), the threshold bench
+       leaves the kit's inner nodes out of its nodesets, and the cost is
+       reported plainly. A cheaper strobe gating of the latch is written
+       down in the design notes and not built.
+     - CPU-minutes of CI in the closing note, against 180.
+   * - 44
+     - The ``model_leak`` rows of interval, packets and fire times pass with
+       a model whose leak is 20 % off, because every trip of the clock-locked
+       train falls on a push strobe.
+     - moderate
+     - A fourth row compares the level of ``out`` just before each push,
+       model against transistors, at most 2 mV, where a tenth of error in
+       the leak's 1 - a moves that level by about 7 mV.
+     - Own row ``model_leak_level`` at tt.
+   * - 45
+     - The documents still gave the bias input as 100 nA, the ``ibias``
+       pin's headroom of 0.21 V at slow_cold (1.08 V) was stated nowhere,
+       the idle budget was not updated, and a design note still gave the
+       bias loop's first values.
+     - moderate
+     - The port table, the datasheet and the design note give 150 nA, the
+       pin's level per corner and its headroom, and the idle current.
+     - README ports table; datasheet; ``idle`` row (1.37 uA at tt, stretch
+       1.5 uA met).
+   * - 46
+     - The configuration is taken at the first two rising edges after
+       ``en`` rises, so a change between them is taken, which the plan's
+       "read while ``en`` is low" does not say.
+     - minor
+     - Written into the port table and the datasheet: the configuration
+       inputs are stable from before ``en`` rises until the second rising
+       edge after it.
+     - ``logic`` bench, case "configuration changed between edges 1 and 2
+       after en" (the value at edge 2 is taken, a change after it is not).
+
+Found sound by that reading: the bias loop's phase margin (68 to 70
+degrees by hand, 66 to 69 degrees from the overshoot of ``bias_start``),
+a real PMOS source on ``ibias`` in place of the ideal one (146 nA), the
+leak's S1 at slow_cold (8.3 MOhm, settled within the half period), the
+latch written against its keeper within 4 ns, the controller's sequences
+of trim load, leak and refractory count, and the Schmitt stage's effect
+on the threshold (at most 0.08 mV). Not reached: the column benches at
+slow_cold and fast_hot, the crossings, and the cheaper strobe gating.

@@ -6,10 +6,14 @@ an inhibitory port. Each accepted event moves a switched-capacitor charge
 packet into a charge integrator, and a continuous-time comparator fires a
 spike when the integrator output has risen by the threshold swing
 `vth - vreset` (0.25 V). A SystemVerilog controller resets the integrator for
-one clock period after each spike. At every enable the controller calibrates
-the column by a successive-approximation search of a 5-bit trim DAC in the
-op-amp's first stage, so that the offsets of the op-amp and the comparator
-cancel in the threshold swing.
+one, two, four or eight clock periods after each spike (the refractory
+period), and a leak capacitor of one synapse unit can pull the integrator
+output back towards its reset level once every one, two or four clock
+periods. At every enable the controller calibrates the column by a
+successive-approximation search of a 5-bit trim DAC in the op-amp's first
+stage, so that the offsets of the op-amp and the comparator cancel in the
+threshold swing, or loads a trim code given on `trim_in`, and it shows the
+code in use on `trim_code`.
 
 The integrator is a two-stage Miller op-amp whose compensation capacitor Cc
 runs in series with an rppd nulling resistor Rz from the first-stage output to
@@ -20,11 +24,11 @@ the output. Devices are sg13_lv MOS, cap_cmim and rppd only.
 ```
             exc_ev, exc_w[3:0]        inh_ev, inh_w[3:0]
                    |                         |
-              +---------+               +---------+
-   vth, vreset| synapse |               | synapse |vreset, vth
-              +----+----+               +----+----+
-                   |          sum            |
-                   +-----------+-------------+
+              +---------+               +---------+        +------+
+   vth, vreset| synapse |               | synapse |vreset  | leak |<-- leak
+              +----+----+               +----+----+        +--+---+
+                   |          sum            |                |  | bottom plate
+                   +-----------+-------------+----------------+  | to out
                                |       +-------- Cint (100 x 10 fF) ---+
                                |       |                               |
                                +---+---+--- reset_switch (rst) --------+
@@ -36,11 +40,14 @@ the output. Devices are sg13_lv MOS, cap_cmim and rppd only.
                                             trim_dac <-- trim[4:0]     |
                                                                        |
                                  vth or vreset (cal) --+-- comparator -+
-                                                       |       |
-                                                     fire -----+
+                                                       |   (Schmitt output)
+                                                     fire
                                                        |
-   clk, en --> controller (d_cosim) --> rst, cal, trim[4:0], accept, spike, done
-   ibias  --> bias --> nb (op-amp, trim DAC, comparator)
+   clk, en, leak_rate[1:0], refractory[1:0],      +------------+
+   trim_load, trim_in[4:0] ---------------------> | controller | --> rst, cal, trim[4:0],
+                                                  | (d_cosim)  |     accept, leak, spike,
+                                                  +------------+     done, trim_code[4:0]
+   ibias  --> bias (diode held at the tail's level) --> nb (op-amp, trim DAC, comparator)
 ```
 
 ## Ports
@@ -48,16 +55,27 @@ the output. Devices are sg13_lv MOS, cap_cmim and rppd only.
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply for the column and its logic |
-| ibias | in | 100 nA | bias current sunk into the column |
-| vreset | in | 0.6 V | reset level of the integrator and synapse reference |
+| ibias | in | 150 nA | bias current sunk into the column; the pin sits at 0.74, 0.87 and 0.54 V at tt, slow_cold and fast_hot, so a source needs 0.21 V of headroom at slow_cold (1.08 V) |
+| vreset | in | 0.6 V | reset level of the integrator, synapse and leak reference |
 | vth | in | 0.85 V | comparator threshold and synapse reference |
 | clk | in | 100 kHz | controller clock |
 | en | in | logic | enable, asynchronous, held low while vdd ramps and until ibias has flowed for 50 us |
 | exc_ev, inh_ev | in | logic | event strobes, high for at least 1.5 us and low for at least 2.5 us |
 | exc_w[3:0], inh_w[3:0] | in | logic | weights, stable from 100 ns before the strobe rises until it falls |
+| leak_rate[1:0] | in | logic | 0 no leak; 1, 2, 3 one leak operation every 1, 2 and 4 clock periods |
+| refractory[1:0] | in | logic | 0 to 3: reset held 1, 2, 4 and 8 clock periods after a spike |
+| trim_load | in | logic | 1: skip the search and use `trim_in` |
+| trim_in[4:0] | in | logic | trim code loaded when `trim_load` is 1 |
 | spike | out | logic | one clock period high per spike |
 | done | out | logic | calibration finished |
+| trim_code[4:0] | out | logic | trim code in use, valid while `done` is high (10000 while `en` is low and through the search) |
 | vmem | out | analog | integrator output for test, through a 370 kOhm rppd |
+
+The configuration inputs (`leak_rate`, `refractory`, `trim_load`, `trim_in`)
+are taken at the first two rising clock edges after `en` rises and held from
+then until `en` falls, so they must be stable from before `en` rises until
+the second rising edge after it (10 to 20 us). A change while `en` is high
+takes effect at the next enable.
 
 The two strobe ports share the summing node. A strobe must fall no earlier
 than 1.5 us after the latest rise on either port. A strobe that falls sooner
@@ -70,14 +88,56 @@ reset level. Inhibition beyond that drives `vmem` towards vss and is not
 clipped. The summing node then leaves `vreset`, inhibitory packets shrink and
 the next excitatory packets are larger, so the count to the next spike no
 longer follows the weight units. In the `inhibit` run at tt on the extracted
-core, 1005 units of inhibition were followed by 450 excitatory units before
-the spike, and by 435 on the model (records of runs).
+core, 1005 units of inhibition were followed by 435 excitatory units before
+the spike, and by 435 on the model with its share and level below the floor
+(records of runs).
 
 A weight unit moves `vmem` by about 2.38 mV, so a weight-1 train fires after
 105 events. The drawn Cint carries 48.9 fF of wiring and plate fringe beyond
 its 100 units, while the synapse units are still schematics without it. The
-column leaks about 1 pA out of `sum` (the input pair's gate current), which
-raises `vmem` by about 1 mV/ms at tt with no events.
+column leaks about 1.2 pA out of `sum` (the input pair's gate current), which
+raises `vmem` by about 1.2 mV/ms at tt with no events and the leak off.
+
+## Modes
+
+**Leak.** With `leak_rate` 1 to 3 the leak cell takes one operation every 1,
+2 or 4 clock periods: its capacitor Cl, one synapse unit (10 fF), is reset
+to `vreset` on both plates and then placed with its top plate on `sum` and
+its bottom plate on `out`, so that each operation moves `out` towards its
+resting level by the fraction Cl/(Cint + Cl). Per operation
+`out = v_rest + a (out - v_rest)`, and the time constant is the operation
+period over 1 - a. The resting level lies q/Cl + I T (Cint + Cl)/(Cint Cl)
+from the reset level, where q is the charge that the switches leave on
+`sum` per operation, I the column's dc current out of `sum` and T the
+operation period. Figures from `signoff sim signoff/iguron.toml leak_op
+--corner tt,slow_cold,fast_hot` (the leaf on the schematic, the column's dc
+point on the extracted core); code 2 is interpolated from codes 1 and 3,
+which the bench prints, as the level is linear in T.
+
+| Figure | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| a per operation | 0.99056 | 0.99052 | 0.99060 | |
+| Time constant, code 1, 2, 3 | 1.06, 2.12, 4.24 ms | 1.06, 2.11, 4.22 ms | 1.06, 2.13, 4.26 ms | |
+| Charge per operation against Cl (out - sum), error | 0.062 % | 0.002 % | 0.248 % | at most 10 % (own row) |
+| Resting level from the reset level, code 1 | +1.35 mV | +0.49 mV | -1.67 mV | at most 5 mV, magnitude (own row) |
+| Resting level, code 2 | +2.58 mV | +0.98 mV | -2.84 mV | |
+| Resting level, code 3 | +5.06 mV | +1.96 mV | -5.17 mV | at most 25 mV, magnitude (own row) |
+
+A positive level lies above `vreset`, towards the threshold. At the fast,
+hot, 1.08 V crossing the column's current is larger (records of runs), and
+the level at code 3 grows with it.
+
+**Refractory period.** `refractory` 0 to 3 holds `rst` for 1, 2, 4 or 8
+clock periods after a trip, from the falling edge that sampled `fire`.
+`spike` is high for the first period only. Strobes are not accepted from
+the trip until `rst` falls.
+
+**Trim access.** With `trim_load` high at enable the search is skipped and
+the trim DAC takes `trim_in`; `cal`, `done` and `rst` keep their order and
+times relative to each other, and `done` rises 20 to 30 us after `en`.
+`trim_code` shows the code in use while `done` is high, either the
+searched or the loaded one, so a code found once can be stored outside and
+loaded at later enables.
 
 ## Drawn core
 
@@ -122,51 +182,56 @@ input quad with its dummies.
 ## Results
 
 The figures below come from the extracted core (C-only) with every other
-block as a schematic. The rows of the specification and the own rows are
-from `signoff run signoff/iguron.toml` in a CI run of this revision's
-circuits and benches (`.ci/run` on a fresh clone), the others from
-`signoff sim signoff/iguron.toml BENCH --corner tt,slow_cold,fast_hot` on the
-same circuits. The threshold rows are the worst of 20 mismatch seeds.
+block as a schematic, from `signoff sim signoff/iguron.toml BENCH --corner
+tt,slow_cold,fast_hot` on this revision's circuits and benches (one run
+folder a bench). CI runs the same benches in `signoff run
+signoff/iguron.toml`. The threshold rows are the worst of 20 mismatch
+seeds.
 
 | Figure | tt | slow_cold | fast_hot | Specification |
 |---|---|---|---|---|
-| Op-amp open-loop DC gain | 73.98 dB | 72.98 dB | 73.29 dB | at least 60 dB |
-| Loop gain in reset at low frequency | 73.97 dB | 72.98 dB | 73.28 dB | |
-| Loop unity-gain frequency | 740 kHz | 724 kHz | 1.02 MHz | |
-| Loop phase margin | 70.7 deg | 75.3 deg | 68.8 deg | at least 55 deg |
-| Loop phase margin with every top plate of both ports on `sum` | 62.1 deg | not measured | 60.3 deg | at least 55 deg (own row) |
-| PSRR at 1 kHz, output in reset | 60.3 dB | 59.5 dB | 62.8 dB | at least 40 dB |
-| Overshoot of a 10 mV step in reset | 4.11 % | 3.26 % | 3.85 % | |
-| Phase margin from the overshoot (second-order relation) | 65.8 deg | 67.0 deg | 66.2 deg | |
-| Threshold-swing error after trim | 0.32 mV | 0.48 mV | 0.30 mV | at most 2.5 mV (stretch 1 mV) |
-| Largest trim step, input-referred | 0.69 mV | 0.81 mV | 0.69 mV | at most 1.5 mV |
-| Codes to the nearer end of the range, fewest | 9 | 10 | 10 | at least 1 |
-| Offset before trim (code 16), range of 20 seeds | -2.2 to 3.9 mV | -2.4 to 3.9 mV | -2.2 to 3.4 mV | |
-| Vo left on the virtual ground, range of 20 seeds | -2.3 to 1.7 mV | -1.9 to 2.1 mV | -2.4 to 1.7 mV | |
-| Calibration time from enable | 95.1 us | 95.1 us | 95.1 us | at most 150 us |
-| Threshold error after the calibration transient | 0.013 mV | 0.129 mV | 0.067 mV | at most 2.5 mV |
-| Weight-1 events per spike | 105 | 105 | 105 | |
-| Charge per spike against Cint times 0.25 V | 0.11 % | 0.52 % | 0.39 % | within 3 % |
-| Charge to the nominal trip, last packet split | 104.10 packets, -0.75 % | 104.61 packets, +0.14 % | 104.35 packets, -1.00 % | |
+| Op-amp open-loop DC gain | 73.55 dB | 72.23 dB | 74.01 dB | at least 60 dB |
+| Loop gain in reset at low frequency | 73.54 dB | 72.22 dB | 74.00 dB | |
+| Loop unity-gain frequency | 876 kHz | 987 kHz | 764 kHz | |
+| Loop phase margin | 72.8 deg | 78.9 deg | 65.2 deg | at least 55 deg |
+| Loop phase margin with every top plate of both ports on `sum` | 63.4 deg | 67.4 deg | 57.9 deg | at least 55 deg (own row) |
+| PSRR at 1 kHz, output in reset | 61.3 dB | 61.2 dB | 61.1 dB | at least 40 dB |
+| Overshoot of a 10 mV step in reset | 4.20 % | 3.17 % | 6.69 % | |
+| Phase margin from the overshoot (second-order relation) | 65.7 deg | 67.2 deg | 62.5 deg | |
+| Op-amp tail against 2 x `ibias`, comparator tail against `ibias` | +0.14 %, +5.24 % | -0.33 %, +4.33 % | +0.78 %, +6.10 % | at most 15 % (own row) |
+| Bias settling after `ibias` is let in, phase margin from its overshoot | 17.2 us, 65.6 deg | 17.6 us, 68.8 deg | 17.1 us, 67.7 deg | at most 50 us, at least 55 deg (own rows) |
+| Threshold-swing error after trim | 0.45 mV | 0.59 mV | 0.37 mV | at most 2.5 mV (stretch 1 mV) |
+| Largest trim step, input-referred | 0.74 mV | 0.87 mV | 0.70 mV | at most 1.5 mV |
+| Codes to the nearer end of the range, fewest | 11 | 12 | 11 | at least 1 |
+| Offset before trim (code 16), range of 20 seeds | -2.2 to 2.8 mV | -1.9 to 2.5 mV | -2.1 to 2.7 mV | |
+| Vo left on the virtual ground, range of 20 seeds | -2.3 to 1.5 mV | -1.7 to 1.2 mV | -2.3 to 1.4 mV | |
+| Calibration time from enable | 75.1 us | 75.1 us | 75.1 us | at most 150 us |
+| Calibration time with a repeated search (`logic` bench) | 129.999 us | | | at most 130 us (own row) |
+| Threshold error after the calibration transient | 0.017 mV | 0.169 mV | 0.024 mV | at most 2.5 mV |
+| Comparator hysteresis; rising `fire` edges for one slow crossing | 0.123 mV; 1 | 0.160 mV; 1 | 0.089 mV; 1 | exactly 1 edge (own row) |
+| Weight-1 events per spike | 105 | 105 | 106 | |
+| Charge per spike against Cint times 0.25 V | 0.11 % | 0.52 % | 0.56 % | within 3 % |
+| Charge to the nominal trip, last packet split | 104.57 packets, -0.30 % | 104.67 packets, +0.20 % | 105.74 packets, +0.31 % | |
 | Cint from the simulated netlist | 1049.5 fF | 1145.4 fF | 953.7 fF | |
-| Net current into `sum`, worst of three output levels | -1.01 pA | -0.42 pA | -0.43 pA | at most 2 pA (own row) |
-| Idle current, supply and bias input | 0.98 uA | | | at most 2.8 uA (stretch 1.5 uA) |
+| Net current into `sum`, worst of three output levels | -1.24 pA | -0.54 pA | +1.07 pA | at most 2 pA (own row) |
+| Idle current, supply and bias input | 1.37 uA | | | at most 2.8 uA (stretch 1.5 uA) |
 | Spikes for four bursts of 1.2 thresholds and one of 0.6 | 4 | 4 | 4 | exactly 4 |
 | Strobes lost in the spikes' dead time, same train | 4 | 4 | 4 | |
-| Packet error at the closest strobe spacing | 0.65 % | 0.45 % | 0.15 % | at most 1 % (own row) |
-| Lowest vmem reached by full weight-15 steps | 0.028 V | 0.025 V | 0.103 V | at most 0.3 V (own row) |
-| Packets of weight 2 to 15 against w times the weight-1 packet, worst | 0.89 % | 0.65 % | 0.93 % | at most 1 % (own row) |
-| Mean spike interval, model against transistors, 20-spike train | 0.00 % | 0.00 % | 0.00 % | at most 2 % |
-| Spikes of that train with other accepted events on the model | 0 | 0 | 0 | none (own row) |
-| Largest difference of the fire times, model against transistors | 0.22 us | 0.22 us | 0.19 us | at most 1 us (own row) |
+| Packet error at the closest strobe spacing | 0.31 % | 0.20 % | 0.53 % | at most 1 % (own row) |
+| Lowest vmem reached by full weight-15 steps | 0.029 V | 0.027 V | 0.066 V | at most 0.3 V (own row) |
+| Packets of weight 2 to 15 against w times the weight-1 packet, worst | 0.33 % | 0.36 % | 0.64 % | at most 1 % (own row) |
+| Partial packet when `accept` or a weight changes at a strobe edge (`latch_race`) | 0.006 % | 0.005 % | 0.205 % | at most 1 % (own row) |
+| Leak: charge per operation against Cl (out - sum) | 0.062 % | 0.002 % | 0.248 % | at most 10 % (own row) |
+| Leak: resting level at code 1 and code 3 | 1.35, 5.06 mV | 0.49, 1.96 mV | 1.67, 5.17 mV | at most 5 and 25 mV (own rows) |
+| Mean spike interval, model against transistors, 20-spike train | MI_TT | MI_SC | MI_FH | at most 2 % |
+| Spikes of that train with other accepted events on the model | MP_TT | MP_SC | MP_FH | none (own row) |
+| Largest difference of the fire times, model against transistors | MF_TT | MF_SC | MF_FH | at most 1 us (own row) |
 
-At slow_cold the operating point of the `loop_strobe` bench leaves the
-synapse latches at rest, so that row runs at tt and fast_hot only. In the
-CI run of this revision `signoff run signoff/iguron.toml` and `signoff run
-signoff/integrator.toml` both end SIGNOFF PASS, with all four planted faults
-caught. The open items of `signoff/pending` (the crossings, the loop with
-every top plate on `sum` at slow_cold, and a latch numerics case) are the
-project's own and fail no check of either configuration.
+MODEL_LEAK_PARAGRAPH
+
+The open items of `signoff/pending` (the crossing at ff, 70 C and 1.08 V,
+and the drawn column of the next issue) are the project's own and fail no
+check of either configuration.
 
 The `threshold` bench takes each of the 32 codes as a DC operating point of
 the reset loop with `cal` high, as in the search, and applies the search rule
@@ -256,12 +321,30 @@ The bench then runs one event train on the column, with the controller
 through d_cosim, and on the model in Icarus (`benches/model_train.sv`). Both
 read the list `benches/model_train.txt`, which `benches/model_train.tcl`
 writes from a fixed seed. It holds 300 strobes 5 us apart, each rising
-0.5 us after a clock edge from 170.5 us, so that every trip has at least
-4.5 us to the falling edge that samples it. Eleven strobes in twelve are
-excitatory with weights 8 to 15, and the others inhibitory with weights 4
-to 12. The mean interval is the time from the end of the calibration reset
-to the 20th spike, divided by 20, with the spike times of the controller's
-output. The column stops 100 us after the model's 20th spike.
+0.5 us after a clock edge from 150.5 us, just after the first falling edge
+after the calibration reset, so that every trip has at least 4.5 us to the
+falling edge that samples it. Eleven strobes in twelve are excitatory with
+weights 12 to 15, and the others inhibitory with weights 4 to 12. The mean
+interval is the time from the end of the calibration reset to the 20th
+spike, divided by 20, with the spike times of the controller's output. The
+column stops 40 us after the model's 20th spike: a 20th spike on the
+transistors later than that would put the mean interval more than 2 % off,
+so the bench then fails on its count.
+
+The model's leak follows the leak cell: at each operation
+`out = v_rest + a (out - v_rest)`, with `a = Cint/(Cint + Cl)` from the
+netlist and the resting offset `v_rest` from the charge that a run of the
+leaf alone leaves on `sum` (the `leak_op` measurement), at the bench's
+corner. The refractory count and the loaded trim come from the controller's
+own RTL. The `model_leak` bench (`tclsh benches/model.tcl leak`, at tt) runs
+a clock-locked sparse train at leak code 1 on the calibrated column and on
+the model, to five spikes: each cycle raises `out` by six weight-15 strobes
+to about 0.22 V above the reset level, holds it there with four weight-10
+strobes 85 us apart, in which the leak takes about 2 mV an operation, and
+pushes it over the trip with a weight-15 strobe. The bench prints the share
+of each spike's charge that the leak took (it fails below 20 %), the mean
+interval, packets and fire times as the `model` bench, and the rise of
+`out` just before each push on both sides (row `model_leak_level`).
 
 | Figure | tt | slow_cold | fast_hot | Specification |
 |---|---|---|---|---|
@@ -311,34 +394,52 @@ a two-flop synchroniser before the calibration moves.
 | Register | Bits | Edge | Value while `en` is low |
 |---|---|---|---|
 | enable_sync | 2 | rising | 00 |
+| leak_rate, refractory, trim_load, trim_in held | 2, 2, 1, 5 | rising, first two edges after `en` | 0 |
 | phase | 2 | rising | SETTLE |
-| settle_count | 2 | rising | 0 |
 | trial | 5 | rising | 10000 |
 | trim | 5 | rising | 10000 |
 | repeated, done, running | 1 each | rising | 0 |
 | decision | 1 | falling | 0 |
-| spike | 1 | falling | 0 |
+| spike, held | 1 each | falling | 0 |
+| hold_count | 3 | falling | 0 |
+| period_count | 2 | falling | 0 |
+| leak_rise | 1 | falling | 0 |
+| leak_fall | 1 | rising | 0 |
 
 | Output | While `en` is low | In operation |
 |---|---|---|
-| rst | 1 | `~running \| spike` |
+| rst | 1 | `~running \| held` |
 | cal | 1 | `~done` |
-| trim[4:0] | 10000 | calibrated code |
+| trim[4:0], trim_code[4:0] | 10000 | calibrated or loaded code |
 | accept | 0 | `running & ~fire & ~rst` |
 | spike | 0 | one period per trip |
+| leak | 0 | low half of a period after a low `fire` sample, at the rate of `leak_rate` |
 | done | 0 | 1 |
 
 Rising edges are counted from the first one after `en` rises. Edges 1 and 2
-pass the synchroniser, edges 3 and 4 wait, and edges 5 to 9 set the trial
-bits from the top. `fire` is sampled at the falling edge that follows each
-trial, 5 us after it, and a high sample clears the trial bit at the next
-rising edge. `done` rises and `cal` falls at edge 10, and `rst` falls at edge
-11. A search that ends at code 0 or 31 runs once more on edges 10 to 14, so
-that `done` rises at edge 15 and `rst` falls at edge 16. Calibration is thus
-done 90 to 100 us after `en` rises, or 140 to 150 us when the search repeats.
-In operation a high sample of `fire` at a falling edge holds `spike` and
-`rst` high until the next falling edge, and strobes from the trip until `rst`
-falls are not accepted (10 to 20 us of dead time).
+pass the synchroniser and take the configuration, and edge 3 ends SETTLE,
+one clock, as `ibias` has flowed for 50 us before `en` and the trim DAC has
+held code 10000 since. The first trial (10000) is sampled at the falling
+edge after edge 3, and edges 4 to 7 set the next trial bits from the top.
+`fire` is sampled at the falling edge that follows each trial, 5 us after
+it, and a high sample clears the trial bit at the next rising edge. `done`
+rises and `cal` falls at edge 8, and `rst` falls at edge 9. A search that
+ends at code 0 or 31 runs once more on edges 8 to 12, so that `done` rises at
+edge 13 and `rst` falls at edge 14. Calibration is thus done 70 to 80 us
+after `en` rises, or 120 to 130 us when the search repeats. With `trim_load`
+high the search is skipped: `trim` takes `trim_in` and `done` rises at edge
+3, and `rst` falls at edge 4, so `cal`, `done` and `rst` keep their order.
+
+In operation a high sample of `fire` at a falling edge raises `spike` for one
+period and holds `rst` high for 1, 2, 4 or 8 periods (`refractory` 0 to 3),
+from that falling edge to a later one. Strobes from the trip until `rst`
+falls are not accepted (dead time of 10 to 20 us at code 0, plus 10 us for
+each further period). A leak operation is the low half of a clock period: it
+starts at a falling edge whose `fire` sample is low, at every, every second
+or every fourth falling edge counted from the end of the reset, and never
+while `rst` or `cal` is high. `leak` is the exclusive-or of a register
+toggled at that falling edge and a copy taken at the next rising edge, so
+that it changes once per edge and no gate sees the clock.
 
 The testbench `benches/controller_tb.sv` runs the real-number model with the
 controller through calibrations at known offsets, both range ends with the
@@ -346,7 +447,15 @@ repeated search, `fire` forced high or low, spikes with the dead time (with
 the trip after a strobe that follows a rising edge and after one that
 follows a falling edge), and `en` falling in the search and in a spike
 reset. `spike` is checked low through every calibration. Its expected values come
-from the search rule written out in the testbench. The reset test
+from the search rule written out in the testbench. It also runs every leak
+code (the `leak` pulses counted against the clock, one operation checked
+against the model's leak equation, none in reset or calibration), every
+refractory count (the periods of `rst` and the strobes lost in them),
+loaded trim codes (`trim_code` equal to `trim_in`, no search, `cal`, `done`
+and `rst` in order), a configuration changed while `en` is high (ignored
+until the next enable) and one changed between the first two rising edges
+(taken), and `fire` held at a range end, for which it prints the time from
+`en` to `done` (row `calibration_time_repeat`). The reset test
 `benches/controller_reset.sv` starts the controller with every input unknown
 and counts the output bits that are unknown or away from their reset value
 while `en` is low, first with `clk` and `fire` unknown and then with them
@@ -366,14 +475,14 @@ first.
 
 | Figure | Value | Specification |
 |---|---|---|
-| Failed checks of the controller testbench | 0 of 313 | at most 0 |
-| Output bits unknown or wrong after reset | 0 of 20 (10 in each phase) | at most 0 |
-| Cells | 137 (22 registers), 2107 um2 | |
-| Die | 17,620 um2 (core 9,208 um2, 23 % used) | |
+| Failed checks of the controller testbench | 0 of 1200 | at most 0 |
+| Output bits unknown or wrong after reset | 0 of 32 (16 in each phase) | at most 0 |
+| Time from `en` to `done` with `fire` held at a range end | 129.999 us | at most 130 us (own row) |
+| Cells | 228 (38 registers), 3620 um2 | |
+| Die | 26,280 um2 (core 15,807 um2, 23 % used) | |
 | Routing DRC, antenna and unrouted nets | 0, 0, 0 | at most 0 in all |
-| Worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | 1999.03 ns, 1999.59 ns | at least 0 |
-| Worst hold slack, slow and fast | 0.279 ns, 0.118 ns | at least 0 |
-| CPU time of the flow bench | 60 to 73 s in two runs | |
+| Worst setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | 1998.8 ns, 1999.5 ns | at least 0 |
+| Worst hold slack, slow and fast | 0.299 ns, 0.126 ns | at least 0 |
 
 ## Simulation cost
 
@@ -427,7 +536,7 @@ not yet built stands in `signoff/pending`, which `make check` prints.
 
 | Folder | Contents |
 |---|---|
-| cells | xschem leaf cells and symbols: bias, opamp, trim_dac, reset_switch, comparator, synapse (written by `cells/synapse.tcl`) |
+| cells | xschem leaf cells and symbols, drawn by hand: bias, opamp, trim_dac, reset_switch, comparator, synapse with its bit slice synapse_bit, leak |
 | spice | integrator, neuron and iguron levels |
 | layout | Magic script of the drawn core and of its picture, and the own layout-rule script |
 | rtl | controller in SystemVerilog, its d_cosim wrapper and the real-number model |

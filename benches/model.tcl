@@ -53,7 +53,7 @@ proc read_file {path} {
 write_file [file join $run .spiceinit] [join [list \
     "set num_threads=1" \
     "set numdgt=10" \
-    "set xtrtol=7" \
+    "set xtrtol=6" \
     "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi" \
     "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi" \
     "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi" \

@@ -244,13 +244,3 @@ C {lab_pin.sym} 2440 -690 0 0 {name=l124 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2440 -560 0 0 {name=CS model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2440 -590 0 0 {name=l125 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 2440 -530 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {wire loads of the strobe gates' inner nodes, which drive four to six gates} 2700 -1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 -1200 0 0 {name=CWevb model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2700 -1230 0 0 {name=l159 sig_type=std_logic lab=evb}
-C {lab_pin.sym} 2700 -1170 0 0 {name=l160 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2700 -1040 0 0 {name=CWdelayed model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2700 -1070 0 0 {name=l161 sig_type=std_logic lab=delayed}
-C {lab_pin.sym} 2700 -1010 0 0 {name=l162 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2700 -880 0 0 {name=CWholdn model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2700 -910 0 0 {name=l163 sig_type=std_logic lab=holdn}
-C {lab_pin.sym} 2700 -850 0 0 {name=l164 sig_type=std_logic lab=vss}

@@ -914,6 +914,30 @@ synapse latch belongs to the controller and the model. The case is the one
 in which ``accept`` changes while a strobe is high, which the synapse
 latch's rework addresses.
 
+Column trains stopped at a strobe's fall after a trip
+------------------------------------------------------
+
+With the bias at 150 nA, the ``model`` train at tt stopped at 1621 us and
+the ``model_leak`` train at 2102.005 us with "Timestep too small", naming
+``ibias`` and ``vth``, in the same case as the stop at 367 us above: a trip
+0.7 to 0.9 us into a strobe, ``accept`` falling while the strobe was high,
+and the run giving up 4.7 ns into the strobe's 5 ns fall, with ``ev`` at
+0.63 V. The nodes named are the bench's high-impedance inputs and not the
+cause. The fall of a strobe whose ``accept`` has changed makes the synapse's
+latch write a new value once the strobe gates let it, and three inner nodes
+of those gates (``evb``, ``delayed`` and ``holdn``) carried no capacitance
+beyond their devices', while every other line of the gates carried a wire
+load of 4 fF. The copied deck of the ``model_leak`` train stopped again at
+the same time, and passed that fall with a truncation tolerance of 6 in
+place of 7, or with 2 fF of wire load on those three nodes. A tolerance of 6
+costs time in every column bench, so the three nodes now carry 2 fF each in
+the synapse schematic, a wire load that a drawn cell has anyway. The
+``event_cost`` bench at tt then reads 1374 iterations and 231.2 time points
+an event against 1398 and 232.6. A stop of this kind hangs on where the time
+steps fall, so passing one deck shows that the case is gone there and not
+that it cannot come back; the ``model`` and ``model_leak`` benches at every
+corner of CI are the runs that cover it.
+
 Bias input raised to 150 nA
 ---------------------------
 

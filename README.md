@@ -219,8 +219,8 @@ seeds.
 | Strobes lost in the spikes' dead time, same train | 4 | 4 | 4 | |
 | Packet error at the closest strobe spacing | 0.31 % | 0.20 % | 0.53 % | at most 1 % (own row) |
 | Lowest vmem reached by full weight-15 steps | 0.029 V | 0.027 V | 0.066 V | at most 0.3 V (own row) |
-| Packets of weight 2 to 15 against w times the weight-1 packet, worst | 0.33 % | 0.36 % | 0.64 % | at most 1 % (own row) |
-| Partial packet when `accept` or a weight changes at a strobe edge (`latch_race`) | 0.006 % | 0.005 % | 0.205 % | at most 1 % (own row) |
+| Packets of weight 2 to 15 against w times the weight-1 packet, worst | 0.35 % | 0.36 % | 0.62 % | at most 1 % (own row) |
+| Partial packet when `accept` or a weight changes at a strobe edge (`latch_race`) | 0.009 % | 0.004 % | 0.223 % | at most 1 % (own row) |
 | Leak: charge per operation against Cl (out - sum) | 0.062 % | 0.002 % | 0.248 % | at most 10 % (own row) |
 | Leak: resting level at code 1 and code 3 | 1.35, 5.06 mV | 0.49, 1.96 mV | 1.67, 5.17 mV | at most 5 and 25 mV (own rows) |
 | Mean spike interval, model against transistors, 20-spike train | MI_TT | MI_SC | MI_FH | at most 2 % |
@@ -259,21 +259,23 @@ so any load on `out` beyond the comparator input must go through the
 The current into `sum` is the column's leak rate. The `leak` bench holds the
 integrator output at 0.6, 0.725 and 0.85 V with the reset switch open and no
 events, and sums the dc currents of the devices on the node. The figures
-below are for 0.6 V on the extracted core, and the other two levels differ by
-at most 0.01 pA. Current into the node is positive and lowers the integrator
+below are for 0.6 V on the extracted core with the bias at 150 nA (`signoff
+sim signoff/iguron.toml leak --corner tt,slow_cold,fast_hot`), and the other
+two levels differ by at most 0.01 pA. Current into the node is positive and lowers the integrator
 output.
 
 | Current into `sum` | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Input pair gates (`inn`) | -1.40 pA | -0.47 pA | -5.74 pA |
+| Input pair gates (`inn`) | -1.61 pA | -0.59 pA | -4.15 pA |
 | Reset switch | +0.17 pA | +0.02 pA | +2.27 pA |
+| Leak cell, S1 | -0.015 pA | -0.003 pA | -0.099 pA |
 | Excitatory synapse, top-plate switches | +0.11 pA | +0.01 pA | +1.52 pA |
 | Inhibitory synapse, top-plate switches | +0.11 pA | +0.01 pA | +1.52 pA |
-| Net | -1.01 pA | -0.42 pA | -0.43 pA |
+| Net | -1.24 pA | -0.54 pA | +1.06 pA |
 
 At fast_hot with the low supply (1.08 V), a crossing outside the sign-off
-corners, the input pair draws 7.6 pA and the net current is -4.9 pA, beyond
-the 2 pA of the own row (records of runs, crossings).
+corners, the net current is -3.36 pA, beyond the 2 pA of the own row, after
+three recorded attempts (records of runs, open item `crossings`).
 
 The `packet` bench delivers single events of weight 1, 2, 4, 8 and 15 on each
 port, 10 us apart, and fits a straight line to the charge of each event, taken
@@ -282,10 +284,10 @@ windows. Charge is counted in the port's own direction.
 
 | Single events | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Excitatory slope, per weight unit | 2.515 fC | 2.757 fC | 2.269 fC |
-| Excitatory offset, per event | -0.019 fC | -0.018 fC | -0.009 fC |
-| Inhibitory slope, per weight unit | 2.508 fC | 2.749 fC | 2.263 fC |
-| Inhibitory offset, per event | -0.029 fC | -0.037 fC | -0.011 fC |
+| Excitatory slope, per weight unit | 2.512 fC | 2.754 fC | 2.271 fC |
+| Excitatory offset, per event | -0.016 fC | -0.011 fC | -0.021 fC |
+| Inhibitory slope, per weight unit | 2.505 fC | 2.742 fC | 2.269 fC |
+| Inhibitory offset, per event | -0.019 fC | -0.021 fC | -0.018 fC |
 
 The `charge` bench counts the weight-1 events accepted from the end of the
 calibration reset to the first trip, and refers them to the corner's Cint as
@@ -312,7 +314,8 @@ over from another run.
 | Single events of weight 1, 2, 4, 8 and 15 on each port, 10 us apart, less the drift of empty windows | `exc_W`, `inh_W`, `packet_delay`, `release_step` |
 | The `leak` bench's deck and script, out held at 0.6, 0.725 and 0.85 V, mean of the net dc currents into `sum` over Cint of the netlist | `leak` |
 | 300 us without events after the release, 100 ns steps, drift of `out` | `leak` of the train's model only |
-| 24 inhibitory events of weight 15, the level where `out` rests | `floor` |
+| 24 inhibitory events of weight 15, the level where `out` rests, and the charge shared below it | `floor`, `floor_unit`, `floor_swing` |
+| The leak leaf alone with `sum` and `out` held (the `leak_op` measurement), Cl and Cint from the netlist | `leak_a`, `leak_rest` (the `model_leak` bench) |
 | Reset loop stepped through the 32 codes, with `cal` high and low | `reset_cal_N`, `reset_run_N`, `trip_cal` (midway between the two codes where `fire` changes) |
 | DC sweep of `vreset` through `vth` with `cal` low | `trip_run` |
 | Steps of `out` from 10 mV below the trip to 0.5, 2.5, 10 and 30 mV above, and a fall to 0.6 V | `overdrive_N`, `delay_N`, `fall_delay` |
@@ -486,24 +489,22 @@ first.
 
 ## Simulation cost
 
-An event on the whole column costs about 3.9 CPU-seconds on the extracted
-core at tt (`event_cost` bench, `make cost`), against 9.8 CPU-seconds for the
-first cut on the same bench. Two CI runs of this revision's circuits and
-benches (`.ci/run` on a fresh clone with 8 cores) took 33 and 37 minutes and
-about 161 and 174 CPU-minutes, of which `signoff run signoff/iguron.toml`
-took 32 and 35 minutes. The
-slowest bench is the model bench, 21 to 24 minutes a corner and 68 in all,
-then the threshold bench at about 38 seconds a seed (39 minutes over its 60
-seeds), the charge bench at about 6 minutes a corner and the neuron bench at
-about 5. These are the run times of each run folder under the full load of
-CI. Most of the gain comes from keeping ngspice's
-truncation-error tolerance at its default in decks with XSPICE devices, from
-a synapse whose bits run their own plate sequence in place of shared delay
-chains, and from a controller boundary of one kit inverter per signal with a
-100 ns output delay of d_cosim. The design notes give the figures. The
-model bench spends about 4 minutes of each corner in the block runs and the
-rest in the column's train of about 295 strobes, which runs until 100 us
-after the model's 20th spike.
+An event on the whole column costs 1374 Newton iterations and 231.2 time
+points on the extracted core at tt (`event_cost` bench, `make cost`, run
+with seven other simulations on the 8 cores, 6.9 CPU-seconds), against
+1163 iterations and 209.2 points with the first synapse latch. The
+non-overlapping latch with its keeper adds serial gate transitions at each
+strobe edge (design notes). CI_COST_PARAGRAPH
+
+The plan budgets the first step of the next phase at 180 CPU-minutes of CI
+and the `model_leak` bench at 5 CPU-minutes. Neither is met. For the leak
+to take 20 % of a spike's charge at code 1, a spike needs at least 24 leak
+operations (about 2.1 mV an operation at 0.22 V above the reset level, the
+highest level that stays clear of the trip), and at least seven weight-15
+strobes reach that level. Five spikes thus need at least 155 operations and
+strobes, each costing about as much as an event, about 13 CPU-minutes at
+the present cost of an event. The bench's train runs 55 strobes and about
+200 operations.
 
 ## Use
 

@@ -50,14 +50,20 @@ proc read_file {path} {
     return $text
 }
 
-write_file [file join $run .spiceinit] [join [list \
-    "set num_threads=1" \
-    "set numdgt=10" \
-    "set xtrtol=6" \
-    "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi" \
-    "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi" \
-    "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi" \
-    ""] \n]
+# xtrtol is the truncation tolerance of the decks that hold XSPICE devices,
+# 7 as in the column benches of the configuration
+proc write_spiceinit {tolerance} {
+    global run env
+    write_file [file join $run .spiceinit] [join [list \
+        "set num_threads=1" \
+        "set numdgt=10" \
+        "set xtrtol=$tolerance" \
+        "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi" \
+        "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi" \
+        "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi" \
+        ""] \n]
+}
+write_spiceinit 7
 
 # The column level goes into the run folder with the controller linked
 # beside it, and the controller must answer before any block runs.
@@ -708,13 +714,28 @@ if {$mode eq "leak"} {
 set vectors {excitatory v(exc_ev) inhibitory v(inh_ev) accept v(xdut.accept) fire v(xdut.fire) reset v(xdut.rst)
     spike_level v(spike) out v(xdut.xcol.xcol.out) bit4 v(xdut.trim4) bit3 v(xdut.trim3) bit2 v(xdut.trim2)
     bit1 v(xdut.trim1) bit0 v(xdut.trim0)}
-if {[catch {
-    simulate train [deck "iguron model bench: event train on the column" \
-        [list [file join $run iguron.spice] $root/benches/column.inc] $body \
-        [list "save [join [lmap {name vector} $vectors {set vector}]]" "tran 100n [us $stop]" {*}[write_control train.dat $vectors]]]
-} failure]} {
-    fail "train: $failure"
+# A train of the column at a truncation tolerance of 7 can stop with
+# "Timestep too small" where a trip falls inside a strobe, and which trip it
+# stops at hangs on where the time steps fall (design notes). Such a train
+# runs once more at a tolerance of 6, and the bench prints the tolerance of
+# the train that it measured. Any other failure, or a second stop, fails.
+set train_deck [deck "iguron model bench: event train on the column" \
+    [list [file join $run iguron.spice] $root/benches/column.inc] $body \
+    [list "save [join [lmap {name vector} $vectors {set vector}]]" "tran 100n [us $stop]" {*}[write_control train.dat $vectors]]]
+set train_tolerance 7
+if {[catch {simulate train $train_deck} failure]} {
+    if {![string match {*imestep too small*} [read_file [file join $run train.log]]]} {
+        fail "train: $failure"
+    }
+    file rename -force [file join $run train.log] [file join $run train_tolerance_7.log]
+    puts stderr "model: the train stopped with \"Timestep too small\" at a truncation tolerance of 7 (train_tolerance_7.log), run again at 6"
+    write_spiceinit 6
+    set train_tolerance 6
+    if {[catch {simulate train $train_deck} failure]} {
+        fail "train: $failure, also at a truncation tolerance of 6"
+    }
 }
+puts "train_tolerance = $train_tolerance"
 set record [table train]
 set times [measure::column $record time]
 set opens [measure::edges $times [measure::column $record reset] $half fall]

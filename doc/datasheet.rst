@@ -294,9 +294,9 @@ The runs are named as follows.
      - sim
      - extracted core
    * - Packets of weight 2 to 15 against w times the weight-1 packet, worst of both ports
-     - 0.35 %
+     - 0.33 %
      - 0.36 %
-     - 0.62 %
+     - 0.64 %
      - at most 1 % (own row)
      - sim
      - extracted core

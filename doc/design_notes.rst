@@ -923,20 +923,33 @@ the ``model_leak`` train at 2102.005 us with "Timestep too small", naming
 0.7 to 0.9 us into a strobe, ``accept`` falling while the strobe was high,
 and the run giving up 4.7 ns into the strobe's 5 ns fall, with ``ev`` at
 0.63 V. The nodes named are the bench's high-impedance inputs and not the
-cause. The fall of a strobe whose ``accept`` has changed makes the synapse's
-latch write a new value once the strobe gates let it, and three inner nodes
-of those gates (``evb``, ``delayed`` and ``holdn``) carried no capacitance
-beyond their devices', while every other line of the gates carried a wire
-load of 4 fF. The copied deck of the ``model_leak`` train stopped again at
-the same time, and passed that fall with a truncation tolerance of 6 in
-place of 7, or with 2 fF of wire load on those three nodes. A tolerance of 6
-costs time in every column bench, so the three nodes now carry 2 fF each in
-the synapse schematic, a wire load that a drawn cell has anyway. The
-``event_cost`` bench at tt then reads 1374 iterations and 231.2 time points
-an event against 1398 and 232.6. A stop of this kind hangs on where the time
-steps fall, so passing one deck shows that the case is gone there and not
-that it cannot come back; the ``model`` and ``model_leak`` benches at every
-corner of CI are the runs that cover it.
+cause. A copy of the ``model_leak`` train's deck stopped again at the same
+time, so the stop is repeatable. The same copy passed that fall with a
+truncation tolerance of 6 in place of 7, with every spike at the same time
+(within 5 ns) as in the run that stopped, and ran 2130 us in 953 s against
+1032 s for the 2102 us of the run that stopped, beside three other runs on
+the machine.
+
+Wire loads of 2 fF on three inner nodes of the synapse's strobe gates
+(``evb``, ``delayed``, ``holdn``) also passed that fall, but were dropped:
+with them the ``model`` train at fast_hot stopped at 796.8 us in the same
+way, and the ``model_leak`` train's ``out`` rose by 0.06 mV/us from the end
+of the calibration reset, 30 times the drift without them, so that the leak
+took 1.8 in place of 2.1 mV an operation and the transistors tripped before
+the push (a level 17.7 mV above the model's). That drift stayed with a
+truncation tolerance of 1 and went with a relative tolerance of 1e-5, so it
+is a Newton solution accepted within the relative current tolerance of
+1e-4 (about 60 pA on a node that carries the output stage's 0.4 uA), and
+not a current of the circuit. The column benches keep a relative tolerance
+of 1e-4, which the 160 us from power-up ran 54 % slower at 1e-5, and take
+their idle drift from a transient window where it matters (``model``
+bench).
+
+The column benches now run at a truncation tolerance of 6 (``xtrtol``). A
+stop of this kind hangs on where the time steps fall, so passing one deck
+shows that the case is gone there and not that it cannot come back; the
+``model`` and ``model_leak`` benches at every corner of CI are the runs
+that cover it.
 
 Bias input raised to 150 nA
 ---------------------------

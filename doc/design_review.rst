@@ -591,7 +591,7 @@ or run that now covers each.
        a tolerance of 7, so its feedback is an always-on weak keeper
        (design notes).
      - ``latch_race`` bench on the synapse leaf at tolerances of 1 and 7,
-       own row at most 1 % at every corner: 0.009, 0.004 and 0.223 % at
+       own row at most 1 % at every corner: 0.006, 0.005 and 0.205 % at
        tt, slow_cold and fast_hot.
    * - 38
      - The bias diode ran in deep weak inversion with its drain at 38 mV at

@@ -219,8 +219,8 @@ seeds.
 | Strobes lost in the spikes' dead time, same train | 4 | 4 | 4 | |
 | Packet error at the closest strobe spacing | 0.31 % | 0.20 % | 0.53 % | at most 1 % (own row) |
 | Lowest vmem reached by full weight-15 steps | 0.029 V | 0.027 V | 0.066 V | at most 0.3 V (own row) |
-| Packets of weight 2 to 15 against w times the weight-1 packet, worst | 0.35 % | 0.36 % | 0.62 % | at most 1 % (own row) |
-| Partial packet when `accept` or a weight changes at a strobe edge (`latch_race`) | 0.009 % | 0.004 % | 0.223 % | at most 1 % (own row) |
+| Packets of weight 2 to 15 against w times the weight-1 packet, worst | 0.33 % | 0.36 % | 0.64 % | at most 1 % (own row) |
+| Partial packet when `accept` or a weight changes at a strobe edge (`latch_race`) | 0.006 % | 0.005 % | 0.205 % | at most 1 % (own row) |
 | Leak: charge per operation against Cl (out - sum) | 0.062 % | 0.002 % | 0.248 % | at most 10 % (own row) |
 | Leak: resting level at code 1 and code 3 | 1.35, 5.06 mV | 0.49, 1.96 mV | 1.67, 5.17 mV | at most 5 and 25 mV (own rows) |
 | Mean spike interval, model against transistors, 20-spike train | MI_TT | MI_SC | MI_FH | at most 2 % |
@@ -285,9 +285,9 @@ windows. Charge is counted in the port's own direction.
 | Single events | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Excitatory slope, per weight unit | 2.512 fC | 2.754 fC | 2.271 fC |
-| Excitatory offset, per event | -0.016 fC | -0.011 fC | -0.021 fC |
+| Excitatory offset, per event | -0.016 fC | -0.011 fC | -0.022 fC |
 | Inhibitory slope, per weight unit | 2.505 fC | 2.742 fC | 2.269 fC |
-| Inhibitory offset, per event | -0.019 fC | -0.021 fC | -0.018 fC |
+| Inhibitory offset, per event | -0.018 fC | -0.021 fC | -0.017 fC |
 
 The `charge` bench counts the weight-1 events accepted from the end of the
 calibration reset to the first trip, and refers them to the corner's Cint as

@@ -426,6 +426,15 @@ corner from short runs of the real blocks.
        weight-15 packet shows.
    * - Between events
      - ``out`` falls at the rate ``leak``.
+   * - Leak operation (``leak_rate`` 1 to 3)
+     - In the low half of a clock period after a low ``fire`` sample, at
+       the controller's rate, ``out`` becomes ``v_rest + leak_a (out -
+       v_rest)``, where ``v_rest`` is the reset level plus ``leak_rest``.
+       ``leak_a`` is Cint/(Cint + Cl) from the netlist and ``leak_rest``
+       the charge that an operation leaves on ``sum`` over Cl.
+   * - Refractory period and trim access
+     - The controller's RTL holds ``rst`` for the refractory count and
+       takes ``trim_in`` with ``trim_load``.
    * - Lower limit
      - ``out`` stays at ``floor``. Further inhibition shares charge between
        the selected units and the capacitance on ``sum``, which moves

@@ -945,11 +945,18 @@ of 1e-4, which the 160 us from power-up ran 54 % slower at 1e-5, and take
 their idle drift from a transient window where it matters (``model``
 bench).
 
-The column benches now run at a truncation tolerance of 6 (``xtrtol``). A
-stop of this kind hangs on where the time steps fall, so passing one deck
-shows that the case is gone there and not that it cannot come back; the
-``model`` and ``model_leak`` benches at every corner of CI are the runs
-that cover it.
+A tolerance of 6 for every column bench was tried next: the ``model`` train
+at slow_cold then stopped at 546.19 us, 100 ns after ``fire`` rose inside a
+strobe, where the controller's ``accept`` falls through d_cosim. Each stop
+sits at a trip inside a strobe, at ``accept``'s fall or at the strobe's fall
+after it, and which trip it hits hangs on where the time steps fall, so
+moving the tolerance moves the stop rather than removing it. The column
+benches therefore stay at 7, where every deck bench of the configuration
+ran through at every corner, and the ``model`` bench, whose long trains
+meet about twenty such trips, runs a train that stops in this way once more
+at 6 and prints the tolerance of the train it measured
+(``train_tolerance``). Any other failure, or a second stop, fails the
+bench. The cause inside ngspice was not found.
 
 Bias input raised to 150 nA
 ---------------------------

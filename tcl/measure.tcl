@@ -575,11 +575,11 @@ proc ::measure::element_nodes {fields} {
     return [list [lrange $fields 1 $count] $letter]
 }
 
-# Leaf elements with a terminal on net, found from the top-level lines down
-# through every subcircuit that the netlist defines. Each is returned as its
-# dotted instance path, its model (subcircuit or element letter) and the
-# positions of its terminals that lie on net.
-proc ::measure::devices_on {netlist net} {
+# Every leaf element under the top-level lines, found down through every
+# subcircuit that the netlist defines, each as its dotted instance path, its
+# model (subcircuit or element letter), the nets of its nodes in order and
+# its parameters. A caller's name heads any error.
+proc ::measure::leaves {netlist {caller leaves}} {
     set found {}
     set queue [list {} {} {}]
     while {[llength $queue] > 0} {
@@ -600,7 +600,7 @@ proc ::measure::devices_on {netlist net} {
             if {[string index [lindex $fields 0] 0] eq "x" && [dict exists $netlist $model]} {
                 set ports [dict get $netlist $model ports]
                 if {[llength $ports] != [llength $nets]} {
-                    error "devices_on: $path has [llength $nets] nodes, $model has [llength $ports] ports"
+                    error "$caller: $path has [llength $nets] nodes, $model has [llength $ports] ports"
                 }
                 set inner {}
                 foreach port $ports outer $nets {
@@ -609,10 +609,22 @@ proc ::measure::devices_on {netlist net} {
                 lappend queue $path $model $inner
                 continue
             }
-            set terminals [lsearch -all -exact $nets $net]
-            if {[llength $terminals] > 0} {
-                lappend found [list $path $model $terminals]
-            }
+            lappend found [list $path $model $nets [instance_parameters $fields]]
+        }
+    }
+    return $found
+}
+
+# Leaf elements with a terminal on net. Each is returned as its dotted
+# instance path, its model (subcircuit or element letter) and the positions
+# of its terminals that lie on net.
+proc ::measure::devices_on {netlist net} {
+    set found {}
+    foreach leaf [leaves $netlist devices_on] {
+        lassign $leaf path model nets
+        set terminals [lsearch -all -exact $nets $net]
+        if {[llength $terminals] > 0} {
+            lappend found [list $path $model $terminals]
         }
     }
     return $found

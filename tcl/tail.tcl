@@ -20,41 +20,9 @@ proc ::tail::plain_names {text} {
 }
 
 # Every leaf element under the top-level lines, each as its dotted path,
-# its model and the nets of its nodes in order.
+# its model, the nets of its nodes in order and its parameters.
 proc ::tail::leaves {netlist} {
-    set found {}
-    set queue [list {} {} {}]
-    while {[llength $queue] > 0} {
-        set queue [lassign $queue prefix subckt map]
-        foreach fields [dict get $netlist $subckt lines] {
-            lassign [measure::element_nodes $fields] nodes model
-            set path [string trimleft "$prefix.[lindex $fields 0]" .]
-            set nets {}
-            foreach node $nodes {
-                if {[dict exists $map $node]} {
-                    lappend nets [dict get $map $node]
-                } elseif {$node in {0 gnd} || $prefix eq ""} {
-                    lappend nets $node
-                } else {
-                    lappend nets "$prefix.$node"
-                }
-            }
-            if {[string index [lindex $fields 0] 0] eq "x" && [dict exists $netlist $model]} {
-                set ports [dict get $netlist $model ports]
-                if {[llength $ports] != [llength $nets]} {
-                    error "leaves: $path has [llength $nets] nodes, $model has [llength $ports] ports"
-                }
-                set inner {}
-                foreach port $ports outer $nets {
-                    dict set inner $port $outer
-                }
-                lappend queue $path $model $inner
-                continue
-            }
-            lappend found [list $path $model $nets [measure::instance_parameters $fields]]
-        }
-    }
-    return $found
+    return [measure::leaves $netlist]
 }
 
 # Tail of the NMOS pair whose gate is on input: the NMOS devices with their

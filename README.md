@@ -332,7 +332,10 @@ interval is the time from the end of the calibration reset to the 20th
 spike, divided by 20, with the spike times of the controller's output. The
 column stops 40 us after the model's 20th spike: a 20th spike on the
 transistors later than that would put the mean interval more than 2 % off,
-so the bench then fails on its count.
+so the bench then fails on its count. A train of the column that stops
+with "Timestep too small" at a truncation tolerance of 7 runs once more at
+6, and the bench prints the tolerance of the train it measured
+(`train_tolerance`; design notes).
 
 The model's leak follows the leak cell: at each operation
 `out = v_rest + a (out - v_rest)`, with `a = Cint/(Cint + Cl)` from the
@@ -489,10 +492,11 @@ first.
 
 ## Simulation cost
 
-An event on the whole column costs 1374 Newton iterations and 231.2 time
-points on the extracted core at tt (`event_cost` bench, `make cost`, run
-with seven other simulations on the 8 cores, 6.9 CPU-seconds), against
-1163 iterations and 209.2 points with the first synapse latch. The
+An event on the whole column costs 1398 Newton iterations and 232.6 time
+points on the extracted core at tt (`event_cost` bench, `make cost`), and
+5.5 CPU-seconds on a loaded machine, against 1163 iterations, 209.2 points
+and 4.5 CPU-seconds for the revision before this issue's changes (first
+synapse latch), run at the same time. The
 non-overlapping latch with its keeper adds serial gate transitions at each
 strobe edge (design notes). CI_COST_PARAGRAPH
 

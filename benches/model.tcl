@@ -728,7 +728,6 @@ if {[catch {simulate train $train_deck} failure]} {
         fail "train: $failure"
     }
     file rename -force [file join $run train.log] [file join $run train_tolerance_7.log]
-    puts stderr "model: the train stopped with \"Timestep too small\" at a truncation tolerance of 7 (train_tolerance_7.log), run again at 6"
     write_spiceinit 6
     set train_tolerance 6
     if {[catch {simulate train $train_deck} failure]} {

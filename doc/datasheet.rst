@@ -455,19 +455,23 @@ corner from short runs of the real blocks.
        ``fall_delay`` after ``out`` drops below the trip.
 
 The model's mean spike interval over a 20-spike train agrees with the
-transistors to 0.00 % at tt, slow_cold and fast_hot, against the
-specification's 2 % (``model`` bench in the CI run, extracted core with the
-other blocks as schematics). Every spike takes the same number of events on
-both, and the fire times differ by at most 0.22 us (own rows
-``model_packets`` and ``model_fire_time``). Spikes are resolved at
-the falling clock edge, so the figure reads zero wherever every spike falls
-in the same clock period on both. For this comparison the model's leak is
-the drift of a transient window of the column (out rising 2.45 V/s at tt),
-because ngspice's transient of the column drifts 1 to 3 pA away from the dc
-leakage that the parameter file carries (0.97 V/s at tt). On the long
-inhibitory burst of the
+transistors to 0.00 % at tt and fast_hot, against the specification's 2 %
+(``model`` bench, sim run, extracted core with the other blocks as
+schematics). Every spike takes the same number of events on both, and the
+fire times differ by at most 0.148 us (own rows ``model_packets`` and
+``model_fire_time``). At slow_cold the column's train stops in ngspice with
+"Timestep too small" at every truncation tolerance tried, so the three rows
+are open there (design notes). Spikes are resolved at the falling clock
+edge, so the figure reads zero wherever every spike falls in the same clock
+period on both. For this comparison the model's leak is the drift of a
+transient window of the column (out rising 2.72 V/s at tt), because
+ngspice's transient of the column drifts 1 to 3 pA away from the dc
+leakage that the parameter file carries (1.18 V/s at tt). With the leak at
+code 1 (``model_leak`` bench at tt) the interval agrees to 0.00 %, the
+packets are equal, the fire times differ by at most 0.014 us and the level
+before each push by at most 1.02 mV. On the long inhibitory burst of the
 records of runs (1005 units of inhibition, then weight-15 excitation) the
-transistors fire after 450 excitatory units and the model after 435.
+transistors and the model both fire after 435 excitatory units.
 
 Leak, refractory period and trim access
 ---------------------------------------

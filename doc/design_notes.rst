@@ -947,16 +947,25 @@ bench).
 
 A tolerance of 6 for every column bench was tried next: the ``model`` train
 at slow_cold then stopped at 546.19 us, 100 ns after ``fire`` rose inside a
-strobe, where the controller's ``accept`` falls through d_cosim. Each stop
-sits at a trip inside a strobe, at ``accept``'s fall or at the strobe's fall
-after it, and which trip it hits hangs on where the time steps fall, so
-moving the tolerance moves the stop rather than removing it. The column
-benches therefore stay at 7, where every deck bench of the configuration
-ran through at every corner, and the ``model`` bench, whose long trains
-meet about twenty such trips, runs a train that stops in this way once more
-at 6 and prints the tolerance of the train it measured
-(``train_tolerance``). Any other failure, or a second stop, fails the
-bench. The cause inside ngspice was not found.
+strobe, where the controller's ``accept`` falls through d_cosim. Copies of
+the slow_cold train's deck stopped at every tolerance tried: at 1274.5 us
+with 7, 546.19 us with 6, 491.2 us with 5, 1116.2 us with 3 and 870.104 us
+with 1, ngspice's own tolerance for decks with XSPICE devices. The last is
+104 ns after a falling clock edge, where the controller's registered
+outputs leave d_cosim 100 ns after the edge. Each stop sits at a d_cosim
+output event or at a strobe's fall after one, and which event it hits hangs
+on where the time steps fall. At 6 the ``model_leak`` train ran through,
+with the level before each push within 1.02 mV of the model, and the
+``model`` trains at tt and fast_hot ran through at 7.
+
+The column benches therefore stay at 7, where every deck bench of the
+configuration ran through at every corner, and the ``model`` bench runs a
+train that stops with "Timestep too small" once more at 6 and prints the
+tolerance of the train it measured (``train_tolerance``); any other
+failure, or a second stop, fails the bench. The ``model`` rows at slow_cold
+are open in ``signoff/pending``: the cause inside ngspice or d_cosim was
+not found, and neither the controller's output delay, the bridges' edges
+nor ngspice's breakpoint options were tried.
 
 Bias input raised to 150 nA
 ---------------------------

@@ -223,15 +223,20 @@ seeds.
 | Partial packet when `accept` or a weight changes at a strobe edge (`latch_race`) | 0.006 % | 0.005 % | 0.205 % | at most 1 % (own row) |
 | Leak: charge per operation against Cl (out - sum) | 0.062 % | 0.002 % | 0.248 % | at most 10 % (own row) |
 | Leak: resting level at code 1 and code 3 | 1.35, 5.06 mV | 0.49, 1.96 mV | 1.67, 5.17 mV | at most 5 and 25 mV (own rows) |
-| Mean spike interval, model against transistors, 20-spike train | MI_TT | MI_SC | MI_FH | at most 2 % |
-| Spikes of that train with other accepted events on the model | MP_TT | MP_SC | MP_FH | none (own row) |
-| Largest difference of the fire times, model against transistors | MF_TT | MF_SC | MF_FH | at most 1 us (own row) |
+| Mean spike interval, model against transistors, 20-spike train | 0.00 % | not measured (open) | 0.00 % | at most 2 % |
+| Spikes of that train with other accepted events on the model | 0 | not measured (open) | 0 | none (own row) |
+| Largest difference of the fire times, model against transistors | 0.148 us | not measured (open) | 0.132 us | at most 1 us (own row) |
 
-MODEL_LEAK_PARAGRAPH
+The `model_leak` bench at tt (leak code 1, five spikes; its train ran at a
+truncation tolerance of 6 after stopping at 7): the leak took 21.2 % of each
+spike's charge on the model, the mean interval agrees to 0.00 % (393 us on
+both), every spike takes the same packets, the fire times differ by at most
+0.014 us, and the level of `out` before each push differs by at most
+1.02 mV (own rows at most 2 %, none, 1 us and 2 mV).
 
-The open items of `signoff/pending` (the crossing at ff, 70 C and 1.08 V,
-and the drawn column of the next issue) are the project's own and fail no
-check of either configuration.
+The open items of `signoff/pending` are the crossing at ff, 70 C and 1.08 V,
+the drawn column of the next issue, and the three rows of the `model` bench
+at slow_cold, where the column's train stops in ngspice (design notes).
 
 The `threshold` bench takes each of the 32 codes as a DC operating point of
 the reset loop with `cal` high, as in the search, and applies the search rule
@@ -335,7 +340,10 @@ transistors later than that would put the mean interval more than 2 % off,
 so the bench then fails on its count. A train of the column that stops
 with "Timestep too small" at a truncation tolerance of 7 runs once more at
 6, and the bench prints the tolerance of the train it measured
-(`train_tolerance`; design notes).
+(`train_tolerance`). At slow_cold the train stops at every tolerance tried
+from 7 down to 1, at a trip inside a strobe or 100 ns after a clock edge,
+where d_cosim's outputs change, so the model rows are open there (design
+notes, `signoff/pending`).
 
 The model's leak follows the leak cell: at each operation
 `out = v_rest + a (out - v_rest)`, with `a = Cint/(Cint + Cl)` from the
@@ -354,12 +362,11 @@ interval, packets and fire times as the `model` bench, and the rise of
 
 | Figure | tt | slow_cold | fast_hot | Specification |
 |---|---|---|---|---|
-| Mean spike interval, model against transistors | 0.00 % | 0.00 % | 0.00 % | at most 2 % |
-| Mean spike interval | 69.25 us | 69.25 us | 69.25 us | |
-| Accepted events per spike, model against transistors | equal at every spike | equal at every spike | equal at every spike | |
-| Largest difference of the fire times, model less transistors | -0.22 us | -0.22 us | -0.19 us | at most 1 us, magnitude (own row) |
-| Calibrated code, column and model | 15, 15 | 15, 15 | 15, 15 | |
-| Run time of the bench in CI | 22.7 min | 23.7 min | 21.4 min | |
+| Mean spike interval, model against transistors | 0.00 % | not measured (open) | 0.00 % | at most 2 % |
+| Mean spike interval | 57.75 us | | 57.75 us | |
+| Accepted events per spike, model against transistors | equal at every spike | | equal at every spike | |
+| Largest difference of the fire times, model less transistors | -0.148 us | | -0.132 us | at most 1 us, magnitude (own row) |
+| Calibrated code, column and model | 15, 15 | | 15, 15 | |
 
 The transient of the column drifts 1 to 3 pA away from its dc leakage,
 because ngspice rounds the currents in the plate resistors of cap_cmim (see
@@ -374,22 +381,24 @@ zero whenever every spike of the model falls in the same clock period as on
 the transistors. Two own rows of the same run hold the rest: no spike may
 take a different number of accepted events on the model (`model_packets`),
 and the fire times may differ by at most 1 us (`model_fire_time`). The
-figures come from the `model` bench in the CI run of this revision, on the
-extracted core with every other block as a schematic. Some of the
+figures come from `signoff sim signoff/iguron.toml model --corner tt` and
+`--corner fast_hot` on this revision's circuits and train (the train at a
+truncation tolerance of 7 at both), on the extracted core with every other
+block as a schematic; slow_cold is open (above). Some of the
 parameters:
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| `exc_1`, `exc_15` | 2.400, 35.95 mV | 2.403, 36.10 mV | 2.390, 35.69 mV |
-| `inh_1`, `inh_15` | 2.368, 35.83 mV | 2.384, 35.98 mV | 2.352, 35.58 mV |
-| `leak` from the dc currents (negative where `out` rises) | -0.97 V/s | -0.37 V/s | -0.45 V/s |
-| `leak` of the train's model, drift of the idle window | -2.45 V/s | 1.22 V/s | -2.87 V/s |
-| `floor`, where `out` rests | 0.007 mV | 0.007 mV | 0.033 mV |
-| `trip_cal`, `trip_run` | 0.59983, 0.84987 V | 0.59984, 0.84992 V | 0.59977, 0.84982 V |
-| `delay_1` to `delay_4` (0.5 to 30 mV) | 1.73, 1.02, 0.58, 0.36 us | 1.38, 0.80, 0.44, 0.27 us | 1.48, 0.86, 0.48, 0.29 us |
-| `fall_delay` | 0.37 us | 0.40 us | 0.24 us |
-| `packet_delay` | 0.145 us | 0.155 us | 0.115 us |
-| `release_step` | 0.08 uV | -7.1 uV | 39 uV |
+| `exc_1`, `exc_15` | 2.388, 35.90 mV | | 2.365, 35.71 mV |
+| `inh_1`, `inh_15` | 2.378, 35.79 mV | | 2.379, 35.68 mV |
+| `leak` from the dc currents (negative where `out` rises) | -1.18 V/s | | 1.11 V/s |
+| `leak` of the train's model, drift of the idle window | -2.72 V/s | | -1.39 V/s |
+| `floor`, where `out` rests | 0.005 mV | | 0.060 mV |
+| `trip_cal`, `trip_run` | 0.59983, 0.84980 V | | 0.59978, 0.84984 V |
+| `delay_1` to `delay_4` (0.5 to 30 mV) | 1.96, 1.11, 0.64, 0.43 us | | 2.09, 1.20, 0.69, 0.45 us |
+| `fall_delay` | 0.38 us | | 0.39 us |
+| `packet_delay` | 0.125 us | | 0.153 us |
+| `release_step` | 0.22 uV | | 39.6 uV |
 
 ## Controller
 
@@ -498,7 +507,8 @@ points on the extracted core at tt (`event_cost` bench, `make cost`), and
 and 4.5 CPU-seconds for the revision before this issue's changes (first
 synapse latch), run at the same time. The
 non-overlapping latch with its keeper adds serial gate transitions at each
-strobe edge (design notes). CI_COST_PARAGRAPH
+strobe edge (design notes). The CI run on record before this revision's last changes took 4240 s of
+wall time on 8 cores and failed in its model rows.
 
 The plan budgets the first step of the next phase at 180 CPU-minutes of CI
 and the `model_leak` bench at 5 CPU-minutes. Neither is met. For the leak

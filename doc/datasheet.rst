@@ -867,7 +867,11 @@ Plots
 
 ``make plots`` reruns the runs that the plots need at tt and redraws them.
 The scripts in ``plots/`` read the run folders and write the gnuplot input,
-and gnuplot draws each picture.
+and gnuplot draws each picture. The four plots below were drawn on the
+revision before the leak cell and the bias at 150 nA and were not redrawn
+in this one, so their figures differ from the tables above (the calibration
+ends near 145 us, not 155 us, and the loop's unity-gain frequency is
+876 kHz at tt).
 
 .. figure:: neuron_train.png
 

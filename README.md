@@ -507,8 +507,16 @@ points on the extracted core at tt (`event_cost` bench, `make cost`), and
 and 4.5 CPU-seconds for the revision before this issue's changes (first
 synapse latch), run at the same time. The
 non-overlapping latch with its keeper adds serial gate transitions at each
-strobe edge (design notes). The CI run on record before this revision's last changes took 4240 s of
-wall time on 8 cores and failed in its model rows.
+strobe edge (design notes). A CI run (`.ci/run` on a fresh clone, 8 cores, empty HOME) of the
+commit before this one's pending keys, with the same circuits and benches,
+took 58.4 minutes of wall time and 304 CPU-minutes for `make check` up to
+the verdict of `signoff run signoff/iguron.toml`. The model bench is the
+slowest, about 30 to 40 minutes of wall time a corner; at slow_cold and in
+`model_leak` it runs its train twice (the retry at a tolerance of 6).
+The CI run of the commit with those keys took 56.0 minutes (`.ci/run`
+prints 3358 s) and 294 CPU-minutes, and ended SIGNOFF OPEN on
+`signoff/iguron.toml` (only the model rows at slow_cold open) and SIGNOFF
+PASS on `signoff/integrator.toml`.
 
 The plan budgets the first step of the next phase at 180 CPU-minutes of CI
 and the `model_leak` bench at 5 CPU-minutes. Neither is met. For the leak

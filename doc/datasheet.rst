@@ -167,7 +167,8 @@ Operating conditions
    * - Weights
      - stable from 100 ns before the strobe rises until it falls
    * - Load on ``vmem``
-     - 2 pF, the test pad of the testbenches
+     - 2 pF, the test pad; ``vmem`` must carry it and must never be left
+       open
    * - Linear range of ``vmem``
      - 0.3 to 0.95 V (0.3 to 0.9 V at slow_cold)
 
@@ -177,7 +178,9 @@ with it. The linear range holds about 120 weight units of net inhibition
 below the reset level. Inhibition beyond that drives ``vmem`` towards vss,
 and the count to the next spike then no longer follows the weight units.
 
-The testbenches load ``vmem`` with 2 pF, and no other load was simulated.
+The phase margin of the reset loop is met only with the 2 pF pad on
+``vmem``: with ``vmem`` open, the loop with every top plate on ``sum`` fails
+the specification's 55 degrees at tt and fast_hot.
 Nothing beyond the comparator input may load the integrator output ``out``
 directly, because the op-amp alone keeps 55 degrees of phase margin with at
 most 0.42 pF on ``out`` at tt and 0.26 pF at fast_hot (``make opamp_load``,

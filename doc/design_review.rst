@@ -724,3 +724,23 @@ latch written against its keeper within 4 ns, the controller's sequences
 of trim load, leak and refractory count, and the Schmitt stage's effect
 on the threshold (at most 0.08 mV). Not reached: the column benches at
 slow_cold and fast_hot, the crossings, and the cheaper strobe gating.
+
+Case found after that review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 30 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - With ``vmem`` open and every top plate on ``sum``, the reset loop
+       misses 55 degrees at tt and fast_hot; the documents gave the 2 pF
+       pad only as the benches' load.
+     - serious
+     - Documents: ``vmem`` must carry the pad.
+     - None.

@@ -69,7 +69,7 @@ the output. Devices are sg13_lv MOS, cap_cmim and rppd only.
 | spike | out | logic | one clock period high per spike |
 | done | out | logic | calibration finished |
 | trim_code[4:0] | out | logic | trim code in use, valid while `done` is high (10000 while `en` is low and through the search) |
-| vmem | out | analog | integrator output for test, through a 370 kOhm rppd |
+| vmem | out | analog | integrator output for test, through a 370 kOhm rppd; carries the 2 pF test pad and is never left open |
 
 The configuration inputs (`leak_rate`, `refractory`, `trim_load`, `trim_in`)
 are taken at the first two rising clock edges after `en` rises and held from
@@ -257,7 +257,8 @@ shortest strobe comes out 0.4 % small for the same reason (see the design
 notes). The op-amp alone keeps 55 degrees with at most 0.42 pF directly on
 `out` at tt and 0.26 pF at fast_hot (`make opamp_load`, records of runs),
 so any load on `out` beyond the comparator input must go through the
-`vmem` resistor.
+`vmem` resistor, and `vmem` itself must carry the 2 pF pad and never be
+left open.
 
 ## Current into sum and charge per spike
 

@@ -560,6 +560,16 @@ of both sweeps (0.834 V and 0.826 V, with the fine window widened or
 narrowed by 0.1 mV) before the seed fails. Every attempt is printed, so a
 repeated sweep shows in the run's log.
 
+The first point at 0.83 V fails in the same way at tt sample 3 (seed 3),
+and the failed operating point costs about 6 minutes before the sweep from
+0.834 V gives the seed's figures (error 0.121 mV at code 18). In the CI run
+of commit b2c7088 that seed ran past its time-out of 10 minutes, so the
+threshold error, trim step and trim range rows had no value. Run by hand,
+the seed took 706 s, and the bench's time-out in the sign-off configuration
+is now 10 minutes (20 with the configuration's patience). Most of the time
+goes into the failed operating point's gmin and source stepping. No bench
+change to shorten it has been made.
+
 Trip with cal high from a ramp of the code
 ------------------------------------------
 
